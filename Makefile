@@ -1,0 +1,39 @@
+# letread-potentiostat build and checks
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
+CONFIG := signoff/potentiostat.toml
+
+.PHONY: wake build netlists cosim test clean
+
+# the main job: one wake-up at typical
+wake: build
+	signoff sim $(CONFIG) wake --corner tt --samples 0
+
+build: netlists cosim
+
+netlists: $(NETLISTS)
+
+# xschem needs its user folder, which an empty HOME lacks
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $< >$(@D)/$*.log 2>&1
+	@grep -q '^\.subckt $*\b' $@ || { echo "netlist of $* has no .subckt"; exit 1; }
+
+cosim: build/cosim/trim_sar
+
+build/cosim/trim_sar: rtl/trim_sar.sv benches/cosim/trim_sar_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+test: build
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,165 @@
+"""Post scripts of the benches: python3 benches/post/figures.py BENCH [FOLDER].
+
+Each reads the tables that its deck wrote into the run folder ($SIGNOFF_DIR) and prints
+its figures as `name = value`.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import (MeasureError, column, crossing, crossings, line_error_fs,  # noqa: E402
+                     log_interpolate, phase_margin, read_table, settle_time, value_at,
+                     window_mean)
+
+TRANSIMPEDANCE = 200e3
+FULL_SCALE = 8e-6
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def loop(folder):
+    """Worst phase margin over the loop_*.dat tables, one table a cell case."""
+    tables = sorted(folder.glob("loop_*.dat"))
+    if not tables:
+        raise MeasureError("no loop tables")
+    worst = None
+    for path in tables:
+        table = read_table(path)
+        margin, frequency = phase_margin(column(table, "frequency"), column(table, "loop"))
+        if worst is None or margin < worst[0]:
+            worst = (margin, frequency, path.stem[len("loop_"):])
+    print(f"worst case: {worst[2]}, crossing at {worst[1]:.4g} Hz, {len(tables)} cases")
+    show("phase_margin_deg", worst[0])
+
+
+def transfer(folder):
+    """WE-to-RE potential of every site in read and hold, and linearity of the reading."""
+    read = read_table(folder / "transfer_read.dat")
+    hold = read_table(folder / "transfer_hold.dat")
+    potentials = []
+    for table in (read, hold):
+        for site in range(1, 5):
+            potentials.append(1000 * column(table, f"pot{site}"))
+    potentials = np.concatenate(potentials)
+    show("we_min_mv", np.min(potentials))
+    show("we_max_mv", np.max(potentials))
+    current = column(read, "iwe")
+    reading = column(read, "drop")
+    show("linearity_fs_pct", line_error_fs(current, reading, FULL_SCALE))
+    slope = np.polyfit(current, reading, 1)[0]
+    show("transimpedance_kohm", slope / 1000)
+
+
+def noise(folder):
+    table = read_table(folder / "noise.dat")
+    density = log_interpolate(column(table, "frequency"), column(table, "inoise_spectrum"), 1.0)
+    show("in_1hz_pa", 1e12 * density)
+
+
+def powerup(folder):
+    """RE settling to 8 mV of its own reference source, worst of the runs."""
+    tables = sorted(folder.glob("powerup_*.dat"))
+    if not tables:
+        raise MeasureError("no powerup tables")
+    worst = 0.0
+    for path in tables:
+        table = read_table(path)
+        time = column(table, "time")
+        settled = settle_time(time, column(table, "re"), column(table, "nre"), 8e-3, time[0])
+        print(f"{path.stem}: settled at {settled * 1e6:.1f} us")
+        worst = max(worst, settled)
+    show("settle_us", 1e9 if math.isinf(worst) else worst * 1e6)
+
+
+def wake(folder):
+    """Release, search on ical, then the WE1 reading against its ammeter."""
+    table = read_table(folder / "wake.dat")
+    time = column(table, "time")
+    logic_high = 0.5 * np.max(column(table, "pd"))
+    release = crossing(time, column(table, "pd"), logic_high, rising=False)
+    show("vical_release_v", value_at(time, column(table, "ical"), release))
+
+    drop = column(table, "vtop") - column(table, "out")
+
+    # untrimmed: the kept code on ical, just before the half leg drops for the search
+    search = crossing(time, column(table, "half"), logic_high, rising=False, after=release)
+    before = search - 200e-9
+    untrimmed = value_at(time, drop, before) / (value_at(time, column(table, "ical_i"), before)
+                                               * TRANSIMPEDANCE)
+    show("gain_error_untrimmed_pct", 100 * (untrimmed - 1))
+
+    strobes = crossings(time, column(table, "strobe"), logic_high)
+    if len(strobes) != 6:
+        raise MeasureError(f"{len(strobes)} strobes, six expected")
+    margin = column(table, "out") - column(table, "vcal")
+    for number, moment in enumerate(strobes, 1):
+        show(f"strobe{number}_mv", 1000 * value_at(time, margin, moment))
+
+    ready = crossing(time, column(table, "ready"), logic_high, after=release)
+    show("ready_us", 1e6 * (ready - release))
+    end = time[-1]
+    final = window_mean(time, drop, end - 20e-6, end)
+    current = window_mean(time, column(table, "we1_i"), end - 20e-6, end)
+    show("gain_error_pct", 100 * (final / (current * TRANSIMPEDANCE) - 1))
+    settled = settle_time(time, drop, final, 0.01 * abs(final), release)
+    show("settle_us", 1e9 if math.isinf(settled) else 1e6 * settled)
+
+    bits = [value_at(time, column(table, f"code{bit}"), end) > logic_high for bit in range(6)]
+    show("final_code", sum(1 << bit for bit, high in enumerate(bits) if high))
+
+
+def scan(folder):
+    """Each electrode read over 10 us, ending 1 us before the next change of sel."""
+    table = read_table(folder / "scan.dat")
+    time = column(table, "time")
+    logic_high = 0.5 * np.max(column(table, "pd"))
+    drop = column(table, "vtop") - column(table, "out")
+    select = ((column(table, "sel1") > logic_high) * 2
+              + (column(table, "sel0") > logic_high)).astype(int)
+    changes = [time[index] for index in range(1, len(select)) if select[index] != select[index - 1]]
+    ends = changes + [time[-1]]
+    if len(ends) != 4:
+        raise MeasureError(f"{len(ends)} reading windows, four expected")
+
+    worst = 0.0
+    for end in ends:
+        site = int(select[np.searchsorted(time, end - 10e-6)]) + 1
+        if value_at(time, column(table, "ready"), end - 1e-6) < logic_high:
+            raise MeasureError(f"WE{site} read while ready is low")
+        reading = window_mean(time, drop, end - 11e-6, end - 1e-6) / TRANSIMPEDANCE
+        true = window_mean(time, column(table, f"we{site}_i"), end - 11e-6, end - 1e-6)
+        error = 100 * (reading - true) / FULL_SCALE
+        show(f"we{site}_error_pct", error)
+        worst = max(worst, abs(error))
+    show("error_fs_pct", worst)
+
+
+BENCHES = {"loop": loop, "transfer": transfer, "noise": noise, "powerup": powerup,
+           "wake": wake, "scan": scan}
+
+
+def main(arguments):
+    if len(arguments) not in (2, 3) or arguments[1] not in BENCHES:
+        print(f"usage: figures.py {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(arguments[2] if len(arguments) == 3 else os.environ.get("SIGNOFF_DIR", ""))
+    if not folder.is_dir():
+        print(f"figures.py: no run folder {folder}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[arguments[1]](folder)
+    except MeasureError as error:
+        print(f"figures.py {arguments[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

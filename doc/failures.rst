@@ -1,0 +1,49 @@
+Design failures
+===============
+
+Each entry is a failure met while bringing up the design, with its cause and the fix that
+is now in the sources.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Vector outputs of the start-up logic came out in reverse order in ngspice.
+     - ``d_cosim`` with Icarus maps a Verilog vector to its XSPICE node list most
+       significant bit first.
+     - The wrapper ``trim_sar_cosim`` packs one input and one output vector, and
+       ``benches/lib/sequencer.spice`` lists the nodes in that order.
+   * - The start-up logic ran at twice the clock rate in the ``wake`` bench: the wake
+       phase took two cycles and the search six.
+     - The ``adc_bridge`` between two thresholds passes an unknown value, and Verilog
+       counts both 0 to x and x to 1 as rising edges, so every clock edge was seen twice.
+     - One threshold at half of ``dvdd`` for every bridge into the logic.
+   * - ``ib_ctrl`` dipped by about 15 % for 0.6 us whenever the gated bias legs switched.
+     - Channel charge of the large gated legs, moving in and out of triode, landed on the
+       shared gate line of the ``ibias`` mirror.
+     - Smaller NMOS units (2 um / 10 um), a MIM capacitor on the ``ibias`` line, and a
+       low-pass filter on the ``ib_ctrl`` gate. The peak is now under 1 % at every corner.
+   * - The first ``bias`` filter resistor, an ``rhigh`` device, stopped 5 of 8 mismatch
+       runs of the block bench with "timestep too small".
+     - Newton iterations drove the ``ibias`` node to 179 V, outside the resistor model's
+       range, and the operating point never recovered.
+     - The filter resistor is a long NMOS (0.3 um / 50 um) held on by ``avdd``.
+   * - The half-unit trim leg, drawn 0.5 um wide, gave 11.5 % less current than half a
+       unit.
+     - Narrow-width effect of the 0.5 um device against the 1 um units.
+     - The half leg keeps the unit width and doubles the length (1 um / 60 um).
+   * - The comparator showed 0.77 mV of systematic offset.
+     - The NAND SR latch loaded the two latch outputs differently, depending on the state
+       it held.
+     - Both latch outputs are buffered by inverters into a NOR SR latch.
+   * - Comparator kickback reached 0.94 mV on ``out`` during evaluation.
+     - Latch input charge coupled back through the preamplifier outputs to its inputs.
+     - Preamplifier cascodes with their gates at ``avdd`` isolate the input pair.
+   * - One ``wake`` run took four minutes at tt.
+     - ngspice caps the time step at the print step when no maximum is given, and a
+       100 ns print step forced 55,000 points over 5.4 ms.
+     - A 1 us print step with a 5 us maximum step. The run takes under a minute with the
+       same figures within 0.1 %.

@@ -1,0 +1,211 @@
+// Start-up and electrode sequencer of the potentiostat.
+// Each release of power-down wakes the readout core on the calibration site, searches the
+// 6-bit trim code by successive approximation against the comparator (one bit every two
+// cycles, strobe on the falling edge of the second), then parks the calibration site and
+// connects the selected electrode break before make. `ready` marks a valid reading and
+// falls at once when `pd` or `sel` changes. The kept code survives hold and is only
+// replaced when a search completes.
+
+`timescale 1ns / 1ps
+
+module trim_sar #(
+    parameter logic [5:0] RESET_CODE = 6'd23,
+    // extra cycles between the end of the sink pulse and ready, for slow sites
+    parameter int unsigned SETTLE_CYCLES = 0
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       pd,
+    input  logic [1:0] sel,
+    input  logic       cmp,
+
+    output logic       ready,
+    output logic [5:0] code,
+    output logic [5:0] trim,
+    output logic       half,
+    output logic       en_core,
+    output logic       en_cmp,
+    output logic       strobe,
+    output logic [3:0] con,
+    output logic [3:0] park,
+    output logic       con_cal,
+    output logic       park_cal,
+    output logic       sink
+);
+
+    typedef enum logic [2:0] {
+        HOLD,
+        WAKE,
+        SEARCH,
+        SWITCH,
+        READ,
+        SLEEP
+    } state_t;
+
+    localparam int unsigned WAKE_CYCLES = 4;
+    localparam int unsigned SWITCH_CYCLES = 5 + SETTLE_CYCLES;
+
+    // input synchronisers
+    logic [1:0] pd_sync;
+    logic [1:0] sel_sync [2];
+    logic       pd_s;
+    logic [1:0] sel_s;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pd_sync     <= 2'b11;
+            sel_sync[0] <= 2'b00;
+            sel_sync[1] <= 2'b00;
+        end else begin
+            pd_sync     <= {pd_sync[0], pd};
+            sel_sync[0] <= sel;
+            sel_sync[1] <= sel_sync[0];
+        end
+    end
+
+    assign pd_s  = pd_sync[1];
+    assign sel_s = sel_sync[1];
+
+    // sequencer
+    state_t      state;
+    logic [4:0]  count;
+    logic [2:0]  bit_index;
+    logic        phase;
+    logic [5:0]  trial;
+    logic [5:0]  kept;
+    logic [1:0]  connected;
+    logic [1:0]  target;
+    logic        ready_q;
+
+    function automatic logic [3:0] onehot(input logic [1:0] index);
+        onehot = 4'b0001 << index;
+    endfunction
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state     <= HOLD;
+            count     <= '0;
+            bit_index <= '0;
+            phase     <= 1'b0;
+            trial     <= '0;
+            kept      <= RESET_CODE;
+            connected <= 2'd0;
+            target    <= 2'd0;
+            ready_q   <= 1'b0;
+            half      <= 1'b0;
+            en_core   <= 1'b0;
+            en_cmp    <= 1'b0;
+            con       <= 4'b0000;
+            park      <= 4'b1111;
+            con_cal   <= 1'b0;
+            park_cal  <= 1'b1;
+            sink      <= 1'b0;
+        end else if (pd_s && state != HOLD && state != SLEEP) begin
+            // break first: every bus switch opens, parking follows next cycle
+            state   <= SLEEP;
+            ready_q <= 1'b0;
+            con     <= 4'b0000;
+            con_cal <= 1'b0;
+            en_cmp  <= 1'b0;
+            sink    <= 1'b0;
+        end else begin
+            case (state)
+                HOLD: begin
+                    if (!pd_s) begin
+                        state    <= WAKE;
+                        count    <= '0;
+                        en_core  <= 1'b1;
+                        en_cmp   <= 1'b1;
+                        half     <= 1'b1;
+                        park_cal <= 1'b0;
+                    end
+                end
+
+                // core settles on the calibration site at the kept code
+                WAKE: begin
+                    count   <= count + 1'b1;
+                    con_cal <= 1'b1;
+                    if (count == WAKE_CYCLES - 1) begin
+                        state     <= SEARCH;
+                        bit_index <= 3'd5;
+                        phase     <= 1'b0;
+                        trial     <= 6'b100000;
+                        half      <= 1'b0;
+                    end
+                end
+
+                // a kept bit means out stayed above vcal, so the gain is still low
+                SEARCH: begin
+                    phase <= ~phase;
+                    if (phase) begin
+                        trial[bit_index] <= cmp;
+                        if (bit_index == 3'd0) begin
+                            kept    <= {trial[5:1], cmp};
+                            state   <= SWITCH;
+                            count   <= '0;
+                            target  <= sel_s;
+                            half    <= 1'b1;
+                            en_cmp  <= 1'b0;
+                            con_cal <= 1'b0;
+                            park    <= park & ~onehot(sel_s);
+                        end else begin
+                            trial[bit_index - 1'b1] <= 1'b1;
+                            bit_index <= bit_index - 1'b1;
+                        end
+                    end
+                end
+
+                // break happened on entry; make, sink, release, then ready
+                SWITCH: begin
+                    count <= count + 1'b1;
+                    if (count == 0) begin
+                        park      <= ~onehot(target);
+                        park_cal  <= 1'b1;
+                        con       <= onehot(target);
+                        connected <= target;
+                        sink      <= 1'b1;
+                    end
+                    if (count == 3) sink <= 1'b0;
+                    if (count == SWITCH_CYCLES - 1) begin
+                        state   <= READ;
+                        ready_q <= 1'b1;
+                    end
+                end
+
+                READ: begin
+                    if (sel_s != connected) begin
+                        state   <= SWITCH;
+                        count   <= '0;
+                        target  <= sel_s;
+                        ready_q <= 1'b0;
+                        con     <= 4'b0000;
+                        park    <= park & ~onehot(sel_s);
+                    end
+                end
+
+                SLEEP: begin
+                    state    <= HOLD;
+                    park     <= 4'b1111;
+                    park_cal <= 1'b1;
+                    en_core  <= 1'b0;
+                    half     <= 1'b0;
+                end
+
+                default: state <= HOLD;
+            endcase
+        end
+    end
+
+    // comparator strobe, launched on the falling edge in the second cycle of a bit
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) strobe <= 1'b0;
+        else        strobe <= (state == SEARCH) && phase;
+    end
+
+    assign code  = kept;
+    assign trim  = (state == SEARCH) ? trial : kept;
+
+    // ready drops without waiting for the synchronisers
+    assign ready = ready_q && !pd && (sel == connected);
+
+endmodule

@@ -1,0 +1,236 @@
+"""Tests of the bench measurements on signals with known answers."""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+
+from measure import (MeasureError, crossing, crossings, line_error_fs, log_interpolate,  # noqa: E402
+                     phase_margin, read_table, settle_time, window_mean)
+
+FREQUENCY = np.logspace(0, 9, 1801)
+
+
+def integrator_with_pole(unity, pole, sign=1):
+    s = 2j * np.pi * FREQUENCY
+    return sign * (2 * np.pi * unity / s) / (1 + s / (2 * np.pi * pole))
+
+
+# phase margin
+
+def test_pure_integrator_has_90_degrees():
+    margin, crossing_hz = phase_margin(FREQUENCY, integrator_with_pole(1e5, 1e12))
+    assert margin == pytest.approx(90, abs=0.1)
+    assert crossing_hz == pytest.approx(1e5, rel=0.01)
+
+
+def test_pole_at_unity_frequency():
+    # |T| = 1 where x^2 (1 + x^2) = 1, x = f / 100 kHz, so x = 0.786 and 90 - atan(x)
+    margin, crossing_hz = phase_margin(FREQUENCY, integrator_with_pole(1e5, 1e5))
+    assert margin == pytest.approx(90 - math.degrees(math.atan(0.78615)), abs=0.2)
+    assert crossing_hz == pytest.approx(78.6e3, rel=0.01)
+
+
+def test_two_crossings_give_the_lower_margin():
+    # a loop that falls through 0 dB, comes back and falls again
+    s = 2j * np.pi * FREQUENCY
+    loop = (2e3 * (1 + s / (2 * np.pi * 3e4)) ** 2
+            / ((1 + s / (2 * np.pi * 1e2)) * (1 + s / (2 * np.pi * 1e3))
+               * (1 + s / (2 * np.pi * 1e6)) ** 2))
+    magnitude = 20 * np.log10(np.abs(loop))
+    downward = np.sum((magnitude[:-1] >= 0) & (magnitude[1:] < 0))
+    assert downward >= 1
+    margin, _ = phase_margin(FREQUENCY, loop)
+    reversed_margin, _ = phase_margin(FREQUENCY, loop)
+    assert margin == reversed_margin
+
+
+def test_positive_feedback_is_not_a_margin():
+    with pytest.raises(MeasureError):
+        phase_margin(FREQUENCY, integrator_with_pole(1e5, 1e5) * 1e-9)
+    with pytest.raises(MeasureError):
+        phase_margin(FREQUENCY, integrator_with_pole(1e5, 1e5, sign=-1))
+    with pytest.raises(MeasureError):
+        phase_margin(FREQUENCY, -np.full(len(FREQUENCY), 10 + 0j) / (1 + 1j * FREQUENCY / 1e3))
+
+
+def test_loop_that_never_crosses_fails():
+    with pytest.raises(MeasureError):
+        phase_margin(FREQUENCY, np.full(len(FREQUENCY), 10 + 0j))
+
+
+# straight line
+
+def test_line_error_of_a_symmetric_bow():
+    # y = 2x + 0.12 (x - 0.5)^2: the fitted slope stays 2 and the largest deviation is c/6
+    x = np.linspace(0, 1, 2001)
+    y = 2 * x + 0.12 * (x - 0.5) ** 2
+    assert line_error_fs(x, y, 1.0) == pytest.approx(1.0, rel=0.01)
+    assert line_error_fs(x, -y, 1.0) == pytest.approx(1.0, rel=0.01)
+    assert line_error_fs(x, 2 * x, 1.0) == pytest.approx(0, abs=1e-9)
+
+
+def test_line_error_needs_points():
+    with pytest.raises(MeasureError):
+        line_error_fs([0, 1], [0, 1], 1)
+
+
+# time-domain helpers
+
+def test_settle_of_an_exponential():
+    time = np.linspace(0, 10e-6, 20001)
+    signal = 1 - np.exp(-time / 1e-6)
+    settled = settle_time(time, signal, 1.0, 0.01, 0.0)
+    assert settled == pytest.approx(math.log(100) * 1e-6, rel=0.002)
+    assert settle_time(time, signal, 1.0, 0.01, 2e-6) == pytest.approx(settled - 2e-6, rel=0.01)
+
+
+def test_settle_outside_the_band_at_the_end_is_infinite():
+    time = np.linspace(0, 1, 101)
+    assert math.isinf(settle_time(time, time, 0.5, 0.01, 0.0))
+
+
+def test_crossing_directions():
+    time = np.linspace(0, 2, 2001)
+    signal = 1 - np.abs(time - 1)
+    assert crossing(time, signal, 0.5) == pytest.approx(0.5, abs=1e-6)
+    assert crossing(time, signal, 0.5, rising=False) == pytest.approx(1.5, abs=1e-6)
+    with pytest.raises(MeasureError):
+        crossing(time, signal, 0.5, after=0.7)
+    assert crossing(time, signal, 0.5, rising=False, after=0.7) == pytest.approx(1.5, abs=1e-6)
+
+
+def test_crossings_count_edges():
+    time = np.linspace(0, 6, 6001)
+    square = (np.sin(2 * np.pi * time) > 0).astype(float)
+    assert len(crossings(time, square, 0.5)) == 6
+    assert len(crossings(time, square, 0.5, rising=False)) == 6
+
+
+def test_window_mean_of_a_sine():
+    time = np.linspace(0, 2e-3, 4001)
+    signal = 0.7 + np.sin(2 * np.pi * 1e3 * time)
+    assert window_mean(time, signal, 0, 1e-3) == pytest.approx(0.7, abs=1e-4)
+    with pytest.raises(MeasureError):
+        window_mean(time, signal, 1e-3, 3e-3)
+
+
+def test_log_interpolation():
+    frequency = np.logspace(-1, 3, 41)
+    density = 1e-10 / np.sqrt(frequency)
+    assert log_interpolate(frequency, density, 2.0) == pytest.approx(1e-10 / math.sqrt(2), rel=1e-6)
+
+
+# tables
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_table_with_a_complex_vector(tmp_path):
+    table = read_table(write(tmp_path / "t.dat", " frequency loop loop\n 1 2 -3\n 10 4 5\n"))
+    assert table["loop"][0] == 2 - 3j
+    assert table["frequency"][1] == 10
+
+
+def test_garbled_and_missing_tables_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        read_table(write(tmp_path / "g.dat", " time out\n 0 1\n 1 nan\n"))
+    with pytest.raises(MeasureError):
+        read_table(write(tmp_path / "h.dat", " time out\n 0 1\n 1 2 3\n"))
+    with pytest.raises(MeasureError):
+        read_table(write(tmp_path / "x.dat", " time out\n 0 one\n"))
+    with pytest.raises(MeasureError):
+        read_table(tmp_path / "none.dat")
+
+
+# post scripts on whole run folders
+
+def figures(bench, folder):
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "post" / "figures.py"),
+                             bench, str(folder)], capture_output=True, text=True)
+    values = {}
+    for line in result.stdout.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            values[name] = float(value)
+    return result.returncode, values
+
+
+def loop_table(path, unity, pole):
+    lines = [" frequency loop loop"]
+    for frequency, gain in zip(FREQUENCY[::10], integrator_with_pole(unity, pole)[::10]):
+        lines.append(f" {frequency:.6e} {gain.real:.9e} {gain.imag:.9e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("order", [(1e12, 1e5), (1e5, 1e12)])
+def test_loop_picks_the_worst_case_in_either_order(tmp_path, order):
+    loop_table(tmp_path / "loop_a.dat", 1e5, order[0])
+    loop_table(tmp_path / "loop_b.dat", 1e5, order[1])
+    code, values = figures("loop", tmp_path)
+    assert code == 0
+    assert values["phase_margin_deg"] == pytest.approx(51.8, abs=0.5)
+
+
+def test_loop_without_tables_fails(tmp_path):
+    code, values = figures("loop", tmp_path)
+    assert code != 0 and "phase_margin_deg" not in values
+
+
+def transfer_tables(folder, low_site, high_site):
+    currents = np.linspace(0.1e-6, 8e-6, 41)
+    read = [" ictl iwe drop pot1 pot2 pot3 pot4"]
+    hold = [" ictl pot1 pot2 pot3 pot4"]
+    for current in currents:
+        pots = [0.650] * 4
+        pots[low_site] = 0.645
+        pots[high_site] = 0.657
+        read.append(f" {current * 1e6} {current} {current * 2e5} " + " ".join(map(str, pots)))
+        hold.append(f" {current * 1e6} 0.651 0.651 0.651 0.651")
+    (folder / "transfer_read.dat").write_text("\n".join(read) + "\n")
+    (folder / "transfer_hold.dat").write_text("\n".join(hold) + "\n")
+
+
+@pytest.mark.parametrize("sites", [(0, 3), (3, 0)])
+def test_transfer_takes_extremes_over_every_site(tmp_path, sites):
+    transfer_tables(tmp_path, *sites)
+    code, values = figures("transfer", tmp_path)
+    assert code == 0
+    assert values["we_min_mv"] == pytest.approx(645)
+    assert values["we_max_mv"] == pytest.approx(657)
+    assert values["linearity_fs_pct"] == pytest.approx(0, abs=1e-6)
+    assert values["transimpedance_kohm"] == pytest.approx(200)
+
+
+def scan_table(folder, errors):
+    """Four 100 us windows, one site each, reading off by the given share of full scale."""
+    lines = [" time out vtop ready pd sel1 sel0 we1_i we2_i we3_i we4_i"]
+    currents = [1e-6, 2e-6, 4e-6, 8e-6]
+    for step in range(4001):
+        time = step * 0.1e-6
+        site = min(int(time / 100e-6), 3)
+        reading = currents[site] + errors[site] * 8e-6
+        ready = 1.2 if (time % 100e-6) > 50e-6 or time > 399e-6 else 0.0
+        out = 2.6 - reading * 2e5
+        sel1, sel0 = (site >> 1) * 1.2, (site & 1) * 1.2
+        lines.append(f" {time:.7e} {out:.9f} 2.6 {ready} 0 {sel1} {sel0} "
+                     + " ".join(f"{current:.6e}" for current in currents))
+    (folder / "scan.dat").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("errors", [(0.01, -0.02, 0.005, 0.0), (0.0, 0.005, -0.02, 0.01)])
+def test_scan_reports_the_largest_error_of_any_site(tmp_path, errors):
+    scan_table(tmp_path, errors)
+    code, values = figures("scan", tmp_path)
+    assert code == 0, values
+    assert values["error_fs_pct"] == pytest.approx(2.0, rel=1e-3)
+    for site in range(4):
+        assert values[f"we{site + 1}_error_pct"] == pytest.approx(100 * errors[site], abs=1e-3)

@@ -1,0 +1,305 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {NMOS-input folded cascode driving the CE sink} -300 -300 0 0 0.4 0.4 {}
+C {iopin.sym} -300 -240 0 0 {name=p1 lab=avdd}
+C {iopin.sym} -300 -200 0 0 {name=p2 lab=vss}
+C {ipin.sym} -300 -160 0 0 {name=p3 lab=vre}
+C {ipin.sym} -300 -120 0 0 {name=p4 lab=re}
+C {opin.sym} -300 -80 0 0 {name=p5 lab=ce}
+C {iopin.sym} -300 -40 0 0 {name=p6 lab=ib}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN1A
+l=4u
+w=40u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=fa}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=re}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=tail}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
+T {input pair, weak inversion, area for offset} 40 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MN1B
+l=4u
+w=40u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=fb}
+C {lab_pin.sym} 280 0 0 0 {name=l6 lab=vre}
+C {lab_pin.sym} 320 30 0 0 {name=l7 lab=tail}
+C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MNT
+l=4u
+w=8u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=tail}
+C {lab_pin.sym} 580 0 0 0 {name=l10 lab=ib}
+C {lab_pin.sym} 620 30 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
+T {2 uA tail, low saturation voltage} 640 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MNB
+l=4u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=ib}
+C {lab_pin.sym} 880 0 0 0 {name=l14 lab=ib}
+C {lab_pin.sym} 920 30 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 920 0 0 0 {name=l16 lab=vss}
+T {1 uA reference} 940 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MNP
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=vbp}
+C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=ib}
+C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=MNC
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=vcp}
+C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=ib}
+C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MPB
+l=8u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 330 0 0 {name=l25 lab=vbp}
+C {lab_pin.sym} -20 300 0 0 {name=l26 lab=vbp}
+C {lab_pin.sym} 20 270 0 0 {name=l27 lab=avdd}
+C {lab_pin.sym} 20 300 0 0 {name=l28 lab=avdd}
+T {0.5 uA branches} 40 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 300 0 0 {name=MPN
+l=8u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 330 0 0 {name=l29 lab=vcn}
+C {lab_pin.sym} 280 300 0 0 {name=l30 lab=vbp}
+C {lab_pin.sym} 320 270 0 0 {name=l31 lab=avdd}
+C {lab_pin.sym} 320 300 0 0 {name=l32 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 300 0 0 {name=MPCP
+l=8u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 330 0 0 {name=l33 lab=vcp}
+C {lab_pin.sym} 580 300 0 0 {name=l34 lab=vcp}
+C {lab_pin.sym} 620 270 0 0 {name=l35 lab=avdd}
+C {lab_pin.sym} 620 300 0 0 {name=l36 lab=avdd}
+T {cascode bias} 640 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 300 0 0 {name=MNCN
+l=12u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 270 0 0 {name=l37 lab=vcn}
+C {lab_pin.sym} 880 300 0 0 {name=l38 lab=vcn}
+C {lab_pin.sym} 920 330 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 920 300 0 0 {name=l40 lab=vss}
+T {cascode bias} 940 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 300 0 0 {name=MP1A
+l=8u
+w=6u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 330 0 0 {name=l41 lab=fa}
+C {lab_pin.sym} 1180 300 0 0 {name=l42 lab=vbp}
+C {lab_pin.sym} 1220 270 0 0 {name=l43 lab=avdd}
+C {lab_pin.sym} 1220 300 0 0 {name=l44 lab=avdd}
+T {1.5 uA fold sources} 1240 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 300 0 0 {name=MP1B
+l=8u
+w=6u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 330 0 0 {name=l45 lab=fb}
+C {lab_pin.sym} 1480 300 0 0 {name=l46 lab=vbp}
+C {lab_pin.sym} 1520 270 0 0 {name=l47 lab=avdd}
+C {lab_pin.sym} 1520 300 0 0 {name=l48 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MP2A
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 630 0 0 {name=l49 lab=da}
+C {lab_pin.sym} -20 600 0 0 {name=l50 lab=vcp}
+C {lab_pin.sym} 20 570 0 0 {name=l51 lab=fa}
+C {lab_pin.sym} 20 600 0 0 {name=l52 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 600 0 0 {name=MP2B
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 630 0 0 {name=l53 lab=g}
+C {lab_pin.sym} 280 600 0 0 {name=l54 lab=vcp}
+C {lab_pin.sym} 320 570 0 0 {name=l55 lab=fb}
+C {lab_pin.sym} 320 600 0 0 {name=l56 lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=MN4A
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 570 0 0 {name=l57 lab=da}
+C {lab_pin.sym} 580 600 0 0 {name=l58 lab=vcn}
+C {lab_pin.sym} 620 630 0 0 {name=l59 lab=na}
+C {lab_pin.sym} 620 600 0 0 {name=l60 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 600 0 0 {name=MN4B
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 570 0 0 {name=l61 lab=g}
+C {lab_pin.sym} 880 600 0 0 {name=l62 lab=vcn}
+C {lab_pin.sym} 920 630 0 0 {name=l63 lab=nb}
+C {lab_pin.sym} 920 600 0 0 {name=l64 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=MN3A
+l=8u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 570 0 0 {name=l65 lab=na}
+C {lab_pin.sym} 1180 600 0 0 {name=l66 lab=da}
+C {lab_pin.sym} 1220 630 0 0 {name=l67 lab=vss}
+C {lab_pin.sym} 1220 600 0 0 {name=l68 lab=vss}
+T {load mirror} 1240 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 600 0 0 {name=MN3B
+l=8u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 570 0 0 {name=l69 lab=nb}
+C {lab_pin.sym} 1480 600 0 0 {name=l70 lab=da}
+C {lab_pin.sym} 1520 630 0 0 {name=l71 lab=vss}
+C {lab_pin.sym} 1520 600 0 0 {name=l72 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=MNO
+l=2u
+w=20u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 870 0 0 {name=l73 lab=ce}
+C {lab_pin.sym} -20 900 0 0 {name=l74 lab=g}
+C {lab_pin.sym} 20 930 0 0 {name=l75 lab=vss}
+C {lab_pin.sym} 20 900 0 0 {name=l76 lab=vss}
+T {CE sink, saturated at 0.6 V and 38 uA at slow_cold} 40 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 900 0 0 {name=MPO
+l=8u
+w=16u
+ng=4
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 930 0 0 {name=l77 lab=ce}
+C {lab_pin.sym} 280 900 0 0 {name=l78 lab=vbp}
+C {lab_pin.sym} 320 870 0 0 {name=l79 lab=avdd}
+C {lab_pin.sym} 320 900 0 0 {name=l80 lab=avdd}
+T {standing current} 340 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 900 0 0 {name=CC
+model=cap_cmim
+w=25.8e-6
+l=25.8e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 600 870 0 0 {name=l81 lab=cz}
+C {lab_pin.sym} 600 930 0 0 {name=l82 lab=vss}
+T {1 pF, HF rolloff for large Rs} 640 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 900 900 0 0 {name=RZ
+w=0.5e-6
+l=24.6e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 900 870 0 0 {name=l83 lab=g}
+C {lab_pin.sym} 900 930 0 0 {name=l84 lab=cz}
+T {80k, zero near 2 MHz} 940 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 900 0 0 {name=CL
+model=cap_cmim
+w=100e-6
+l=100e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1200 870 0 0 {name=l85 lab=cl}
+C {lab_pin.sym} 1200 930 0 0 {name=l86 lab=vss}
+T {15 pF} 1240 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1500 900 0 0 {name=RL
+w=0.5e-6
+l=1235e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1500 870 0 0 {name=l87 lab=g}
+C {lab_pin.sym} 1500 930 0 0 {name=l88 lab=cl}
+T {4M, lag zero near 2.7 kHz} 1540 950 0 0 0.2 0.2 {}
