@@ -33,6 +33,7 @@ build/cosim/trim_sar: rtl/trim_sar.sv benches/cosim/trim_sar_cosim.sv
 	iverilog -g2012 -Wall -o $@ $^
 
 test: build
+	python3 -m pytest -q tests
 	signoff run $(CONFIG)
 
 clean:

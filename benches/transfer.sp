@@ -21,6 +21,9 @@ Xdut avdd 0 dvdd we1 we2 we3 we4 ce re vre vwe vpark vtop vcal ical ibias out cm
 + con1 con2 con3 con4 conc park1 park2 park3 park4 parkc sink potentiostat
 Cout out 0 5p
 
+* in hold the sleeping core leaves nodes that only leakage defines, which stalls the DC sweep
+.option rshunt=1e12
+
 .control
 set num_threads=1
 set wr_singlescale

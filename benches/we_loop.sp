@@ -29,34 +29,38 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* the calibration site runs once, its parked neighbours at 1k, 10n, 100k, 1 uA
 foreach sitev 1 0
-  foreach rsv 100 1k 10k
-    foreach cdlv 10n 100n 1u
-      foreach rctv 100k 1meg
-        foreach iv 0.1 1 8
-          * the calibration site runs once, its parked neighbours at 1k, 10n, 100k, 1 uA
-          let skip = 0
-          if $sitev = 0
-            let skip = ($rsv <> 1k) | ($cdlv <> 10n) | ($rctv <> 100k) | ($iv <> 1)
-          end
-          if skip = 0
-            alterparam site = $sitev
-            alterparam rs = $rsv
-            alterparam cdl = $cdlv
-            alterparam rct = $rctv
-            alterparam ictl = $iv
-            reset
-            ac dec 20 10 1g
-
-            let loop = -v(sense) / v(sense_amp)
-            wrdata loop_site$sitev-rs$rsv-cdl$cdlv-rct$rctv-i$iv.dat loop
-            destroy all
-          end
+  if $sitev = 0
+    set rs_list = ( 1k )
+    set cdl_list = ( 10n )
+    set rct_list = ( 100k )
+    set i_list = ( 1 )
+  else
+    set rs_list = ( 100 1k 10k )
+    set cdl_list = ( 10n 100n 1u )
+    set rct_list = ( 100k 1meg )
+    set i_list = ( 0.1 1 8 )
+  end
+  foreach rsv $rs_list
+    foreach cdlv $cdl_list
+      foreach rctv $rct_list
+        foreach iv $i_list
+          alterparam site = $sitev
+          alterparam rs = $rsv
+          alterparam cdl = $cdlv
+          alterparam rct = $rctv
+          alterparam ictl = $iv
+          reset
+          ac dec 20 1m 1g
+          let loop = -v(sense) / v(sense_amp)
+          set table = loop_site{$sitev}_rs{$rsv}_cdl{$cdlv}_rct{$rctv}_i{$iv}u.dat
+          wrdata $table loop
+          destroy all
         end
       end
     end
   end
 end
-
 .endc
 .end

@@ -47,3 +47,13 @@ is now in the sources.
        100 ns print step forced 55,000 points over 5.4 ms.
      - A 1 us print step with a 5 us maximum step. The run takes under a minute with the
        same figures within 0.1 %.
+   * - The first ``we_loop`` run judged a single cell case and reported 95 degrees.
+     - ngspice's ``wrdata`` takes its file name without variable substitution, so every
+       case overwrote one table.
+     - The name is built with ``set`` first, and the post script fails unless it finds all
+       55 case tables.
+   * - The ``transfer`` DC sweep in hold fell back to a transient operating point at every
+       step at slow_cold and ran for minutes.
+     - With the core asleep, several nodes of the trim mirror and the WE amplifier are
+       defined only by leakage.
+     - The deck sets ``rshunt`` to 1 TOhm, which adds at most a few pA at any node.

@@ -153,9 +153,9 @@ def test_garbled_and_missing_tables_fail(tmp_path):
 
 # post scripts on whole run folders
 
-def figures(bench, folder):
+def figures(bench, folder, *options):
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "post" / "figures.py"),
-                             bench, str(folder)], capture_output=True, text=True)
+                             bench, *options, str(folder)], capture_output=True, text=True)
     values = {}
     for line in result.stdout.splitlines():
         if " = " in line:
@@ -182,6 +182,14 @@ def test_loop_picks_the_worst_case_in_either_order(tmp_path, order):
 
 def test_loop_without_tables_fails(tmp_path):
     code, values = figures("loop", tmp_path)
+    assert code != 0 and "phase_margin_deg" not in values
+
+
+def test_loop_with_a_missing_case_fails(tmp_path):
+    loop_table(tmp_path / "loop_a.dat", 1e5, 1e12)
+    loop_table(tmp_path / "loop_b.dat", 1e5, 1e12)
+    assert figures("loop", tmp_path, "--cases", "2")[0] == 0
+    code, values = figures("loop", tmp_path, "--cases", "3")
     assert code != 0 and "phase_margin_deg" not in values
 
 

@@ -61,7 +61,7 @@ C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=ib}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=ib}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=vss}
-T {1 uA reference} 940 50 0 0 0.2 0.2 {}
+T {1 uA reference, low saturation voltage for the tail} 940 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MNP
 l=4u
 w=2u
@@ -260,7 +260,7 @@ C {lab_pin.sym} 320 930 0 0 {name=l77 lab=ce}
 C {lab_pin.sym} 280 900 0 0 {name=l78 lab=vbp}
 C {lab_pin.sym} 320 870 0 0 {name=l79 lab=avdd}
 C {lab_pin.sym} 320 900 0 0 {name=l80 lab=avdd}
-T {standing current} 340 950 0 0 0.2 0.2 {}
+T {4 uA standing current} 340 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 900 0 0 {name=CC
 model=cap_cmim
 w=25.8e-6
@@ -269,7 +269,7 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 600 870 0 0 {name=l81 lab=cz}
 C {lab_pin.sym} 600 930 0 0 {name=l82 lab=vss}
-T {1 pF, HF rolloff for large Rs} 640 950 0 0 0.2 0.2 {}
+T {1 pF with RZ rolls off the loop above 1 MHz for large Rs} 640 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 900 900 0 0 {name=RZ
 w=0.5e-6
 l=24.6e-6
@@ -290,7 +290,7 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 1200 870 0 0 {name=l85 lab=cl}
 C {lab_pin.sym} 1200 930 0 0 {name=l86 lab=vss}
-T {15 pF} 1240 950 0 0 0.2 0.2 {}
+T {15 pF lag} 1240 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1500 900 0 0 {name=RL
 w=0.5e-6
 l=1235e-6
@@ -302,4 +302,4 @@ m=1
 }
 C {lab_pin.sym} 1500 870 0 0 {name=l87 lab=g}
 C {lab_pin.sym} 1500 930 0 0 {name=l88 lab=cl}
-T {4M, lag zero near 2.7 kHz} 1540 950 0 0 0.2 0.2 {}
+T {4M, lag zero near 2.7 kHz keeps the full DC gain} 1540 950 0 0 0.2 0.2 {}

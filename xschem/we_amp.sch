@@ -14,8 +14,8 @@ C {iopin.sym} -300 -80 0 0 {name=p6 lab=ib}
 C {ipin.sym} -300 -40 0 0 {name=p7 lab=en}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MP1A
 l=3u
-w=64u
-ng=4
+w=96u
+ng=8
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -27,8 +27,8 @@ C {lab_pin.sym} 20 0 0 0 {name=l4 lab=tail}
 T {input pair, weak inversion, area for offset} 40 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MP1B
 l=3u
-w=64u
-ng=4
+w=96u
+ng=8
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -86,10 +86,10 @@ C {lab_pin.sym} 1520 30 0 0 {name=l21 lab=vcp}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=vcp}
 C {lab_pin.sym} 1520 -30 0 0 {name=l23 lab=avdd}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=avdd}
-T {cascode bias, weak diode for headroom of MP3} 1540 50 0 0 0.2 0.2 {}
+T {cascode bias, long diode leaves MP3 about 0.3 V} 1540 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MNB
-l=8u
-w=2u
+l=16u
+w=4u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -101,8 +101,8 @@ C {lab_pin.sym} 20 330 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l28 lab=vss}
 T {1 uA reference} 40 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 300 0 0 {name=MN1A
-l=8u
-w=10u
+l=16u
+w=20u
 ng=5
 m=1
 model=sg13_hv_nmos
@@ -114,8 +114,8 @@ C {lab_pin.sym} 320 330 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 320 300 0 0 {name=l32 lab=vss}
 T {5 uA fold sinks, long for offset} 340 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {name=MN1B
-l=8u
-w=10u
+l=16u
+w=20u
 ng=5
 m=1
 model=sg13_hv_nmos
@@ -126,8 +126,8 @@ C {lab_pin.sym} 580 300 0 0 {name=l34 lab=ib}
 C {lab_pin.sym} 620 330 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 620 300 0 0 {name=l36 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 300 0 0 {name=MNP
-l=8u
-w=1u
+l=16u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -138,8 +138,8 @@ C {lab_pin.sym} 880 300 0 0 {name=l38 lab=ib}
 C {lab_pin.sym} 920 330 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 920 300 0 0 {name=l40 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 300 0 0 {name=MNC
-l=8u
-w=1u
+l=16u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -186,7 +186,6 @@ C {lab_pin.sym} 320 570 0 0 {name=l53 lab=out}
 C {lab_pin.sym} 280 600 0 0 {name=l54 lab=vcn}
 C {lab_pin.sym} 320 630 0 0 {name=l55 lab=fb}
 C {lab_pin.sym} 320 600 0 0 {name=l56 lab=vss}
-T {length sets the gain} 340 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 600 0 0 {name=MP3A
 l=4u
 w=8u
@@ -273,7 +272,7 @@ C {lab_pin.sym} 620 870 0 0 {name=l81 lab=ib}
 C {lab_pin.sym} 580 900 0 0 {name=l82 lab=enb}
 C {lab_pin.sym} 620 930 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 620 900 0 0 {name=l84 lab=vss}
-T {off state, bias to vss} 640 950 0 0 0.2 0.2 {}
+T {off state, bias pulled to vss} 640 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 900 0 0 {name=MPSW1
 l=0.5u
 w=2u
@@ -286,7 +285,7 @@ C {lab_pin.sym} 920 930 0 0 {name=l85 lab=out}
 C {lab_pin.sym} 880 900 0 0 {name=l86 lab=en}
 C {lab_pin.sym} 920 870 0 0 {name=l87 lab=avdd}
 C {lab_pin.sym} 920 900 0 0 {name=l88 lab=avdd}
-T {off state, pass pair off} 940 950 0 0 0.2 0.2 {}
+T {off state, pass pair gates to avdd} 940 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 900 0 0 {name=MPSW2
 l=0.5u
 w=1u
@@ -301,7 +300,7 @@ C {lab_pin.sym} 1220 870 0 0 {name=l91 lab=avdd}
 C {lab_pin.sym} 1220 900 0 0 {name=l92 lab=avdd}
 C {sg13g2_pr/rhigh.sym} 1500 900 0 0 {name=RL
 w=0.5e-6
-l=4940e-6
+l=4300e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -310,19 +309,19 @@ m=1
 }
 C {lab_pin.sym} 1500 870 0 0 {name=l93 lab=out}
 C {lab_pin.sym} 1500 930 0 0 {name=l94 lab=vcp}
-T {12M to vcp holds the gain near 60 dB, so the loop crosses with the amplifier still flat for small Rs and low current} 1540 950 0 0 0.2 0.2 {}
+T {14M to vcp holds the gain near 58 dB, so the loop crosses with the amplifier still flat for small Rs and low current} 1540 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CC
 model=cap_cmim
-w=14.1e-6
-l=14.1e-6
+w=16.3e-6
+l=16.3e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 0 {name=l95 lab=cz}
 C {lab_pin.sym} 0 1230 0 0 {name=l96 lab=avdd}
-T {0.5 pF, HF rolloff for large Rs} 40 1250 0 0 0.2 0.2 {}
+T {0.4 pF with RZ rolls off the loop above 1 MHz for large Rs} 40 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 1200 0 0 {name=RZ
 w=0.5e-6
-l=31e-6
+l=24.6e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -331,4 +330,4 @@ m=1
 }
 C {lab_pin.sym} 300 1170 0 0 {name=l97 lab=out}
 C {lab_pin.sym} 300 1230 0 0 {name=l98 lab=cz}
-T {80k, zero near 4 MHz} 340 1250 0 0 0.2 0.2 {}
+T {80k, zero near 5 MHz for phase at large Rs} 340 1250 0 0 0.2 0.2 {}

@@ -18,6 +18,7 @@ Xpass avdd gate force copy pass_mirror
 Vinjw vp sense dc 0 ac 0
 Rsense1 we1 sense 1k
 Rforce1 we1 force 1k
+* 1e12 stands for an open switch
 Rsensec ical sense 1e12
 Rforcec ical force 1e12
 Rpark1 we1 park 1e12
@@ -80,22 +81,12 @@ foreach rs 100 1000 10000
   foreach rct 1e5 1e6
    foreach isen 1e-7 1e-6 8e-6
     alter Rce = $rs
-    alter Rs1 = $rs
-    alter Rs2 = $rs
-    alter Rs3 = $rs
-    alter Rs4 = $rs
-    alter Cdl1 = $cdl
-    alter Cdl2 = $cdl
-    alter Cdl3 = $cdl
-    alter Cdl4 = $cdl
-    alter Rct1 = $rct
-    alter Rct2 = $rct
-    alter Rct3 = $rct
-    alter Rct4 = $rct
-    alter @Isen1[dc] = $isen
-    alter @Isen2[dc] = $isen
-    alter @Isen3[dc] = $isen
-    alter @Isen4[dc] = $isen
+    foreach k 1 2 3 4
+     alter Rs$k = $rs
+     alter Cdl$k = $cdl
+     alter Rct$k = $rct
+     alter @Isen$k[dc] = $isen
+    end
     op
     echo "op rs=$rs cdl=$cdl rct=$rct isen=$isen gate=$&v(gate) ce=$&v(ce)"
 
@@ -155,7 +146,14 @@ print we_pm_deg we_ugf_at_worst ce_pm_deg ce_ugf_at_worst
 echo "we worst case: $we_case"
 echo "ce worst case: $ce_case"
 
-* calibration site selected, every cell site parked
+* calibration site selected, every cell site parked at a middle case
+foreach k 1 2 3 4
+ alter Rs$k = 1k
+ alter Cdl$k = 100n
+ alter Rct$k = 1meg
+ alter @Isen$k[dc] = 1u
+end
+alter Rce = 1k
 alter Rsense1 = 1e12
 alter Rforce1 = 1e12
 alter Rpark1 = 100

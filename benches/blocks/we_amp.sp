@@ -49,12 +49,12 @@ meas dc gain_db_at_1v2 find gain_db when v(out)=1.2
 meas dc gain_db_at_1v8 find gain_db when v(out)=1.8
 meas dc gain_db_at_2v4 find gain_db when v(out)=2.4
 
-* disabled
+* disabled, current taken from a transient because the off state leaves nodes floating
 alter Ven dc=0
 alter Iib dc=0
-op
-let idd_off_na = -i(Vsupply)*1e9
-let out_off = v(out)
-print idd_off_na out_off
+tran 1u 200u
+let isupply = -i(Vsupply)*1e9
+meas tran idd_off_na avg isupply from=150u to=200u
+meas tran out_off find v(out) at=200u
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Post scripts of the benches: python3 benches/post/figures.py BENCH [FOLDER].
+"""Post scripts of the benches: python3 benches/post/figures.py BENCH [--cases N] [FOLDER].
 
 Each reads the tables that its deck wrote into the run folder ($SIGNOFF_DIR) and prints
 its figures as `name = value`.
@@ -24,11 +24,13 @@ def show(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def loop(folder):
+def loop(folder, cases=None):
     """Worst phase margin over the loop_*.dat tables, one table a cell case."""
     tables = sorted(folder.glob("loop_*.dat"))
     if not tables:
         raise MeasureError("no loop tables")
+    if cases is not None and len(tables) != cases:
+        raise MeasureError(f"{len(tables)} loop tables, {cases} expected")
     worst = None
     for path in tables:
         table = read_table(path)
@@ -146,17 +148,30 @@ BENCHES = {"loop": loop, "transfer": transfer, "noise": noise, "powerup": poweru
 
 
 def main(arguments):
-    if len(arguments) not in (2, 3) or arguments[1] not in BENCHES:
-        print(f"usage: figures.py {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+    words = list(arguments[1:])
+    cases = None
+    if "--cases" in words:
+        at = words.index("--cases")
+        try:
+            cases = int(words[at + 1])
+        except (IndexError, ValueError):
+            words = []
+        else:
+            del words[at:at + 2]
+    if len(words) not in (1, 2) or words[0] not in BENCHES or (cases and words[0] != "loop"):
+        print(f"usage: figures.py {{{','.join(BENCHES)}}} [--cases N] [FOLDER]", file=sys.stderr)
         return 2
-    folder = Path(arguments[2] if len(arguments) == 3 else os.environ.get("SIGNOFF_DIR", ""))
+    folder = Path(words[1] if len(words) == 2 else os.environ.get("SIGNOFF_DIR", ""))
     if not folder.is_dir():
         print(f"figures.py: no run folder {folder}", file=sys.stderr)
         return 2
     try:
-        BENCHES[arguments[1]](folder)
+        if cases is not None:
+            BENCHES[words[0]](folder, cases)
+        else:
+            BENCHES[words[0]](folder)
     except MeasureError as error:
-        print(f"figures.py {arguments[1]}: {error}", file=sys.stderr)
+        print(f"figures.py {words[0]}: {error}", file=sys.stderr)
         return 1
     return 0
 

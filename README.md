@@ -1,0 +1,119 @@
+# letread-potentiostat
+
+A current-mode potentiostat for wearable and implantable metabolite sensors on IHP SG13G2.
+It holds four working electrodes (WE) at 1.65 V against a shared reference electrode (RE) at
+1.0 V, a cell potential of 650 mV, and reads the oxidation current of one WE at a time, from
+0.1 to 8 uA, into a 200 kOhm transimpedance. Its gain calibrates itself at every release of
+power-down, so a duty-cycled sensor chip can sleep between samples and still read true
+currents.
+
+The selected WE is regulated by the WE amplifier through a PMOS pass pair, which is also the
+input of a unity PMOS mirror. The copy is mirrored again by an NMOS mirror whose output leg
+is a 6-bit trim array, and the trimmed current flows through an rhigh resistor from `vtop`,
+so `out = vtop - I * 200 kOhm`. The control amplifier drives the counter electrode (CE) and
+holds RE at `vre`. Unselected WEs, and the calibration site `ical` when it is not in use, are
+parked on `vpark`. At every wake-up the start-up logic steers the bench's 4 uA at `ical`
+through the multiplexer and searches the trim code with a StrongARM comparator against
+`vcal`.
+
+```
+   vre -->[ctrl_amp]--> ce --------+   bench cell: four Randles sites
+    re <---------------------------+   on one solution node
+                                   |
+ we1..we4, ical <--[we_mux]-- force bus --[pass_mirror]<-- we_amp <-- vwe
+                      |------ sense bus ------------------------^
+                      +-- park --> vpark          | copy
+                                          [trim_mirror] 6-bit legs, half leg
+                                                  |
+                    vtop --[out_res 200k]-- out --+--> [strongarm] <-- vcal
+                                                           |
+                            trim_sar (1.2 V logic) <-------+  code, mux, power-down
+                                    |
+                              [level_up] x 21 --> every analog control
+```
+
+## Results
+
+All figures come from the schematic netlists (xschem leaf cells, hand-written levels above)
+with the start-up logic in `d_cosim` where the bench runs it. Each names the bench and corner
+that made it, run by `signoff sim signoff/potentiostat.toml BENCH --corner C --samples 0`.
+The whole set, with corners and mismatch samples, is in the CI log of `make test`.
+
+| figure | limit | value | run |
+|---|---|---|---|
+| WE-to-RE potential, lowest and highest, every WE | 642 to 658 mV | RESULT_WE | `transfer`, tt, schematic |
+| linearity, 0.1 to 8 uA | at most 0.5 % FS | RESULT_LIN | `transfer`, tt, schematic |
+| input-referred noise at 1 Hz, 4 uA (.noise estimate) | at most 100 pA/rtHz | RESULT_NOISE | `noise`, tt, schematic |
+| gain error before the search (kept code, `ical`) | printed | RESULT_UNTRIM | `wake`, tt, schematic |
+| gain error after the search, 4 uA on WE1 | within 2 % | RESULT_GAIN | `wake`, tt, schematic |
+| release to a reading within 1 % | at most 300 us | RESULT_SETTLE | `wake`, tt, schematic |
+| final trim code | | RESULT_CODE | `wake`, tt, schematic |
+| WE loop phase margin, whole cell grid | at least 45 deg | RESULT_WEPM | `we_loop`, tt, schematic |
+| control loop phase margin, whole cell grid | at least 45 deg | RESULT_CEPM | `ce_loop`, tt, schematic |
+| RE settling after a supply ramp | at most 1000 us | RESULT_PUP | `powerup`, tt, schematic |
+| power, active and hold, zero sensor current | 150 and 60 uW | RESULT_POWER | `power`, tt, schematic |
+| largest reading error, WE1 to WE4 at 1, 2, 4, 8 uA | at most 2.5 % FS | RESULT_SCAN | `scan`, tt, schematic |
+
+Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`.
+
+## Use
+
+Two commands do all the set-up:
+
+| command | what it does |
+|---|---|
+| `make` | netlists the cells, compiles the start-up logic and runs the `wake` bench at typical, printing its figures |
+| `make test` | the CI job: the measurement tests, then `signoff run signoff/potentiostat.toml` over every corner and sample |
+
+The project needs these tools on the path: the `signoff` command (the project's sign-off; its
+last line is the verdict, and only `SIGNOFF PASS` is signed off), ngspice 45 with XSPICE and
+its Icarus Verilog bridge (`ivlng`), Icarus Verilog, xschem, the IHP SG13G2 kit under
+`$PDK_ROOT/ihp-sg13g2`, and Python 3 with NumPy and pytest. `.ci/run` checks for each tool and
+installs the Python packages.
+
+## Ports
+
+| port | type | value | use |
+|---|---|---|---|
+| avdd, vss | supply | 3.0 to 3.6 V | analog |
+| dvdd | supply | 1.08 to 1.32 V | logic and shifter inputs |
+| we1 to we4 | analog | 1.65 V | working electrodes |
+| ce, re | analog | | counter drive, reference sense |
+| vre, vwe | reference | 1.000 V, 1.650 V | set points, no current |
+| vpark | reference | 1.650 V | park line, same bench reference as `vwe` on its own wire |
+| vtop, vcal | reference | 2.600 V, 1.800 V | resistor top, trim threshold |
+| ical | analog | 4 uA sunk by the bench | calibration site |
+| ibias | analog | 2 uA into the IP | bias |
+| out | analog | vtop - I * 200 kOhm | reading, 5 pF external load |
+| clk, rst_n | logic | 100 kHz | from the bench |
+| pd | logic | 1 = hold | power-down request |
+| sel[1:0] | logic | | WE read after calibration |
+| ready, code[5:0] | logic | | reading valid, kept trim code |
+
+## Wake-up sequence
+
+When `pd` falls, the release passes a two-stage synchroniser. The logic then enables the
+core with `ical` moved from the park line to the buses, break before make, and waits four
+cycles. It decides one trim bit every two cycles from the MSB down. A trial bit is set on a
+rising edge and the comparator is strobed on the falling edge of the next cycle, 15 us
+later. During the search the half-unit leg is off, so the search finds the largest code whose
+gain is still low, and every reading afterwards runs with the half leg on, which puts the
+gain within half a step of the ideal. `out` above `vcal` means the gain is low, so the bit is
+kept. Then `ical` is parked, the selected WE joins the buses, a 1 uA sink pulls on the force
+bus for three cycles, and `ready` rises five cycles after the switch-over began. A change of
+`sel` is synchronised and switched the same way. `ready` falls at once, without waiting for
+the synchroniser, when `pd` rises or `sel` differs from the electrode now connected. The
+kept code stays in the logic through hold and is replaced only when a search completes.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `xschem/` | leaf cells, one schematic each |
+| `spice/` | the levels above: `readout_core`, `frontend` and `potentiostat` |
+| `rtl/` | start-up logic `trim_sar` |
+| `benches/` | ngspice decks, the bench cell, the `d_cosim` bridge and the post scripts |
+| `benches/blocks/` | block benches of the leaf cells, run while designing |
+| `signoff/` | the sign-off configuration, the copy of the locked limits, and `pending` |
+| `tests/` | tests of the measurement code |
+| `doc/` | design review table and design failures |
