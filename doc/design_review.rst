@@ -36,7 +36,9 @@ Findings
      - Changed again by C2: the half-unit leg is off during the search and on during every
        reading, so the reading sits within half a step of the ideal gain.
      - ``wake.gain_error_pct`` (row ``gain_calibrated``) at every corner with 8 mismatch
-       samples. A logic bench that sweeps the true gain across every code is not built yet.
+       samples; ``tests/cases/trim_sar_tb.sv`` sweeps the ideal code from 0.5 to 63 in
+       steps of 0.7 against an ideal comparator and checks that every reading lies within
+       half a step.
    * - R3
      - One bit per cycle strobes 5 us after the trial while ``out`` settles with up to
        2.9 us, so a bit is dropped.
@@ -89,7 +91,8 @@ Findings
      - A class-A CE output sources only its standing current, so RE recovers slowly at
        power-up.
      - minor
-     - See the ``ctrl_amp`` output stage.
+     - Not built. The CE output stays class A, with a 4 uA standing current, twice the
+       plan's.
      - ``powerup`` with references first and with supplies first (row ``startup``).
    * - R11
      - The top of the trim range is thin at fast_hot.
@@ -113,28 +116,79 @@ Findings
        so the first readings of a slow site are wrong, and the WE ammeter counts the
        charging current as true current.
      - serious
-     - The logic has a ``SETTLE_CYCLES`` parameter that delays ``ready``. A ``scan`` at
-       1 uF judged against the faradaic branch is not built yet.
-     - Listed as pending.
+     - The logic has a ``SETTLE_CYCLES`` parameter that delays ``ready``. Whether the
+       default must cover the slowest cell, and a ``scan`` at 1 uF judged against the
+       faradaic branch, are still open.
+     - Listed as pending (``scan_slow_site``).
    * - C2
      - A half-unit leg on during the search keeps a bit when the gain at code + 1/2 is low,
        so the result is 0.5 to 1.5 steps low.
      - serious
      - The half-unit leg is off during the search, which then finds floor(ideal), and on
        during readings.
-     - ``wake.gain_error_pct`` at every corner with samples.
+     - ``wake.gain_error_pct`` at every corner with samples, and the sweep in
+       ``tests/cases/trim_sar_tb.sv``.
    * - C3
      - After a change of ``sel`` the synchroniser keeps ``ready`` high for the old
        electrode for up to two cycles.
      - serious
      - ``ready`` is gated combinationally with ``pd`` low and ``sel`` equal to the
        electrode now connected.
-     - ``scan`` checks ``ready`` at each reading; a logic bench case is not built yet.
+     - ``scan`` checks ``ready`` at each reading; ``tests/cases/trim_sar_tb.sv`` checks
+       that ``ready`` is low 1 ns after ``sel`` or ``pd`` changes.
    * - C4
      - Parked electrodes can leave the 650 mV +/- 8 mV window, because the rows covered
        only the selected WE.
      - serious
      - ``we_min_mv`` and ``we_max_mv`` are the worst of all four WEs, selected, parked and
-       in hold. The park switch is sized for at most 100 Ohm at slow_cold, which keeps its
-       drop under 1 mV at 8 uA.
+       in hold. Park path budget at 8 uA per site: ``vpark`` bench wire 36 uA through
+       100 Ohm (3.6 mV), ``ctrl_amp`` error 3 mV, which leaves 1.4 mV, or 175 Ohm, for the
+       park switch. It is sized for at most 100 Ohm at slow_cold (84 Ohm in the ``we_mux``
+       block bench, 0.7 mV).
      - ``transfer`` (rows ``we_potential_low`` and ``we_potential_high``).
+
+Review of the first cut
+-----------------------
+
+The changes that the first cut made to the plan (the rounding of C2, the combinational
+``ready`` of C3, a two-stage release synchroniser, the WE amplifier held near 58 dB by a
+13.9 MOhm output load instead of a 30 kHz pole, a class-A CE output with a lag branch) were
+reviewed by reading and hand arithmetic against the specification, by a reviewer with no
+part in them. It found no serious fault. Its minor findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - Every break left the switched site undriven for a whole cycle, so an 8 uA, 10 nF site
+       fell 8 mV and, at Rs 10 kOhm, read 6.7 % low when ``ready`` rose.
+     - Switches now open on the falling edge ahead of the make, so a site floats for
+       5 us.
+     - ``wake`` and ``scan``; the switch checks of ``tests/cases/trim_sar_tb.sv``. A
+       sub-microsecond non-overlap in the analog path is not built.
+   * - F2
+     - The untrimmed gain was read with the half leg on, 0.65 % high at code 23.
+     - The half leg is off during the wake phase, so the untrimmed reading is at code 23
+       exactly.
+     - ``wake.gain_error_untrimmed_pct``.
+   * - F3
+     - A ``sel`` change during the switch-over could leave ``ready`` low if the read state
+       detected edges.
+     - Already handled: the read state compares the synchronised ``sel`` with the
+       connected electrode as a level.
+     - ``tests/cases/trim_sar_tb.sv``.
+   * - F4
+     - The force-bus sink, as worded, was a PMOS copy that sources current.
+     - Wrong as built: ``isink`` is an NMOS mirror output that sinks 1 uA.
+     - The ``bias`` block bench.
+   * - F5
+     - Four 1 uF sites polarised from a supply ramp need far more than the class-A
+       standing current can lift, so RE can take milliseconds there.
+     - Not fixed; the specification's start-up row is on the 10 nF, 1 kOhm cell. A source
+       boost (R10) is still open.
+     - Listed as pending (``powerup_slow_cell``).

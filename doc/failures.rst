@@ -57,3 +57,20 @@ is now in the sources.
      - With the core asleep, several nodes of the trim mirror and the WE amplifier are
        defined only by leakage.
      - The deck sets ``rshunt`` to 1 TOhm, which adds at most a few pA at any node.
+   * - The WE loop failed with the planned compensation (an amplifier pole near 30 kHz and
+       a zero near 3 MHz): 29 degrees at Rs 100 Ohm, Cdl 10 nF, 0.1 uA, and a crossing near
+       10 MHz with negative margin at Rs 10 kOhm.
+     - The pole needs about 0.1 pF at the amplifier output, but the pass-pair gates alone
+       load it with 0.37 pF. Without compensation the fold and mirror poles sit near the
+       crossing at large Rs, and at small Rs the loop crosses while both the site and the
+       amplifier integrate.
+     - A 13.9 MOhm rhigh load from the output to the cascode bias node holds the DC gain
+       near 58 dB, so the amplifier is flat where the small-Rs cases cross, and 0.4 pF in
+       series with 80 kOhm rolls the loop off above 1 MHz for large Rs.
+   * - A 10 pF, 10 MOhm lag branch on the WE amplifier left 26 degrees at Cdl 1 uF.
+     - The loop crossed near 300 Hz, inside the lag.
+     - Dropped in favour of the resistive load above.
+   * - The WE amplifier's offset was 3.1 mV at 3 sigma, and a larger load mirror cost
+       17 degrees of margin at Rs 10 kOhm.
+     - The input pair and fold sinks were too small; the larger mirror added a pole.
+     - Larger input pair (96 um / 3 um) and fold sinks; the load mirror kept its size.

@@ -2,9 +2,10 @@
 // Each release of power-down wakes the readout core on the calibration site, searches the
 // 6-bit trim code by successive approximation against the comparator (one bit every two
 // cycles, strobe on the falling edge of the second), then parks the calibration site and
-// connects the selected electrode break before make. `ready` marks a valid reading and
-// falls at once when `pd` or `sel` changes. The kept code survives hold and is only
-// replaced when a search completes.
+// connects the selected electrode break before make: switches open on the falling edge
+// before the rising edge that closes the new ones, so a site floats for half a cycle only.
+// `ready` marks a valid reading and falls at once when `pd` or `sel` changes. The kept
+// code survives hold and is only replaced when a search completes.
 
 `timescale 1ns / 1ps
 
@@ -77,124 +78,172 @@ module trim_sar #(
     logic [1:0]  target;
     logic        ready_q;
 
+    // switch states after the next make, and the switches to open half a cycle before it
+    logic [3:0]  con_q;
+    logic [3:0]  park_q;
+    logic        con_cal_q;
+    logic        park_cal_q;
+    logic [3:0]  break_con;
+    logic [3:0]  break_park;
+    logic        break_con_cal;
+    logic        break_park_cal;
+    logic [3:0]  open_con;
+    logic [3:0]  open_park;
+    logic        open_con_cal;
+    logic        open_park_cal;
+
     function automatic logic [3:0] onehot(input logic [1:0] index);
         onehot = 4'b0001 << index;
     endfunction
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state     <= HOLD;
-            count     <= '0;
-            bit_index <= '0;
-            phase     <= 1'b0;
-            trial     <= '0;
-            kept      <= RESET_CODE;
-            connected <= 2'd0;
-            target    <= 2'd0;
-            ready_q   <= 1'b0;
-            half      <= 1'b0;
-            en_core   <= 1'b0;
-            en_cmp    <= 1'b0;
-            con       <= 4'b0000;
-            park      <= 4'b1111;
-            con_cal   <= 1'b0;
-            park_cal  <= 1'b1;
-            sink      <= 1'b0;
-        end else if (pd_s && state != HOLD && state != SLEEP) begin
-            // break first: every bus switch opens, parking follows next cycle
-            state   <= SLEEP;
-            ready_q <= 1'b0;
-            con     <= 4'b0000;
-            con_cal <= 1'b0;
-            en_cmp  <= 1'b0;
-            sink    <= 1'b0;
+            state          <= HOLD;
+            count          <= '0;
+            bit_index      <= '0;
+            phase          <= 1'b0;
+            trial          <= '0;
+            kept           <= RESET_CODE;
+            connected      <= 2'd0;
+            target         <= 2'd0;
+            ready_q        <= 1'b0;
+            half           <= 1'b0;
+            en_core        <= 1'b0;
+            en_cmp         <= 1'b0;
+            sink           <= 1'b0;
+            con_q          <= 4'b0000;
+            park_q         <= 4'b1111;
+            con_cal_q      <= 1'b0;
+            park_cal_q     <= 1'b1;
+            break_con      <= 4'b0000;
+            break_park     <= 4'b0000;
+            break_con_cal  <= 1'b0;
+            break_park_cal <= 1'b0;
         end else begin
-            case (state)
-                HOLD: begin
-                    if (!pd_s) begin
-                        state    <= WAKE;
-                        count    <= '0;
-                        en_core  <= 1'b1;
-                        en_cmp   <= 1'b1;
-                        half     <= 1'b1;
-                        park_cal <= 1'b0;
-                    end
-                end
+            break_con      <= 4'b0000;
+            break_park     <= 4'b0000;
+            break_con_cal  <= 1'b0;
+            break_park_cal <= 1'b0;
 
-                // core settles on the calibration site at the kept code
-                WAKE: begin
-                    count   <= count + 1'b1;
-                    con_cal <= 1'b1;
-                    if (count == WAKE_CYCLES - 1) begin
-                        state     <= SEARCH;
-                        bit_index <= 3'd5;
-                        phase     <= 1'b0;
-                        trial     <= 6'b100000;
-                        half      <= 1'b0;
-                    end
-                end
-
-                // a kept bit means out stayed above vcal, so the gain is still low
-                SEARCH: begin
-                    phase <= ~phase;
-                    if (phase) begin
-                        trial[bit_index] <= cmp;
-                        if (bit_index == 3'd0) begin
-                            kept    <= {trial[5:1], cmp};
-                            state   <= SWITCH;
-                            count   <= '0;
-                            target  <= sel_s;
-                            half    <= 1'b1;
-                            en_cmp  <= 1'b0;
-                            con_cal <= 1'b0;
-                            park    <= park & ~onehot(sel_s);
-                        end else begin
-                            trial[bit_index - 1'b1] <= 1'b1;
-                            bit_index <= bit_index - 1'b1;
+            if (pd_s && state != HOLD && state != SLEEP) begin
+                state         <= SLEEP;
+                ready_q       <= 1'b0;
+                en_cmp        <= 1'b0;
+                sink          <= 1'b0;
+                break_con     <= 4'b1111;
+                break_con_cal <= 1'b1;
+            end else begin
+                case (state)
+                    HOLD: begin
+                        if (!pd_s) begin
+                            state          <= WAKE;
+                            count          <= '0;
+                            en_core        <= 1'b1;
+                            en_cmp         <= 1'b1;
+                            break_park_cal <= 1'b1;
                         end
                     end
-                end
 
-                // break happened on entry; make, sink, release, then ready
-                SWITCH: begin
-                    count <= count + 1'b1;
-                    if (count == 0) begin
-                        park      <= ~onehot(target);
-                        park_cal  <= 1'b1;
-                        con       <= onehot(target);
-                        connected <= target;
-                        sink      <= 1'b1;
+                    // core settles on the calibration site at the kept code, half leg off
+                    WAKE: begin
+                        count <= count + 1'b1;
+                        if (count == 0) begin
+                            park_cal_q <= 1'b0;
+                            con_cal_q  <= 1'b1;
+                        end
+                        if (count == WAKE_CYCLES - 1) begin
+                            state     <= SEARCH;
+                            bit_index <= 3'd5;
+                            phase     <= 1'b0;
+                            trial     <= 6'b100000;
+                        end
                     end
-                    if (count == 3) sink <= 1'b0;
-                    if (count == SWITCH_CYCLES - 1) begin
-                        state   <= READ;
-                        ready_q <= 1'b1;
+
+                    // a kept bit means out stayed above vcal, so the gain is still low
+                    SEARCH: begin
+                        phase <= ~phase;
+                        if (phase) begin
+                            trial[bit_index] <= cmp;
+                            if (bit_index == 3'd0) begin
+                                kept          <= {trial[5:1], cmp};
+                                state         <= SWITCH;
+                                count         <= '0;
+                                target        <= sel_s;
+                                en_cmp        <= 1'b0;
+                                break_con_cal <= 1'b1;
+                                break_park    <= onehot(sel_s);
+                            end else begin
+                                trial[bit_index - 1'b1] <= 1'b1;
+                                bit_index <= bit_index - 1'b1;
+                            end
+                        end
                     end
-                end
 
-                READ: begin
-                    if (sel_s != connected) begin
-                        state   <= SWITCH;
-                        count   <= '0;
-                        target  <= sel_s;
-                        ready_q <= 1'b0;
-                        con     <= 4'b0000;
-                        park    <= park & ~onehot(sel_s);
+                    // make, sink, release, then ready; readings run with the half leg on
+                    SWITCH: begin
+                        count <= count + 1'b1;
+                        if (count == 0) begin
+                            con_q      <= onehot(target);
+                            park_q     <= ~onehot(target);
+                            con_cal_q  <= 1'b0;
+                            park_cal_q <= 1'b1;
+                            connected  <= target;
+                            half       <= 1'b1;
+                            sink       <= 1'b1;
+                        end
+                        if (count == 3) sink <= 1'b0;
+                        if (count == SWITCH_CYCLES - 1) begin
+                            state   <= READ;
+                            ready_q <= 1'b1;
+                        end
                     end
-                end
 
-                SLEEP: begin
-                    state    <= HOLD;
-                    park     <= 4'b1111;
-                    park_cal <= 1'b1;
-                    en_core  <= 1'b0;
-                    half     <= 1'b0;
-                end
+                    READ: begin
+                        if (sel_s != connected) begin
+                            state      <= SWITCH;
+                            count      <= '0;
+                            target     <= sel_s;
+                            ready_q    <= 1'b0;
+                            break_con  <= 4'b1111;
+                            break_park <= onehot(sel_s);
+                        end
+                    end
 
-                default: state <= HOLD;
-            endcase
+                    SLEEP: begin
+                        state      <= HOLD;
+                        con_q      <= 4'b0000;
+                        con_cal_q  <= 1'b0;
+                        park_q     <= 4'b1111;
+                        park_cal_q <= 1'b1;
+                        en_core    <= 1'b0;
+                        half       <= 1'b0;
+                    end
+
+                    default: state <= HOLD;
+                endcase
+            end
         end
     end
+
+    // switches open on the falling edge ahead of the make
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            open_con      <= 4'b0000;
+            open_park     <= 4'b0000;
+            open_con_cal  <= 1'b0;
+            open_park_cal <= 1'b0;
+        end else begin
+            open_con      <= break_con;
+            open_park     <= break_park;
+            open_con_cal  <= break_con_cal;
+            open_park_cal <= break_park_cal;
+        end
+    end
+
+    assign con      = con_q & ~open_con;
+    assign park     = park_q & ~open_park;
+    assign con_cal  = con_cal_q & ~open_con_cal;
+    assign park_cal = park_cal_q & ~open_park_cal;
 
     // comparator strobe, launched on the falling edge in the second cycle of a bit
     always_ff @(negedge clk or negedge rst_n) begin

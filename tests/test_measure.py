@@ -242,3 +242,50 @@ def test_scan_reports_the_largest_error_of_any_site(tmp_path, errors):
     assert values["error_fs_pct"] == pytest.approx(2.0, rel=1e-3)
     for site in range(4):
         assert values[f"we{site + 1}_error_pct"] == pytest.approx(100 * errors[site], abs=1e-3)
+
+
+def wake_table(folder, gain, settle_tau):
+    """Release at 10 us, six strobes, ready at 250 us, out settling to the given gain."""
+    names = ["time", "out", "vtop", "vcal", "ical", "pd", "half", "strobe", "ready"]
+    names += [f"code{bit}" for bit in (5, 4, 3, 2, 1, 0)] + ["we1_i", "ical_i"]
+    lines = [" " + " ".join(names)]
+    strobe_times = [10e-6 + 55e-6 + 20e-6 * number for number in range(6)]
+    for step in range(4001):
+        time = step * 0.1e-6
+        if time < 40e-6:
+            drop = 0.0
+        elif time < 200e-6:
+            drop = 0.8 * 1.05
+        else:
+            drop = 0.8 * gain * (1 - 0.5 * math.exp(-(time - 200e-6) / settle_tau))
+        strobe = 1.2 if any(start <= time < start + 10e-6 for start in strobe_times) else 0.0
+        row = [time, 2.6 - drop, 2.6, 1.8, 1.65, 1.2 if time < 10e-6 else 0.0, 0.0, strobe,
+               1.2 if time >= 250e-6 else 0.0, 0, 1.2, 0, 1.2, 1.2, 1.2, 4e-6, 4e-6]
+        lines.append(" " + " ".join(f"{value:.9e}" for value in row))
+    (folder / "wake.dat").write_text("\n".join(lines) + "\n")
+
+
+def test_wake_figures(tmp_path):
+    wake_table(tmp_path, 1.01, 5e-6)
+    code, values = figures("wake", tmp_path)
+    assert code == 0
+    assert values["gain_error_pct"] == pytest.approx(1.0, abs=0.01)
+    assert values["gain_error_untrimmed_pct"] == pytest.approx(5.0, abs=0.01)
+    # the drop starts half low and must come within 1 % of final: 5 us * ln(50) after 200 us
+    assert values["settle_us"] == pytest.approx(190 + 5 * math.log(50), abs=0.5)
+    assert values["final_code"] == 23
+    assert values["ready_us"] == pytest.approx(240, abs=0.2)
+
+
+def test_wake_with_a_missing_strobe_fails(tmp_path):
+    wake_table(tmp_path, 1.0, 5e-6)
+    text = (tmp_path / "wake.dat").read_text().splitlines()
+    header = text[0].split()
+    column = header.index("strobe")
+    rows = [line.split() for line in text[1:]]
+    for row in rows:
+        if float(row[0]) > 150e-6:
+            row[column] = "0.0"
+    (tmp_path / "wake.dat").write_text("\n".join([text[0]] + [" " + " ".join(r) for r in rows]) + "\n")
+    code, values = figures("wake", tmp_path)
+    assert code != 0 and "gain_error_pct" not in values

@@ -18,6 +18,7 @@ from measure import (MeasureError, column, crossing, crossings, line_error_fs,  
 
 TRANSIMPEDANCE = 200e3
 FULL_SCALE = 8e-6
+STROBE_DELAY = 15e-6
 
 
 def show(name, value):
@@ -90,16 +91,17 @@ def wake(folder):
 
     drop = column(table, "vtop") - column(table, "out")
 
-    # untrimmed: the kept code on ical, just before the half leg drops for the search
-    search = crossing(time, column(table, "half"), logic_high, rising=False, after=release)
-    before = search - 200e-9
+    strobes = crossings(time, column(table, "strobe"), logic_high)
+    if len(strobes) != 6:
+        raise MeasureError(f"{len(strobes)} strobes, six expected")
+
+    # untrimmed: the kept code on ical, just before the MSB trial, which is set 15 us
+    # (one and a half cycles) ahead of the first strobe
+    before = strobes[0] - STROBE_DELAY - 200e-9
     untrimmed = value_at(time, drop, before) / (value_at(time, column(table, "ical_i"), before)
                                                * TRANSIMPEDANCE)
     show("gain_error_untrimmed_pct", 100 * (untrimmed - 1))
 
-    strobes = crossings(time, column(table, "strobe"), logic_high)
-    if len(strobes) != 6:
-        raise MeasureError(f"{len(strobes)} strobes, six expected")
     margin = column(table, "out") - column(table, "vcal")
     for number, moment in enumerate(strobes, 1):
         show(f"strobe{number}_mv", 1000 * value_at(time, margin, moment))
