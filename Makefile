@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/potentiostat.toml
 
-.PHONY: wake build netlists cosim test clean
+.PHONY: wake build netlists cosim test plots clean
 
 # the main job: one wake-up at typical
 wake: build
@@ -35,6 +35,10 @@ build/cosim/trim_sar: rtl/trim_sar.sv benches/cosim/trim_sar_cosim.sv
 test: build
 	python3 -m pytest -q tests
 	signoff run $(CONFIG)
+
+# README figure, from a fresh wake run at typical (needs matplotlib)
+plots: wake
+	python3 benches/post/plot_wake.py build/signoff/potentiostat.sim.wake/spec/wake/tt doc/wake_tt.png
 
 clean:
 	rm -rf build

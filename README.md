@@ -34,27 +34,41 @@ through the multiplexer and searches the trim code with a StrongARM comparator a
 
 ## Results
 
-All figures come from the schematic netlists (xschem leaf cells, hand-written levels above)
-with the start-up logic in `d_cosim` where the bench runs it. Each names the bench and corner
-that made it, run by `signoff sim signoff/potentiostat.toml BENCH --corner C --samples 0`.
-The whole set, with corners and mismatch samples, is in the CI log of `make test`.
+All figures come from the schematic netlists (xschem leaf cells, hand-written levels above),
+with the start-up logic in `d_cosim` where the bench runs it, from one run of
+`signoff run signoff/potentiostat.toml` (the CI job). The value is at tt; the range covers
+tt, slow_cold and fast_hot, and for the rows with mismatch samples also the 16 (`transfer`)
+or 8 (`wake`) fixed-seed samples at tt.
 
-| figure | limit | value | run |
-|---|---|---|---|
-| WE-to-RE potential, lowest and highest, every WE | 642 to 658 mV | RESULT_WE | `transfer`, tt, schematic |
-| linearity, 0.1 to 8 uA | at most 0.5 % FS | RESULT_LIN | `transfer`, tt, schematic |
-| input-referred noise at 1 Hz, 4 uA (.noise estimate) | at most 100 pA/rtHz | RESULT_NOISE | `noise`, tt, schematic |
-| gain error before the search (kept code, `ical`) | printed | RESULT_UNTRIM | `wake`, tt, schematic |
-| gain error after the search, 4 uA on WE1 | within 2 % | RESULT_GAIN | `wake`, tt, schematic |
-| release to a reading within 1 % | at most 300 us | RESULT_SETTLE | `wake`, tt, schematic |
-| final trim code | | RESULT_CODE | `wake`, tt, schematic |
-| WE loop phase margin, whole cell grid | at least 45 deg | RESULT_WEPM | `we_loop`, tt, schematic |
-| control loop phase margin, whole cell grid | at least 45 deg | RESULT_CEPM | `ce_loop`, tt, schematic |
-| RE settling after a supply ramp | at most 1000 us | RESULT_PUP | `powerup`, tt, schematic |
-| power, active and hold, zero sensor current | 150 and 60 uW | RESULT_POWER | `power`, tt, schematic |
-| largest reading error, WE1 to WE4 at 1, 2, 4, 8 uA | at most 2.5 % FS | RESULT_SCAN | `scan`, tt, schematic |
+| figure | limit | tt | all corners and samples | bench |
+|---|---|---|---|---|
+| WE-to-RE potential, lowest, every WE selected, parked and in hold | at least 642 mV | 646.4 mV | 644.2 mV | `transfer` |
+| WE-to-RE potential, highest | at most 658 mV | 649.9 mV | 651.8 mV | `transfer` |
+| linearity, 0.1 to 8 uA | at most 0.5 % FS | 0.002 % | 0.013 % | `transfer` |
+| input-referred noise at 1 Hz, 4 uA (.noise estimate) | at most 100 pA/rtHz | 69.3 | 69.5 | `noise` |
+| gain error before the search (code 23, `ical`) | printed | +0.62 % | -30.9 to +34.9 % | `wake` |
+| gain error after the search, 4 uA on WE1 | within 2 % | -0.52 % | -0.68 to +0.17 % | `wake` |
+| release to a reading within 1 % | at most 300 us | 244 us | 247 us | `wake` |
+| final trim code | | 22 | 3 (slow_cold) to 59 (fast_hot) | `wake` |
+| WE loop phase margin, whole cell grid | at least 45 deg | 51.3 deg | 48.3 deg | `we_loop` |
+| control loop phase margin, whole cell grid | at least 45 deg | 72.8 deg | 67.7 deg | `ce_loop` |
+| RE within 8 mV after a 100 us supply ramp | at most 1000 us | 305 us | 305 us | `powerup` |
+| power, reading, zero sensor current | at most 150 uW | 88.5 uW | tt only | `power` |
+| power in hold | at most 60 uW | 40.7 uW | tt only | `power` |
+| largest reading error, WE1 to WE4 at 1, 2, 4, 8 uA | at most 2.5 % FS | 0.27 % | 0.36 % | `scan` |
 
-Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`.
+The stretch goal of 40 pA/rtHz is missed (69.5 pA/rtHz). The model, the logic bench, the
+logic's flow and the layout are not built yet; they and every other open item are listed in
+`signoff/pending`.
+
+![wake at tt](doc/wake_tt.png)
+
+The wake at tt, from the schematic (`make plots`, which runs `benches/post/plot_wake.py` on
+the `wake` run). The release of `pd` is at 0 us. The core wakes on `ical` at code 23, the
+six strobes decide the code from the MSB down (`out - vcal` at the strobes: -98.7, +70.9,
+-11.9, +29.7, +8.9 and -1.5 mV, so the code ends at 22), and WE1 is switched in near 197 us.
+The reading is within 1 % of its final value 244 us after the release, and `ready` rises at
+237 us.
 
 ## Use
 
@@ -63,13 +77,13 @@ Two commands do all the set-up:
 | command | what it does |
 |---|---|
 | `make` | netlists the cells, compiles the start-up logic and runs the `wake` bench at typical, printing its figures |
-| `make test` | the CI job: the measurement tests, then `signoff run signoff/potentiostat.toml` over every corner and sample |
+| `make test` | the CI job: the tests of the measurement code and of `trim_sar`, then `signoff run signoff/potentiostat.toml` over every corner and sample |
 
 The project needs these tools on the path: the `signoff` command (the project's sign-off; its
 last line is the verdict, and only `SIGNOFF PASS` is signed off), ngspice 45 with XSPICE and
 its Icarus Verilog bridge (`ivlng`), Icarus Verilog, xschem, the IHP SG13G2 kit under
-`$PDK_ROOT/ihp-sg13g2`, and Python 3 with NumPy and pytest. `.ci/run` checks for each tool and
-installs the Python packages.
+`$PDK_ROOT/ihp-sg13g2`, and Python 3 with NumPy and pytest (matplotlib for `make plots` only).
+`.ci/run` checks for each tool and installs the Python packages.
 
 ## Ports
 
@@ -93,14 +107,16 @@ installs the Python packages.
 ## Wake-up sequence
 
 When `pd` falls, the release passes a two-stage synchroniser. The logic then enables the
-core with `ical` moved from the park line to the buses, break before make, and waits four
-cycles. It decides one trim bit every two cycles from the MSB down. A trial bit is set on a
+core with `ical` moved from the park line to the buses and waits four cycles, with the
+half-unit leg off, so the untrimmed gain can be read at the kept code. Every move of a site
+is break before make: its switches open on a falling clock edge and the new ones close on
+the next rising edge, so a site floats for 5 us. It decides one trim bit every two cycles from the MSB down. A trial bit is set on a
 rising edge and the comparator is strobed on the falling edge of the next cycle, 15 us
-later. During the search the half-unit leg is off, so the search finds the largest code whose
+later. During the search the half-unit leg stays off, so the search finds the largest code whose
 gain is still low, and every reading afterwards runs with the half leg on, which puts the
 gain within half a step of the ideal. `out` above `vcal` means the gain is low, so the bit is
 kept. Then `ical` is parked, the selected WE joins the buses, a 1 uA sink pulls on the force
-bus for three cycles, and `ready` rises five cycles after the switch-over began. A change of
+bus for three cycles, and `ready` rises four cycles after the make. A change of
 `sel` is synchronised and switched the same way. `ready` falls at once, without waiting for
 the synchroniser, when `pd` rises or `sel` differs from the electrode now connected. The
 kept code stays in the logic through hold and is replaced only when a search completes.
