@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/potentiostat.toml
 
-.PHONY: wake build netlists cosim test plots clean
+.PHONY: wake build netlists cosim test plots block clean
 
 # the main job: one wake-up at typical
 wake: build
@@ -35,6 +35,12 @@ build/cosim/trim_sar: rtl/trim_sar.sv benches/cosim/trim_sar_cosim.sv
 test: build
 	python3 -m pytest -q tests
 	signoff run $(CONFIG)
+
+# one block bench while designing: make block BENCH=we_mux CORNER=slow_cold
+BENCH ?= we_amp
+CORNER ?= tt
+block: netlists
+	signoff sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # README figure, from a fresh wake run at typical (needs matplotlib)
 plots: wake

@@ -110,7 +110,7 @@ Findings
      - minor
      - ``scan`` is a separate bench without samples; the ``wake`` clock idles during the
        hold.
-     - The CI log.
+     - The CI log: the whole ``signoff run`` took 3.6 minutes on 8 cores.
    * - C1
      - ``ready`` rises while a 1 uF double layer still charges from a 3 mV set-point step,
        so the first readings of a slow site are wrong, and the WE ammeter counts the

@@ -57,9 +57,10 @@ or 8 (`wake`) fixed-seed samples at tt.
 | power in hold | at most 60 uW | 40.7 uW | tt only | `power` |
 | largest reading error, WE1 to WE4 at 1, 2, 4, 8 uA | at most 2.5 % FS | 0.27 % | 0.36 % | `scan` |
 
-The stretch goal of 40 pA/rtHz is missed (69.5 pA/rtHz). The model, the logic bench, the
-logic's flow and the layout are not built yet; they and every other open item are listed in
-`signoff/pending`.
+The stretch goal of 40 pA/rtHz is missed (69.5 pA/rtHz). In a `.noise` run of the `noise`
+deck at tt, the flicker noise of the control amplifier's input pair and fold sources leads
+the output noise between 1 and 10 Hz. The model, the logic bench, the logic's flow and the
+layout are not built yet; they and every other open item are listed in `signoff/pending`.
 
 ![wake at tt](doc/wake_tt.png)
 
@@ -129,7 +130,7 @@ kept code stays in the logic through hold and is replaced only when a search com
 | `spice/` | the levels above: `readout_core`, `frontend` and `potentiostat` |
 | `rtl/` | start-up logic `trim_sar` |
 | `benches/` | ngspice decks, the bench cell, the `d_cosim` bridge and the post scripts |
-| `benches/blocks/` | block benches of the leaf cells, run while designing |
+| `benches/blocks/` | block benches of the leaf cells and their configuration, run while designing (`make block BENCH=we_mux CORNER=slow_cold`) |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, and `pending` |
 | `tests/` | tests of the measurement code |
 | `doc/` | design review table and design failures |
