@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/potentiostat.toml
 
-.PHONY: wake build netlists cosim test plots block clean
+.PHONY: wake build netlists cosim test plots block slow_site clean
 
 # the main job: one wake-up at typical
 wake: build
@@ -41,6 +41,10 @@ BENCH ?= we_amp
 CORNER ?= tt
 block: netlists
 	signoff sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# 1 uF sites against their faradaic branches, too long for CI
+slow_site: build
+	signoff sim benches/blocks/blocks.toml slow_site --corner tt --samples 0
 
 # README figure, from a fresh wake run at typical (needs matplotlib)
 plots: wake

@@ -79,14 +79,16 @@ Findings
      - serious
      - Every figure takes its true current from the 0 V ammeter in the WE lead.
      - ``transfer``, ``wake`` and ``scan`` read ``vam`` of each site; the measurement tests
-       check that the scan picks the error of the right site.
+       check that the scan picks the error of the right site. ``transfer`` repeats the
+       read sweep with Rct at 1 MOhm and prints ``rct_gain_change_pct`` (-0.034 % at
+       slow_cold).
    * - R9
      - The WE path can only source current, so a pin left above the new set point
        discharges slowly after a switch-over.
      - minor
      - A 1 uA sink on the force bus during the switch-over, released before ``ready``.
-     - ``scan`` switches through every site. The 1 uF, 0.1 uA variant is not run yet and
-       is listed as pending.
+     - ``scan`` switches through every site; ``slow_site`` reads a 1 uF site at 0.1 uA
+       (see C1 for its figures).
    * - R10
      - A class-A CE output sources only its standing current, so RE recovers slowly at
        power-up.
@@ -112,14 +114,17 @@ Findings
        hold.
      - The CI log: the whole ``signoff run`` took 3.6 minutes on 8 cores.
    * - C1
-     - ``ready`` rises while a 1 uF double layer still charges from a 3 mV set-point step,
-       so the first readings of a slow site are wrong, and the WE ammeter counts the
-       charging current as true current.
+     - ``ready`` rises while a 1 uF double layer still charges from the step between the
+       park line and the regulated set point, so the first readings of a slow site are
+       wrong, and the WE ammeter counts the charging current as true current.
      - serious
-     - The logic has a ``SETTLE_CYCLES`` parameter that delays ``ready``. Whether the
-       default must cover the slowest cell, and a ``scan`` at 1 uF judged against the
-       faradaic branch, are still open.
-     - Listed as pending (``scan_slow_site``).
+     - Still open. The logic has a ``SETTLE_CYCLES`` parameter that delays ``ready``, left
+       at 0. The ``slow_site`` run (schematic, tt, 1 uF, Rs 1 kOhm, Rct 1 MOhm) confirms
+       the case: against the faradaic branch WE1 at 4 uA reads -24.7 % of full scale when
+       ``ready`` rises and -3.1 % 2.2 ms later, WE2 at 0.1 uA +7.9 % and +1.3 %, while
+       against the lead ammeter both stay within 0.25 %.
+     - ``slow_site`` in ``benches/blocks/blocks.toml`` (outside CI); listed as pending
+       (``scan_slow_site``).
    * - C2
      - A half-unit leg on during the search keeps a bit when the gain at code + 1/2 is low,
        so the result is 0.5 to 1.5 steps low.

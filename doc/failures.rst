@@ -56,7 +56,9 @@ is now in the sources.
        step at slow_cold and ran for minutes.
      - With the core asleep, several nodes of the trim mirror and the WE amplifier are
        defined only by leakage.
-     - The deck sets ``rshunt`` to 1 TOhm, which adds at most a few pA at any node.
+     - The sign-off configuration sets ``rshunt`` to 1 TOhm for every bench, which adds
+       at most a few pA at any node. It also removed the transient fallback of the
+       operating points of ``wake`` and ``scan``.
    * - The WE loop failed with the planned compensation (an amplifier pole near 30 kHz and
        a zero near 3 MHz): 29 degrees at Rs 100 Ohm, Cdl 10 nF, 0.1 uA, and a crossing near
        10 MHz with negative margin at Rs 10 kOhm.

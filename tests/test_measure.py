@@ -205,6 +205,8 @@ def transfer_tables(folder, low_site, high_site):
         hold.append(f" {current * 1e6} 0.651 0.651 0.651 0.651")
     (folder / "transfer_read.dat").write_text("\n".join(read) + "\n")
     (folder / "transfer_hold.dat").write_text("\n".join(hold) + "\n")
+    other = [" ictl iwe drop"] + [f" {c * 1e6} {c * 0.9} {c * 0.9 * 2.01e5}" for c in currents]
+    (folder / "transfer_rct.dat").write_text("\n".join(other) + "\n")
 
 
 @pytest.mark.parametrize("sites", [(0, 3), (3, 0)])
@@ -216,6 +218,7 @@ def test_transfer_takes_extremes_over_every_site(tmp_path, sites):
     assert values["we_max_mv"] == pytest.approx(657)
     assert values["linearity_fs_pct"] == pytest.approx(0, abs=1e-6)
     assert values["transimpedance_kohm"] == pytest.approx(200)
+    assert values["rct_gain_change_pct"] == pytest.approx(0.5, abs=1e-6)
 
 
 def scan_table(folder, errors):

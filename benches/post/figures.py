@@ -59,6 +59,11 @@ def transfer(folder):
     slope = np.polyfit(current, reading, 1)[0]
     show("transimpedance_kohm", slope / 1000)
 
+    # the gain against the true current must not depend on Rct
+    other = read_table(folder / "transfer_rct.dat")
+    other_slope = np.polyfit(column(other, "iwe"), column(other, "drop"), 1)[0]
+    show("rct_gain_change_pct", 100 * (other_slope / slope - 1))
+
 
 def noise(folder):
     table = read_table(folder / "noise.dat")
@@ -145,8 +150,26 @@ def scan(folder):
     show("error_fs_pct", worst)
 
 
+def slow_site(folder):
+    """Readings of two 1 uF sites against their faradaic branches, at ready and later."""
+    table = read_table(folder / "slow_site.dat")
+    time = column(table, "time")
+    logic_high = 0.5 * np.max(column(table, "pd"))
+    drop = column(table, "vtop") - column(table, "out")
+    release = crossing(time, column(table, "pd"), logic_high, rising=False)
+    change = crossing(time, column(table, "sel0"), logic_high)
+    for site, start, stop in ((1, release, change), (2, change, time[-1])):
+        ready = crossing(time, column(table, "ready"), logic_high, after=start)
+        for label, moment in (("ready", ready + 2e-6), ("late", stop - 12e-6)):
+            reading = window_mean(time, drop, moment, moment + 10e-6) / TRANSIMPEDANCE
+            faradaic = window_mean(time, column(table, f"we{site}_far"), moment, moment + 10e-6)
+            lead = window_mean(time, column(table, f"we{site}_i"), moment, moment + 10e-6)
+            show(f"we{site}_{label}_faradaic_error_pct", 100 * (reading - faradaic) / FULL_SCALE)
+            show(f"we{site}_{label}_lead_error_pct", 100 * (reading - lead) / FULL_SCALE)
+
+
 BENCHES = {"loop": loop, "transfer": transfer, "noise": noise, "powerup": powerup,
-           "wake": wake, "scan": scan}
+           "wake": wake, "scan": scan, "slow_site": slow_site}
 
 
 def main(arguments):
