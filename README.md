@@ -46,7 +46,7 @@ or 8 (`wake`) fixed-seed samples at tt.
 | WE-to-RE potential, highest | at most 658 mV | 649.9 mV | 651.8 mV | `transfer` |
 | linearity, 0.1 to 8 uA | at most 0.5 % FS | 0.002 % | 0.013 % | `transfer` |
 | input-referred noise at 1 Hz, 4 uA (.noise estimate) | at most 100 pA/rtHz | 69.3 | 69.5 | `noise` |
-| gain error before the search (code 23, `ical`) | printed | +0.62 % | -30.9 to +34.9 % | `wake` |
+| gain error before the search (code 23, `ical`) | printed | +0.61 % | -32.0 to +34.9 % | `wake` |
 | gain error after the search, 4 uA on WE1 | within 2 % | -0.52 % | -0.68 to +0.17 % | `wake` |
 | release to a reading within 1 % | at most 300 us | 244 us | 247 us | `wake` |
 | final trim code | | 22 | 3 (slow_cold) to 59 (fast_hot) | `wake` |
@@ -54,7 +54,7 @@ or 8 (`wake`) fixed-seed samples at tt.
 | control loop phase margin, whole cell grid | at least 45 deg | 72.8 deg | 67.7 deg | `ce_loop` |
 | RE within 8 mV after a 100 us supply ramp | at most 1000 us | 305 us | 305 us | `powerup` |
 | power, reading, zero sensor current | at most 150 uW | 88.5 uW | tt only | `power` |
-| power in hold | at most 60 uW | 40.7 uW | tt only | `power` |
+| power in hold | at most 60 uW | 40.8 uW | tt only | `power` |
 | largest reading error, WE1 to WE4 at 1, 2, 4, 8 uA | at most 2.5 % FS | 0.27 % | 0.36 % | `scan` |
 
 The stretch goal of 40 pA/rtHz is missed (69.5 pA/rtHz). In a `.noise` run of the `noise`
@@ -70,6 +70,11 @@ six strobes decide the code from the MSB down (`out - vcal` at the strobes: -98.
 -11.9, +29.7, +8.9 and -1.5 mV, so the code ends at 22), and WE1 is switched in near 197 us.
 The reading is within 1 % of its final value 244 us after the release, and `ready` rises at
 237 us.
+
+On slow sites the reading tracks the WE lead current but not yet the faradaic current: the
+`slow_site` run (`make slow_site`, schematic, tt, 1 uF and 1 kOhm sites) reads WE1 at 4 uA
+24.7 % of full scale low against its faradaic branch when `ready` rises, because the double
+layer still moves after the switch from the park line. This is listed as open.
 
 ## Use
 
