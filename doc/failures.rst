@@ -76,3 +76,7 @@ is now in the sources.
        17 degrees of margin at Rs 10 kOhm.
      - The input pair and fold sinks were too small; the larger mirror added a pole.
      - Larger input pair (96 um / 3 um) and fold sinks; the load mirror kept its size.
+   * - The ``ce_loop`` post script refused a stable loop as positive feedback.
+     - The sweep started at 10 Hz, where the 1 uF sites and the lag branch had already
+       turned the loop gain by -139 degrees.
+     - The loop sweeps start at 1 mHz, below every pole of the cell.

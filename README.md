@@ -76,6 +76,10 @@ On slow sites the reading tracks the WE lead current but not yet the faradaic cu
 24.7 % of full scale low against its faradaic branch when `ready` rises, because the double
 layer still moves after the switch from the park line. This is listed as open.
 
+The leaf cells leave the MOS junction areas at zero in the schematic, for which the kit's
+model computes areas and perimeters from the width and the finger count. The levels above
+carry an estimated wire capacitance on every net (`spice/`).
+
 ## Use
 
 Two commands do all the set-up:
