@@ -292,3 +292,32 @@ def test_wake_with_a_missing_strobe_fails(tmp_path):
     (tmp_path / "wake.dat").write_text("\n".join([text[0]] + [" " + " ".join(r) for r in rows]) + "\n")
     code, values = figures("wake", tmp_path)
     assert code != 0 and "gain_error_pct" not in values
+
+
+def slow_site_table(folder, offsets):
+    """Two sites: the reading equals the lead current, which exceeds the faradaic one."""
+    lines = [" time out vtop ready pd sel1 sel0 we1_i we2_i we1_far we2_far"]
+    for step in range(6001):
+        time = step * 1e-6
+        site = 0 if time < 3e-3 else 1
+        faradaic = (4e-6, 0.1e-6)
+        lead = [faradaic[index] + offsets[index] for index in range(2)]
+        reading = lead[site] if time > 0.2e-3 else 0.0
+        ready = 1.2 if (0.4e-3 < time < 3e-3) or time > 3.1e-3 else 0.0
+        lines.append(f" {time:.6e} {2.6 - reading * 2e5:.9f} 2.6 {ready} "
+                     f"{1.2 if time < 0.1e-3 else 0.0} 0 {1.2 if site else 0.0} "
+                     f"{lead[0]:.6e} {lead[1]:.6e} {faradaic[0]:.6e} {faradaic[1]:.6e}")
+    (folder / "slow_site.dat").write_text("\n".join(lines) + "\n")
+
+
+def test_slow_site_separates_lead_and_faradaic_errors(tmp_path):
+    slow_site_table(tmp_path, (0.8e-6, -0.4e-6))
+    code, values = figures("slow_site", tmp_path)
+    assert code == 0
+    assert values["we1_ready_faradaic_error_pct"] == pytest.approx(10.0, abs=1e-3)
+    assert values["we2_late_faradaic_error_pct"] == pytest.approx(-5.0, abs=1e-3)
+    assert values["we1_late_lead_error_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_cases_only_with_loop(tmp_path):
+    assert figures("noise", tmp_path, "--cases", "3")[0] != 0

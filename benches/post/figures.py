@@ -4,6 +4,7 @@ Each reads the tables that its deck wrote into the run folder ($SIGNOFF_DIR) and
 its figures as `name = value`.
 """
 
+import argparse
 import math
 import os
 import sys
@@ -173,30 +174,25 @@ BENCHES = {"loop": loop, "transfer": transfer, "noise": noise, "powerup": poweru
 
 
 def main(arguments):
-    words = list(arguments[1:])
-    cases = None
-    if "--cases" in words:
-        at = words.index("--cases")
-        try:
-            cases = int(words[at + 1])
-        except (IndexError, ValueError):
-            words = []
-        else:
-            del words[at:at + 2]
-    if len(words) not in (1, 2) or words[0] not in BENCHES or (cases and words[0] != "loop"):
-        print(f"usage: figures.py {{{','.join(BENCHES)}}} [--cases N] [FOLDER]", file=sys.stderr)
+    parser = argparse.ArgumentParser(description="figures of one bench run")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", ""))
+    parser.add_argument("--cases", type=int, help="loop tables expected (loop only)")
+    options = parser.parse_intermixed_args(arguments[1:])
+    folder = Path(options.folder)
+    if not options.folder or not folder.is_dir():
+        print(f"figures.py: no run folder {options.folder!r}", file=sys.stderr)
         return 2
-    folder = Path(words[1] if len(words) == 2 else os.environ.get("SIGNOFF_DIR", ""))
-    if not folder.is_dir():
-        print(f"figures.py: no run folder {folder}", file=sys.stderr)
+    if options.cases is not None and options.bench != "loop":
+        print("figures.py: --cases goes with loop", file=sys.stderr)
         return 2
     try:
-        if cases is not None:
-            BENCHES[words[0]](folder, cases)
+        if options.bench == "loop":
+            loop(folder, options.cases)
         else:
-            BENCHES[words[0]](folder)
+            BENCHES[options.bench](folder)
     except MeasureError as error:
-        print(f"figures.py {words[0]}: {error}", file=sys.stderr)
+        print(f"figures.py {options.bench}: {error}", file=sys.stderr)
         return 1
     return 0
 
