@@ -44,5 +44,10 @@ set wr_vecnames
 noise v(out) Isens dec 10 0.1 1k
 setplot noise1
 wrdata noise.dat inoise_spectrum onoise_spectrum
+
+* one point with a summary lists every device's part at 1 Hz
+destroy all
+noise v(out) Isens dec 1 1 1 1
+print all > noise_devices.txt
 .endc
 .end

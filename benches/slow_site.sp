@@ -14,22 +14,23 @@ Vctl3 ictl3 0 4
 Vctl4 ictl4 0 4
 Xcell we1 we2 we3 we4 ce re ical ictl1 ictl2 ictl3 ictl4 sensor_cell rs=1k cdl=1u rct=1meg
 
-* 1 uF double layers start polarised, because the class-A CE output would need milliseconds
-* to polarise 4 uF from the supply ramp
-.ic v(re)=1.0 v(xcell.xs1.x)=1.65 v(xcell.xs2.x)=1.65 v(xcell.xs3.x)=1.65 v(xcell.xs4.x)=1.65
+* The run starts from the operating point of hold, with the logic in reset and every site
+* parked, so the 1 uF double layers need no initial condition.
 
-* release at 0.503 ms, WE2 selected at 3.003 ms
+* release at 0.503 ms, WE2 selected at 7.503 ms, settle setting 2 (Rs*Cdl up to 1 ms)
 Vclk clk_src 0 pulse(0 {dvdd} 0.4m 20n 20n 4.98u 10u)
 Rclk clk_src clk 1k
 Vrst rst_src 0 pwl(0 0 20u 0 20.02u {dvdd})
 Rrst rst_src rst_n 1k
 Vpd pd_src 0 pwl(0 {dvdd} 0.503m {dvdd} 0.50302m 0)
 Rpd pd_src pd 1k
-Vsel0 sel0_src 0 pwl(0 0 3.003m 0 3.00302m {dvdd})
+Vsel0 sel0_src 0 pwl(0 0 7.503m 0 7.50302m {dvdd})
 Rsel0 sel0_src sel0 1k
 Vsel1 sel1 0 0
+Vst1 settle1 0 {dvdd}
+Vst0 settle0 0 0
 
-Xlogic clk rst_n pd sel1 sel0 cmp ready code5 code4 code3 code2 code1 code0
+Xlogic clk rst_n pd sel1 sel0 settle1 settle0 cmp ready code5 code4 code3 code2 code1 code0
 + trim5 trim4 trim3 trim2 trim1 trim0 half en_core en_cmp strobe
 + con4 con3 con2 con1 park4 park3 park2 park1 conc parkc sink logic_bridge
 Xdut avdd 0 dvdd we1 we2 we3 we4 ce re vre vwe vpark vtop vcal ical ibias out cmp
@@ -42,12 +43,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save out vtop ready pd sel1 sel0 i(v.xcell.xs1.vam) i(v.xcell.xs2.vam) i(v.xcell.xs1.vfar)
-+ i(v.xcell.xs2.vfar)
-tran 1u 5.5m 0.49m 5u
++ i(v.xcell.xs2.vfar) v(xcell.xs1.x) v(xcell.xs2.x) v(xcell.xs3.x) v(xcell.xs4.x)
+tran 1u 14.5m 0 5u
 let we1_i = i(v.xcell.xs1.vam)
 let we2_i = i(v.xcell.xs2.vam)
 let we1_far = i(v.xcell.xs1.vfar)
 let we2_far = i(v.xcell.xs2.vfar)
-wrdata slow_site.dat out vtop ready pd sel1 sel0 we1_i we2_i we1_far we2_far
+let dl1 = v(xcell.xs1.x)
+let dl2 = v(xcell.xs2.x)
+let dl3 = v(xcell.xs3.x)
+let dl4 = v(xcell.xs4.x)
+wrdata slow_site.dat out vtop ready pd sel1 sel0 we1_i we2_i we1_far we2_far dl1 dl2 dl3 dl4
 .endc
 .end

@@ -21,7 +21,11 @@ Rpd pd_src pd 1k
 Vsel1 sel1 0 0
 Vsel0 sel0 0 0
 
-Xlogic clk rst_n pd sel1 sel0 cmp ready code5 code4 code3 code2 code1 code0
+* shortest settle
+Vst1 settle1 0 0
+Vst0 settle0 0 0
+
+Xlogic clk rst_n pd sel1 sel0 settle1 settle0 cmp ready code5 code4 code3 code2 code1 code0
 + trim5 trim4 trim3 trim2 trim1 trim0 half en_core en_cmp strobe
 + con4 con3 con2 con1 park4 park3 park2 park1 conc parkc sink logic_bridge
 Xdut avdd 0 dvdd we1 we2 we3 we4 ce re vre vwe vpark vtop vcal ical ibias out cmp

@@ -1,23 +1,24 @@
 // Start-up and electrode sequencer of the potentiostat.
 // Each release of power-down wakes the readout core on the calibration site, searches the
 // 6-bit trim code by successive approximation against the comparator (one bit every two
-// cycles, strobe on the falling edge of the second), then parks the calibration site and
-// connects the selected electrode break before make: switches open on the falling edge
-// before the rising edge that closes the new ones, so a site floats for half a cycle only.
-// `ready` marks a valid reading and falls at once when `pd` or `sel` changes. The kept
-// code survives hold and is only replaced when a search completes.
+// cycles, strobe on the falling edge of the second), then hands the buses from the
+// calibration site to the selected electrode. Each site moves break before make: the new
+// site leaves the park line half a cycle before the buses change over, and the old one
+// rejoins it half a cycle after, so the WE loop is never open. The force-bus sink runs
+// from a cycle ahead of the change-over through a settle time chosen on `settle` and stops
+// two cycles before `ready`, which falls at once when `pd` or `sel` changes. The kept code
+// survives hold and is only replaced when a search completes.
 
 `timescale 1ns / 1ps
 
 module trim_sar #(
-    parameter logic [5:0] RESET_CODE = 6'd23,
-    // extra cycles between the end of the sink pulse and ready, for slow sites
-    parameter int unsigned SETTLE_CYCLES = 0
+    parameter logic [5:0] RESET_CODE = 6'd23
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       pd,
     input  logic [1:0] sel,
+    input  logic [1:0] settle,
     input  logic       cmp,
 
     output logic       ready,
@@ -44,32 +45,51 @@ module trim_sar #(
     } state_t;
 
     localparam int unsigned WAKE_CYCLES = 4;
-    localparam int unsigned SWITCH_CYCLES = 5 + SETTLE_CYCLES;
+    localparam int unsigned SINK_TAIL = 2;
+
+    // settle from the make to ready, in cycles, for Rs*Cdl up to 10 us, 100 us, 1 ms, 10 ms
+    function automatic logic [11:0] settle_cycles(input logic [1:0] setting);
+        case (setting)
+            2'd0:    settle_cycles = 12'd8;
+            2'd1:    settle_cycles = 12'd96;
+            2'd2:    settle_cycles = 12'd640;
+            default: settle_cycles = 12'd3072;
+        endcase
+    endfunction
 
     // input synchronisers
     logic [1:0] pd_sync;
     logic [1:0] sel_sync [2];
+    logic [1:0] settle_sync [2];
     logic       pd_s;
     logic [1:0] sel_s;
+    logic [1:0] settle_s;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             pd_sync     <= 2'b11;
             sel_sync[0] <= 2'b00;
             sel_sync[1] <= 2'b00;
+            settle_sync[0] <= 2'b00;
+            settle_sync[1] <= 2'b00;
         end else begin
             pd_sync     <= {pd_sync[0], pd};
             sel_sync[0] <= sel;
             sel_sync[1] <= sel_sync[0];
+            settle_sync[0] <= settle;
+            settle_sync[1] <= settle_sync[0];
         end
     end
 
-    assign pd_s  = pd_sync[1];
-    assign sel_s = sel_sync[1];
+    assign pd_s     = pd_sync[1];
+    assign sel_s    = sel_sync[1];
+    assign settle_s = settle_sync[1];
 
     // sequencer
     state_t      state;
-    logic [4:0]  count;
+    logic [2:0]  count;
+    logic [11:0] settle_count;
+    logic [11:0] settle_end;
     logic [2:0]  bit_index;
     logic        phase;
     logic [5:0]  trial;
@@ -91,6 +111,10 @@ module trim_sar #(
     logic [3:0]  open_park;
     logic        open_con_cal;
     logic        open_park_cal;
+    logic [3:0]  late_park;
+    logic        late_park_cal;
+    logic [3:0]  late_seen;
+    logic        late_seen_cal;
 
     function automatic logic [3:0] onehot(input logic [1:0] index);
         onehot = 4'b0001 << index;
@@ -100,6 +124,8 @@ module trim_sar #(
         if (!rst_n) begin
             state          <= HOLD;
             count          <= '0;
+            settle_count   <= '0;
+            settle_end     <= settle_cycles(2'd0);
             bit_index      <= '0;
             phase          <= 1'b0;
             trial          <= '0;
@@ -119,11 +145,15 @@ module trim_sar #(
             break_park     <= 4'b0000;
             break_con_cal  <= 1'b0;
             break_park_cal <= 1'b0;
+            late_park      <= 4'b0000;
+            late_park_cal  <= 1'b0;
         end else begin
             break_con      <= 4'b0000;
             break_park     <= 4'b0000;
             break_con_cal  <= 1'b0;
             break_park_cal <= 1'b0;
+            late_park      <= 4'b0000;
+            late_park_cal  <= 1'b0;
 
             if (pd_s && state != HOLD && state != SLEEP) begin
                 state         <= SLEEP;
@@ -167,11 +197,13 @@ module trim_sar #(
                             if (bit_index == 3'd0) begin
                                 kept          <= {trial[5:1], cmp};
                                 state         <= SWITCH;
-                                count         <= '0;
+                                settle_count  <= '0;
                                 target        <= sel_s;
                                 en_cmp        <= 1'b0;
-                                break_con_cal <= 1'b1;
                                 break_park    <= onehot(sel_s);
+                                // the sink holds the force bus while the buses float, so the
+                                // pass pair keeps its bias and the make pushes little charge
+                                sink          <= 1'b1;
                             end else begin
                                 trial[bit_index - 1'b1] <= 1'b1;
                                 bit_index <= bit_index - 1'b1;
@@ -179,20 +211,23 @@ module trim_sar #(
                         end
                     end
 
-                    // make, sink, release, then ready; readings run with the half leg on
+                    // change-over, settle, release the sink, then ready
                     SWITCH: begin
-                        count <= count + 1'b1;
-                        if (count == 0) begin
+                        settle_count <= settle_count + 1'b1;
+                        if (settle_count == 0) begin
+                            late_park     <= con_q;
+                            late_park_cal <= con_cal_q;
                             con_q      <= onehot(target);
                             park_q     <= ~onehot(target);
                             con_cal_q  <= 1'b0;
                             park_cal_q <= 1'b1;
                             connected  <= target;
                             half       <= 1'b1;
-                            sink       <= 1'b1;
+                            settle_end <= settle_cycles(settle_s);
                         end
-                        if (count == 3) sink <= 1'b0;
-                        if (count == SWITCH_CYCLES - 1) begin
+                        if (settle_count == settle_end - SINK_TAIL)
+                            sink <= 1'b0;
+                        if (settle_count == settle_end) begin
                             state   <= READ;
                             ready_q <= 1'b1;
                         end
@@ -201,11 +236,11 @@ module trim_sar #(
                     READ: begin
                         if (sel_s != connected) begin
                             state      <= SWITCH;
-                            count      <= '0;
+                            settle_count <= '0;
                             target     <= sel_s;
                             ready_q    <= 1'b0;
-                            break_con  <= 4'b1111;
                             break_park <= onehot(sel_s);
+                            sink       <= 1'b1;
                         end
                     end
 
@@ -225,25 +260,33 @@ module trim_sar #(
         end
     end
 
-    // switches open on the falling edge ahead of the make
+    // A requested break opens its switches on the falling edge ahead of the next rising
+    // edge, and a late park holds the old site off the park line from the change-over to
+    // the falling edge after it. Each mask lasts while its request and its falling-edge
+    // copy disagree in the right sense, which is exactly half a cycle.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             open_con      <= 4'b0000;
             open_park     <= 4'b0000;
             open_con_cal  <= 1'b0;
             open_park_cal <= 1'b0;
+            late_seen     <= 4'b0000;
+            late_seen_cal <= 1'b0;
         end else begin
             open_con      <= break_con;
             open_park     <= break_park;
             open_con_cal  <= break_con_cal;
             open_park_cal <= break_park_cal;
+            late_seen     <= late_park;
+            late_seen_cal <= late_park_cal;
         end
     end
 
-    assign con      = con_q & ~open_con;
-    assign park     = park_q & ~open_park;
-    assign con_cal  = con_cal_q & ~open_con_cal;
-    assign park_cal = park_cal_q & ~open_park_cal;
+    assign con      = con_q & ~(open_con & break_con);
+    assign park     = park_q & ~(open_park & break_park) & ~(late_park & ~late_seen);
+    assign con_cal  = con_cal_q & ~(open_con_cal & break_con_cal);
+    assign park_cal = park_cal_q & ~(open_park_cal & break_park_cal)
+                    & ~(late_park_cal & ~late_seen_cal);
 
     // comparator strobe, launched on the falling edge in the second cycle of a bit
     always_ff @(negedge clk or negedge rst_n) begin

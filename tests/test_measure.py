@@ -280,6 +280,14 @@ def test_wake_figures(tmp_path):
     assert values["ready_us"] == pytest.approx(240, abs=0.2)
 
 
+def test_wake_reading_at_ready(tmp_path):
+    # ready at 250 us, 50 us into a 20 us settle that starts half low
+    wake_table(tmp_path, 1.0, 20e-6)
+    code, values = figures("wake", tmp_path)
+    assert code == 0
+    assert values["ready_error_pct"] == pytest.approx(-50 * math.exp(-2.5), abs=0.01)
+
+
 def test_wake_with_a_missing_strobe_fails(tmp_path):
     wake_table(tmp_path, 1.0, 5e-6)
     text = (tmp_path / "wake.dat").read_text().splitlines()
@@ -294,9 +302,12 @@ def test_wake_with_a_missing_strobe_fails(tmp_path):
     assert code != 0 and "gain_error_pct" not in values
 
 
-def slow_site_table(folder, offsets):
-    """Two sites: the reading equals the lead current, which exceeds the faradaic one."""
-    lines = [" time out vtop ready pd sel1 sel0 we1_i we2_i we1_far we2_far"]
+def slow_site_table(folder, offsets, drift=0.0):
+    """Two sites: the reading equals the lead current, which exceeds the faradaic one.
+
+    The double layer of WE3 moves by the given drift before the release at 0.1 ms.
+    """
+    lines = [" time out vtop ready pd sel1 sel0 we1_i we2_i we1_far we2_far dl1 dl2 dl3 dl4"]
     for step in range(6001):
         time = step * 1e-6
         site = 0 if time < 3e-3 else 1
@@ -306,7 +317,8 @@ def slow_site_table(folder, offsets):
         ready = 1.2 if (0.4e-3 < time < 3e-3) or time > 3.1e-3 else 0.0
         lines.append(f" {time:.6e} {2.6 - reading * 2e5:.9f} 2.6 {ready} "
                      f"{1.2 if time < 0.1e-3 else 0.0} 0 {1.2 if site else 0.0} "
-                     f"{lead[0]:.6e} {lead[1]:.6e} {faradaic[0]:.6e} {faradaic[1]:.6e}")
+                     f"{lead[0]:.6e} {lead[1]:.6e} {faradaic[0]:.6e} {faradaic[1]:.6e} "
+                     f"1.65 1.65 {1.65 + drift * min(time, 0.1e-3) / 0.1e-3:.9f} 1.65")
     (folder / "slow_site.dat").write_text("\n".join(lines) + "\n")
 
 
@@ -317,6 +329,119 @@ def test_slow_site_separates_lead_and_faradaic_errors(tmp_path):
     assert values["we1_ready_faradaic_error_pct"] == pytest.approx(10.0, abs=1e-3)
     assert values["we2_late_faradaic_error_pct"] == pytest.approx(-5.0, abs=1e-3)
     assert values["we1_late_lead_error_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("drift, passes", [(0.05e-3, True), (-0.15e-3, False)])
+def test_slow_site_fails_when_a_site_starts_off_steady_state(tmp_path, drift, passes):
+    slow_site_table(tmp_path, (0.0, 0.0), drift)
+    code, values = figures("slow_site", tmp_path)
+    assert (code == 0) == passes
+    assert values["dl3_release_drift_mv"] == pytest.approx(abs(drift) * 1e3, rel=1e-3)
+    assert values["dl1_release_drift_mv"] == pytest.approx(0, abs=1e-9)
+
+
+def settle_table(path, excess_at_ready, gain=1.02, drift=0.0):
+    """A change-over at 40 us: 2 pC pushed in the first microsecond, then a recharge that
+    leaves the given excess over the faradaic current at ready, 80 us after the change-over.
+    """
+    make, ready, far = 40e-6, 120e-6, 1e-6
+    tau = 79e-6 / math.log(0.4e-6 / abs(excess_at_ready))
+    sign = 1 if excess_at_ready > 0 else -1
+    lines = [" time out vtop ready sink dl we1_i we1_far"]
+    edges = [make - 5e-6, make, make + 1e-6]
+    times = sorted({step * 0.1e-6 for step in range(4001)}
+                   | {edge + shift for edge in edges for shift in (-1e-12, 1e-12)})
+    for time in times:
+        if time < make - 5e-6:
+            lead = far
+        elif time < make:
+            lead = 0.0
+        elif time < make + 1e-6:
+            lead = far + 2e-6
+        else:
+            lead = far + sign * 0.4e-6 * math.exp(-(time - make - 1e-6) / tau)
+        sink = 1.2 if make - 10e-6 <= time < ready - 20e-6 else 0.0
+        layer = 1.65 + drift * min(time, 10e-6) / 10e-6
+        lines.append(f" {time:.13e} {2.6 - lead * 2e5 * gain:.9f} 2.6 {1.2 if time >= ready else 0.0} "
+                     f"{sink} {layer:.9f} {lead:.6e} {far:.6e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("excesses", [(40e-9, -16e-9), (-16e-9, 40e-9)])
+def test_settle_takes_the_worst_case_and_the_pushed_charge(tmp_path, excesses):
+    settle_table(tmp_path / "settle_a.dat", excesses[0])
+    settle_table(tmp_path / "settle_b.dat", excesses[1], gain=0.8)
+    code, values = figures("settle", tmp_path)
+    assert code == 0, values
+    assert values["error_fs_pct"] == pytest.approx(0.5, abs=0.005)
+    assert values["a_error_fs_pct"] == pytest.approx(100 * excesses[0] / 8e-6, abs=0.005)
+    assert values["b_error_fs_pct"] == pytest.approx(100 * excesses[1] / 8e-6, abs=0.005)
+    assert values["switch_charge_pc"] == pytest.approx(2.0, abs=0.02)
+    assert values["switch_step_10n_mv"] == pytest.approx(0.2, abs=0.002)
+
+
+def test_settle_fails_on_a_drifting_start_or_no_tables(tmp_path):
+    assert figures("settle", tmp_path)[0] != 0
+    settle_table(tmp_path / "settle_a.dat", 40e-9, drift=0.2e-3)
+    code, values = figures("settle", tmp_path)
+    assert code != 0 and "error_fs_pct" not in values
+
+
+def test_core_linearity_of_a_bowed_transfer(tmp_path):
+    currents = np.linspace(0.1e-6, 8e-6, 41)
+    bow = 0.004 * 8e-6 * 2e5 * (1 - ((currents - 4.05e-6) / 3.95e-6) ** 2)
+    lines = [" sweep iwe drop pin_mv"]
+    lines += [f" {c:.6e} {c:.6e} {c * 1.9e5 + b:.9e} {0.5 if c < 4e-6 else -0.7}"
+              for c, b in zip(currents, bow)]
+    (tmp_path / "core.dat").write_text("\n".join(lines) + "\n")
+    code, values = figures("core", tmp_path)
+    assert code == 0
+    # the best line through a parabola on even points is flat at its mean, which is farthest
+    # from the zero ends
+    mean = np.mean(1 - ((currents - 4.05e-6) / 3.95e-6) ** 2)
+    assert values["linearity_fs_pct"] == pytest.approx(100 * 0.004 * mean * 2e5 / 1.9e5, rel=1e-3)
+    assert values["transimpedance_kohm"] == pytest.approx(190, rel=0.01)
+    assert values["pin_error_max_mv"] == pytest.approx(0.7)
+
+
+def test_noise_parts_add_repeated_names_and_skip_totals(tmp_path):
+    import figures as post
+    path = tmp_path / "noise_devices.txt"
+    path.write_text("frequency = 1\ninoise_spectrum = 1e-10\nonoise_spectrum = 5.385e-6\n"
+                    "onoise_m1 = 5e-6\nonoise_m1_flicker = 0\nonoise_m1_flicker = 3e-6\n"
+                    "onoise_m1_thermal = 4e-6\nonoise_r1 = 2e-6\n")
+    parts, total = post.noise_parts(path)
+    assert [name for name, _ in parts] == ["m1_thermal", "m1_flicker", "r1"]
+    assert parts[1][1] == pytest.approx(3e-6)
+    assert total == pytest.approx(5.385e-6)
+
+
+def test_noise_parts_refuse_garbled_or_missing_lists(tmp_path):
+    import figures as post
+    with pytest.raises(MeasureError):
+        post.noise_parts(tmp_path / "absent.txt")
+    path = tmp_path / "noise_devices.txt"
+    path.write_text("onoise_spectrum = 1e-6\nonoise_m1 = abc\n")
+    with pytest.raises(MeasureError):
+        post.noise_parts(path)
+    path.write_text("onoise_m1 = 1e-6\n")
+    with pytest.raises(MeasureError):
+        post.noise_parts(path)
+
+
+def test_powerup_slow_takes_the_slower_order_and_site(tmp_path):
+    for name, re_tau, layer_tau in (("a", 20e-6, 1e-3), ("b", 50e-6, 0.5e-3)):
+        lines = [" time re nre dl1 dl2 dl3 dl4"]
+        for step in range(2001):
+            time = step * 10e-6
+            re = 1.0 * (1 - math.exp(-time / re_tau))
+            layers = [0.65 * (1 - math.exp(-time / (layer_tau * scale))) for scale in (1, 0.5, 0.2, 0.1)]
+            lines.append(f" {time:.6e} {re:.9f} 1.0 " + " ".join(f"{v:.9f}" for v in layers))
+        (tmp_path / f"powerup_slow_{name}.dat").write_text("\n".join(lines) + "\n")
+    code, values = figures("powerup_slow", tmp_path)
+    assert code == 0
+    assert values["re_settle_us"] == pytest.approx(50 * math.log(1.0 / 8e-3), rel=0.01)
+    assert values["layer_settle_ms"] == pytest.approx(1.0 * math.log(0.65 / 8e-3), rel=0.01)
 
 
 def test_cases_only_with_loop(tmp_path):

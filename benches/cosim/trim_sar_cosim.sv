@@ -4,7 +4,7 @@
 `timescale 1ns / 1ps
 
 module trim_sar_cosim (
-    input  logic [5:0]  inputs,
+    input  logic [7:0]  inputs,
     output logic [27:0] outputs
 );
 
@@ -22,10 +22,11 @@ module trim_sar_cosim (
     logic       sink;
 
     trim_sar sequencer (
-        .clk     (inputs[5]),
-        .rst_n   (inputs[4]),
-        .pd      (inputs[3]),
-        .sel     (inputs[2:1]),
+        .clk     (inputs[7]),
+        .rst_n   (inputs[6]),
+        .pd      (inputs[5]),
+        .sel     (inputs[4:3]),
+        .settle  (inputs[2:1]),
         .cmp     (inputs[0]),
         .ready   (ready),
         .code    (code),

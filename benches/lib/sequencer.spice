@@ -6,11 +6,12 @@
 .model to_logic adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=1n fall_delay=1n
 .model to_analog dac_bridge out_low=0 out_high={dvdd} t_rise=10n t_fall=10n
 
-.subckt logic_bridge clk rst_n pd sel1 sel0 cmp ready code5 code4 code3 code2 code1 code0
+.subckt logic_bridge clk rst_n pd sel1 sel0 settle1 settle0 cmp ready code5 code4 code3 code2 code1 code0
 + trim5 trim4 trim3 trim2 trim1 trim0 half en_core en_cmp strobe
 + con4 con3 con2 con1 park4 park3 park2 park1 conc parkc sink
-Ain [clk rst_n pd sel1 sel0 cmp] [dclk drst dpd dsel1 dsel0 dcmp] to_logic
-Aseq [dclk drst dpd dsel1 dsel0 dcmp]
+Ain [clk rst_n pd sel1 sel0 settle1 settle0 cmp] [dclk drst dpd dsel1 dsel0 dsettle1 dsettle0 dcmp]
++ to_logic
+Aseq [dclk drst dpd dsel1 dsel0 dsettle1 dsettle0 dcmp]
 + [dready dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0
 + dhalf den dcmpen dstrobe dcon4 dcon3 dcon2 dcon1 dpark4 dpark3 dpark2 dpark1 dconc dparkc dsink]
 + sequencer

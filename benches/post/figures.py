@@ -20,6 +20,10 @@ from measure import (MeasureError, column, crossing, crossings, line_error_fs,  
 TRANSIMPEDANCE = 200e3
 FULL_SCALE = 8e-6
 STROBE_DELAY = 15e-6
+START_DRIFT = 0.1e-3
+NOISE_LEADERS = 6
+HALF_CYCLE = 5e-6
+CELL_POTENTIAL = 0.65
 
 
 def show(name, value):
@@ -66,10 +70,60 @@ def transfer(folder):
     show("rct_gain_change_pct", 100 * (other_slope / slope - 1))
 
 
+def core(folder):
+    """Linearity of the readout core alone against the current drawn from its force node."""
+    table = read_table(folder / "core.dat")
+    current = column(table, "iwe")
+    reading = column(table, "drop")
+    show("linearity_fs_pct", line_error_fs(current, reading, FULL_SCALE))
+    show("transimpedance_kohm", np.polyfit(current, reading, 1)[0] / 1000)
+    show("pin_error_max_mv", np.max(np.abs(column(table, "pin_mv"))))
+
+
 def noise(folder):
     table = read_table(folder / "noise.dat")
     density = log_interpolate(column(table, "frequency"), column(table, "inoise_spectrum"), 1.0)
     show("in_1hz_pa", 1e12 * density)
+
+    parts, total = noise_parts(folder / "noise_devices.txt")
+    for name, value in parts[:NOISE_LEADERS]:
+        print(f"leading at 1 Hz: {name}, {1e6 * value:.3g} uV/rtHz at out, "
+              f"{100 * value ** 2 / total ** 2:.1f} % of the power")
+    show("out_1hz_uv", 1e6 * total)
+
+
+def noise_parts(path):
+    """Every device's noise parts at out from a one-point .noise summary, largest first.
+
+    Device totals are left out where their parts are listed, so that nothing counts twice.
+    A name listed more than once (a model with two flicker sources) adds up in power.
+    """
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    values = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        try:
+            number = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}: unreadable line {line!r}") from None
+        if not equals:
+            raise MeasureError(f"{path}: unreadable line {line!r}")
+        name = name.strip()
+        values[name] = math.hypot(values.get(name, 0.0), number)
+    if "onoise_spectrum" not in values:
+        raise MeasureError(f"{path}: no onoise_spectrum")
+    total = values["onoise_spectrum"]
+    names = [name for name in values if name.startswith("onoise_") and name != "onoise_spectrum"]
+    parts = [name for name in names
+             if not any(other.startswith(name + "_") for other in names)]
+    if not parts:
+        raise MeasureError(f"{path}: no device parts")
+    listed = sorted(((name[len("onoise_"):], values[name]) for name in parts),
+                    key=lambda item: item[1], reverse=True)
+    return listed, total
 
 
 def powerup(folder):
@@ -85,6 +139,26 @@ def powerup(folder):
         print(f"{path.stem}: settled at {settled * 1e6:.1f} us")
         worst = max(worst, settled)
     show("settle_us", 1e9 if math.isinf(worst) else worst * 1e6)
+
+
+def powerup_slow(folder):
+    """RE and every double layer settled to 8 mV, worst of the two orders."""
+    tables = sorted(folder.glob("powerup_slow_*.dat"))
+    if not tables:
+        raise MeasureError("no powerup_slow tables")
+    worst_re = worst_layer = 0.0
+    for path in tables:
+        table = read_table(path)
+        time = column(table, "time")
+        settled_re = settle_time(time, column(table, "re"), column(table, "nre"), 8e-3, time[0])
+        settled_layer = max(settle_time(time, column(table, f"dl{site}"), CELL_POTENTIAL, 8e-3,
+                                        time[0]) for site in range(1, 5))
+        print(f"{path.stem}: RE settled at {settled_re * 1e6:.1f} us, "
+              f"double layers at {settled_layer * 1e3:.2f} ms")
+        worst_re = max(worst_re, settled_re)
+        worst_layer = max(worst_layer, settled_layer)
+    show("re_settle_us", 1e9 if math.isinf(worst_re) else worst_re * 1e6)
+    show("layer_settle_ms", 1e9 if math.isinf(worst_layer) else worst_layer * 1e3)
 
 
 def wake(folder):
@@ -118,6 +192,7 @@ def wake(folder):
     final = window_mean(time, drop, end - 20e-6, end)
     current = window_mean(time, column(table, "we1_i"), end - 20e-6, end)
     show("gain_error_pct", 100 * (final / (current * TRANSIMPEDANCE) - 1))
+    show("ready_error_pct", 100 * (value_at(time, drop, ready) / final - 1))
     settled = settle_time(time, drop, final, 0.01 * abs(final), release)
     show("settle_us", 1e9 if math.isinf(settled) else 1e6 * settled)
 
@@ -159,6 +234,17 @@ def slow_site(folder):
     drop = column(table, "vtop") - column(table, "out")
     release = crossing(time, column(table, "pd"), logic_high, rising=False)
     change = crossing(time, column(table, "sel0"), logic_high)
+
+    # every double layer must still sit at its hold operating point when pd falls
+    drifts = []
+    for site in range(1, 5):
+        layer = column(table, f"dl{site}")
+        drift = abs(value_at(time, layer, release) - layer[0])
+        show(f"dl{site}_release_drift_mv", 1000 * drift)
+        drifts.append(drift)
+    if max(drifts) > START_DRIFT:
+        raise MeasureError("a site was not in steady state at the release")
+
     for site, start, stop in ((1, release, change), (2, change, time[-1])):
         ready = crossing(time, column(table, "ready"), logic_high, after=start)
         for label, moment in (("ready", ready + 2e-6), ("late", stop - 12e-6)):
@@ -169,8 +255,59 @@ def slow_site(folder):
             show(f"we{site}_{label}_lead_error_pct", 100 * (reading - lead) / FULL_SCALE)
 
 
+def settle(folder):
+    """Reading at ready against the faradaic current of the moved site, one table a case.
+
+    The gain comes from the same run, reading over lead current at the end, so that the
+    figure holds the settle alone and not the untrimmed code.
+    """
+    tables = sorted(folder.glob("settle_*.dat"))
+    if not tables:
+        raise MeasureError("no settle tables")
+    worst = 0.0
+    worst_charge = 0.0
+    for path in tables:
+        label = path.stem[len("settle_"):]
+        table = read_table(path)
+        time = column(table, "time")
+        drift = np.abs(column(table, "dl") - column(table, "dl")[0])[time < 20e-6]
+        if drift.size == 0:
+            raise MeasureError(f"{path.name}: nothing before the break")
+        show(f"{label}_start_drift_mv", 1000 * np.max(drift))
+        if np.max(drift) > START_DRIFT:
+            raise MeasureError(f"{path.name}: the site did not start in steady state")
+
+        # charge pushed through the lead by the break and the make, beyond the faradaic
+        # current that flows while the site is regulated; the sink starts a cycle early
+        sink_line = column(table, "sink")
+        make = crossing(time, sink_line, 0.5 * np.max(sink_line)) + 2 * HALF_CYCLE
+        start, stop = make - HALF_CYCLE - 0.2e-6, make + 1e-6
+        lead = window_mean(time, column(table, "we1_i"), start, stop) * (stop - start)
+        regulated = (window_mean(time, column(table, "we1_far"), start, stop)
+                     * (stop - start - HALF_CYCLE))
+        charge = lead - regulated
+        show(f"{label}_switch_charge_pc", 1e12 * charge)
+        worst_charge = max(worst_charge, abs(charge))
+
+        ready_line = column(table, "ready")
+        ready = crossing(time, ready_line, 0.5 * np.max(ready_line))
+        drop = column(table, "vtop") - column(table, "out")
+        end = time[-1]
+        gain = (window_mean(time, drop, end - 20e-6, end)
+                / window_mean(time, column(table, "we1_i"), end - 20e-6, end))
+        reading = value_at(time, drop, ready) / gain
+        faradaic = value_at(time, column(table, "we1_far"), ready)
+        error = 100 * (reading - faradaic) / FULL_SCALE
+        show(f"{label}_error_fs_pct", error)
+        worst = max(worst, abs(error))
+    show("error_fs_pct", worst)
+    show("switch_charge_pc", 1e12 * worst_charge)
+    show("switch_step_10n_mv", 1e3 * worst_charge / 10e-9)
+
+
 BENCHES = {"loop": loop, "transfer": transfer, "noise": noise, "powerup": powerup,
-           "wake": wake, "scan": scan, "slow_site": slow_site}
+           "wake": wake, "scan": scan, "slow_site": slow_site, "settle": settle, "core": core,
+           "powerup_slow": powerup_slow}
 
 
 def main(arguments):

@@ -1,5 +1,6 @@
 // Directed checks of trim_sar against an ideal comparator: rounding of the search, switch
-// order, ready, and the kept code. Prints "trim_sar_tb: N failures" last.
+// order and float time, settle cycles, ready, and the kept code. Prints
+// "trim_sar_tb: N failures" last.
 
 `timescale 1ns / 1ps
 
@@ -9,6 +10,7 @@ module trim_sar_tb;
     logic       rst_n = 1'b0;
     logic       pd = 1'b1;
     logic [1:0] sel = 2'd0;
+    logic [1:0] settle = 2'd0;
     logic       cmp = 1'b0;
 
     logic       ready;
@@ -51,6 +53,77 @@ module trim_sar_tb;
         end
     end
 
+    // a site off both the park line and the buses floats; half a cycle is allowed
+    localparam realtime PERIOD = 10000;
+    realtime float_start [5];
+    initial foreach (float_start[site]) float_start[site] = -1;
+
+    logic [4:0] on_bus;
+    logic [4:0] parked;
+    assign on_bus = {con_cal, con};
+    assign parked = {park_cal, park};
+
+    always @(on_bus or parked) begin
+        for (int site = 0; site < 5; site++) begin
+            if (!on_bus[site] && !parked[site] && float_start[site] < 0)
+                float_start[site] = $realtime;
+            if ((on_bus[site] || parked[site]) && float_start[site] >= 0) begin
+                if ($realtime - float_start[site] > PERIOD / 2 + 1)
+                    fail($sformatf("site %0d floated for %0.1f us", site + 1,
+                                   ($realtime - float_start[site]) / 1000.0));
+                float_start[site] = -1;
+            end
+        end
+    end
+
+    // from the search on, one site always holds the buses, so the WE loop never opens
+    always @(on_bus) begin
+        #1;
+        if (rst_n && (dut.state == dut.SEARCH || dut.state == dut.SWITCH || dut.state == dut.READ)
+            && on_bus == 5'b00000)
+            fail("buses left without a site");
+    end
+
+    // settle: the sink runs from a cycle ahead of the make to two cycles before ready,
+    // one pulse a make
+    int      expected_settle [4] = '{8, 96, 640, 3072};
+    realtime make_time = -1;
+    realtime sink_start = -1;
+    int      sink_pulses = 0;
+    int      settles_checked = 0;
+
+    always @(posedge sink) begin
+        sink_start = $realtime;
+        sink_pulses++;
+        if (sink_pulses > 1) fail("second sink pulse before ready");
+    end
+
+    // the make and the sink's edges share clock edges, so look after both have moved
+    always @(posedge con[0] or posedge con[1] or posedge con[2] or posedge con[3]) begin
+        make_time = $realtime;
+        #1;
+        if (!sink || make_time - sink_start != PERIOD)
+            fail("sink did not start a cycle ahead of the make");
+    end
+
+    always @(negedge sink) begin
+        #1;
+        if (rst_n && !pd && make_time >= 0
+            && $realtime - 1 - make_time != (expected_settle[settle] - 2) * PERIOD)
+            fail($sformatf("sink ran %0.1f cycles after the make at settle %0d",
+                           ($realtime - 1 - make_time) / PERIOD, settle));
+    end
+
+    always @(posedge ready) begin
+        if (sink_pulses != 1) fail($sformatf("%0d sink pulses before ready", sink_pulses));
+        sink_pulses = 0;
+        if (make_time < 0) fail("ready without a make");
+        else if ($realtime - make_time != expected_settle[settle] * PERIOD)
+            fail($sformatf("ready %0.1f cycles after the make at settle %0d",
+                           ($realtime - make_time) / PERIOD, settle));
+        else settles_checked++;
+    end
+
     always @(posedge clk) begin
         if (rst_n && pd && state_settled() && (!park_cal || con_cal || con != 4'b0000))
             fail("a site is not parked in hold");
@@ -71,7 +144,7 @@ module trim_sar_tb;
     task automatic wake_and_check(input real gain_code);
         ideal = gain_code;
         pd = 1'b0;
-        cycles(30);
+        cycles(34);
         if (!ready) fail($sformatf("no ready after wake (ideal %0.1f)", gain_code));
         if (code + 0.5 - gain_code > 0.5 || gain_code - (code + 0.5) > 0.5)
             fail($sformatf("ideal %0.1f gave code %0d", gain_code, code));
@@ -92,11 +165,11 @@ module trim_sar_tb;
         // ready falls with sel at once, and comes back on the new electrode
         wake_and_check(30.3);
         pd = 1'b0;
-        cycles(30);
+        cycles(34);
         sel = 2'd2;
         #1;
         if (ready) fail("ready still high after sel changed");
-        cycles(12);
+        cycles(14);
         if (!ready || con !== 4'b0100) fail("WE3 not read after sel change");
 
         // ready falls with pd at once; an aborted search keeps the old code
@@ -110,6 +183,21 @@ module trim_sar_tb;
         pd = 1'b1;
         cycles(6);
         if (code !== 6'd30) fail($sformatf("aborted search changed the code to %0d", code));
+
+        // every settle setting, on a wake and on a sel change
+        for (int setting = 1; setting < 4; setting++) begin
+            settle = setting[1:0];
+            cycles(3);
+            pd = 1'b0;
+            cycles(26 + expected_settle[setting]);
+            if (!ready) fail($sformatf("no ready at settle %0d", setting));
+            sel = sel + 2'd1;
+            cycles(6 + expected_settle[setting]);
+            if (!ready) fail($sformatf("no ready after sel change at settle %0d", setting));
+            pd = 1'b1;
+            cycles(4);
+        end
+        if (settles_checked < 95) fail($sformatf("only %0d settles checked", settles_checked));
 
         $display("trim_sar_tb: %0d failures", failures);
         $finish;

@@ -112,24 +112,56 @@ its Icarus Verilog bridge (`ivlng`), Icarus Verilog, xschem, the IHP SG13G2 kit 
 | clk, rst_n | logic | 100 kHz | from the bench |
 | pd | logic | 1 = hold | power-down request |
 | sel[1:0] | logic | | WE read after calibration |
+| settle[1:0] | logic | | settle time before `ready`, for the slowest cell in use |
 | ready, code[5:0] | logic | | reading valid, kept trim code |
 
 ## Wake-up sequence
 
 When `pd` falls, the release passes a two-stage synchroniser. The logic then enables the
 core with `ical` moved from the park line to the buses and waits four cycles, with the
-half-unit leg off, so the untrimmed gain can be read at the kept code. Every move of a site
-is break before make: its switches open on a falling clock edge and the new ones close on
-the next rising edge, so a site floats for 5 us. It decides one trim bit every two cycles from the MSB down. A trial bit is set on a
-rising edge and the comparator is strobed on the falling edge of the next cycle, 15 us
-later. During the search the half-unit leg stays off, so the search finds the largest code whose
-gain is still low, and every reading afterwards runs with the half leg on, which puts the
-gain within half a step of the ideal. `out` above `vcal` means the gain is low, so the bit is
-kept. Then `ical` is parked, the selected WE joins the buses, a 1 uA sink pulls on the force
-bus for three cycles, and `ready` rises four cycles after the make. A change of
-`sel` is synchronised and switched the same way. `ready` falls at once, without waiting for
-the synchroniser, when `pd` rises or `sel` differs from the electrode now connected. The
-kept code stays in the logic through hold and is replaced only when a search completes.
+half-unit leg off, so the untrimmed gain can be read at the kept code. It decides one trim
+bit every two cycles from the MSB down. A trial bit is set on a rising edge and the
+comparator is strobed on the falling edge of the next cycle, 15 us later. During the search
+the half-unit leg stays off, so the search finds the largest code whose gain is still low,
+and every reading afterwards runs with the half leg on, which puts the gain within half a
+step of the ideal. `out` above `vcal` means the gain is low, so the bit is kept.
+
+The buses then pass from `ical` to the selected WE without ever being left open, so the WE
+loop stays closed through the change-over. The new site leaves the park line on a falling
+edge, the force and sense switches change over from the old site to the new one on the
+next rising edge, and the old site rejoins the park line on the falling edge after that.
+Each site therefore moves break before make and floats for 5 us. A 1 uA sink on the force
+bus starts a cycle ahead of the change-over, runs through the settle time and stops two
+cycles before `ready` rises. A change of `sel` is synchronised and switched the same way.
+`ready` falls at once, without waiting for the synchroniser, when `pd` rises or `sel`
+differs from the electrode now connected. The kept code stays in the logic through hold
+and is replaced only when a search completes.
+
+### Settle time
+
+A site that joins the buses sees a small step between its parked potential and the WE
+loop's set point: the WE amplifier's offset (about 3 mV at 3 sigma), the park currents on
+the `vpark` wire (up to 3.2 mV) and the park switch drop (up to 0.7 mV), so -3 to +7 mV in
+all. The lead ammeter counts the double layer's recharge as current, and so does the
+reading. A positive step decays with Rs*Cdl. A negative step cuts the WE path off, because
+it can only source, until the faradaic current and the sink have discharged the double
+layer (3 mV on 1 uF takes 2.7 ms at 1.1 uA). `ready` therefore waits for a settle time set
+on `settle[1:0]`, synchronised like `sel` and latched at the change-over. Pick the setting
+for the slowest cell in use:
+
+| `settle` | cycles from the change-over to `ready` | time at 100 kHz | cells served (Cdl, Rs) |
+|---|---|---|---|
+| 0 | 8 | 80 us | 10 nF up to 1 kOhm |
+| 1 | 96 | 0.96 ms | 10 nF at 10 kOhm, 100 nF up to 1 kOhm |
+| 2 | 640 | 6.4 ms | 100 nF at 10 kOhm, 1 uF up to 1 kOhm |
+| 3 | 3072 | 30.7 ms | 1 uF at 10 kOhm |
+
+Each time leaves a +7 mV step below 80 nA (1 % of full scale) of recharge current at its
+slowest cell, and a -3 mV step discharged with time to spare. At a wake-up the reading is
+ready about 200 us plus the settle time after the release (277 us at setting 0). The `wake`
+and `scan` benches run at setting 0, the `settle` bench runs the slowest cell at setting 3
+with the controls switched at the logic's times, and `tests/cases/trim_sar_tb.sv` counts
+the cycles of every setting.
 
 ## Layout of the repository
 
