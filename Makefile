@@ -9,13 +9,13 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/potentiostat.toml
 
-.PHONY: wake build netlists cosim test plots block slow_site clean
+.PHONY: wake build netlists cosim lvs layout test plots block slow_site crossings clean
 
 # the main job: one wake-up at typical
 wake: build
 	signoff sim $(CONFIG) wake --corner tt --samples 0
 
-build: netlists cosim
+build: netlists cosim lvs layout
 
 netlists: $(NETLISTS)
 
@@ -28,12 +28,33 @@ build/xschem/%.spice: xschem/%.sch
 
 cosim: build/cosim/trim_sar
 
+# readout core: its LVS netlist is the four leaves under the level above, with no wire loads
+CORE_LEAVES := we_amp pass_mirror trim_mirror out_res
+lvs: build/lvs/readout_core.spice
+
+build/lvs/readout_core.spice: $(addprefix build/xschem/,$(addsuffix .spice,$(CORE_LEAVES))) spice/readout_core.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+# Magic draws the core; its GDS then gets the rhigh marks that Magic leaves out
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+layout: build/layout/readout_core.gds
+
+build/layout/readout_core.gds: layout/readout_core.tcl layout/rhigh_gds.py
+	@mkdir -p build/layout/magic
+	LAYOUT_DIR=build/layout/magic LAYOUT_TOP=readout_core \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/readout_core.tcl >build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/rhigh_gds.py build/layout/magic/readout_core.gds $@
+
 build/cosim/trim_sar: rtl/trim_sar.sv benches/cosim/trim_sar_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
 test: build
 	python3 -m pytest -q tests
+	signoff run signoff/readout_core.toml
 	signoff run $(CONFIG)
 
 # one block bench while designing: make block BENCH=we_mux CORNER=slow_cold
@@ -42,13 +63,17 @@ CORNER ?= tt
 block: netlists
 	signoff sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER) --samples 0
 
-# 1 uF sites against their faradaic branches, too long for CI
+# whole-circuit runs too long for CI: a wake on 1 uF sites, and power-up on 1 uF sites
 slow_site: build
 	signoff sim benches/blocks/blocks.toml slow_site --corner tt --samples 0
 
-# README figure, from a fresh wake run at typical (needs matplotlib)
+powerup_slow: build
+	signoff sim benches/blocks/blocks.toml powerup_slow --corner tt --samples 0
+
+# README figures, from a fresh wake run at typical (needs matplotlib) and the drawn core
 plots: wake
 	python3 benches/post/plot_wake.py build/signoff/potentiostat.sim.wake/spec/wake/tt doc/wake_tt.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/readout_core.gds doc/readout_core_layout.png 900
 
 clean:
 	rm -rf build

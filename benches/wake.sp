@@ -16,7 +16,8 @@ Vclk clk_src 0 pulse(0 {dvdd} 4.9m 20n 20n 4.98u 10u)
 Rclk clk_src clk 1k
 Vrst rst_src 0 pwl(0 0 20u 0 20.02u {dvdd})
 Rrst rst_src rst_n 1k
-Vpd pd_src 0 pwl(0 {dvdd} 5.003m {dvdd} 5.00302m 0)
+* release 0.1 us after a rising edge, so the synchroniser loses almost a whole cycle
+Vpd pd_src 0 pwl(0 {dvdd} 5.0001m {dvdd} 5.00012m 0)
 Rpd pd_src pd 1k
 Vsel1 sel1 0 0
 Vsel0 sel0 0 0

@@ -86,7 +86,8 @@ Findings
      - The WE path can only source current, so a pin left above the new set point
        discharges slowly after a switch-over.
      - minor
-     - A 1 uA sink on the force bus during the switch-over, released before ``ready``.
+     - A 1 uA sink on the force bus during the switch-over, released before ``ready``
+       (since D1 it runs through the settle).
      - ``scan`` switches through every site; ``slow_site`` reads a 1 uF site at 0.1 uA
        (see C1 for its figures).
    * - R10
@@ -94,7 +95,7 @@ Findings
        power-up.
      - minor
      - Not built. The CE output stays class A, with a 4 uA standing current, twice the
-       plan's.
+       plan's. See D9 for 1 uF sites.
      - ``powerup`` with references first and with supplies first (row ``startup``).
    * - R11
      - The top of the trim range is thin at fast_hot.
@@ -118,13 +119,9 @@ Findings
        park line and the regulated set point, so the first readings of a slow site are
        wrong, and the WE ammeter counts the charging current as true current.
      - serious
-     - Still open. The logic has a ``SETTLE_CYCLES`` parameter that delays ``ready``, left
-       at 0. The ``slow_site`` run (schematic, tt, 1 uF, Rs 1 kOhm, Rct 1 MOhm) confirms
-       the case: against the faradaic branch WE1 at 4 uA reads -24.7 % of full scale when
-       ``ready`` rises and -3.1 % 2.2 ms later, WE2 at 0.1 uA +7.9 % and +1.3 %, while
-       against the lead ammeter both stay within 0.25 %.
-     - ``slow_site`` in ``benches/blocks/blocks.toml`` (outside CI); listed as pending
-       (``scan_slow_site``).
+     - Fixed by the settle setting of D1; the earlier ``slow_site`` figures measured
+       the bench's initial condition (D2).
+     - ``settle`` (row ``settle_ready``) and ``slow_site`` (outside CI).
    * - C2
      - A half-unit leg on during the search keeps a bit when the gain at code + 1/2 is low,
        so the result is 0.5 to 1.5 steps low.
@@ -173,7 +170,7 @@ part in them. It found no serious fault. Its minor findings:
      - Every break left the switched site undriven for a whole cycle, so an 8 uA, 10 nF site
        fell 8 mV and, at Rs 10 kOhm, read 6.7 % low when ``ready`` rose.
      - Switches now open on the falling edge ahead of the make, so a site floats for
-       5 us.
+       5 us. Since D4 the buses pass from one site to the next on one edge.
      - ``wake`` and ``scan``; the switch checks of ``tests/cases/trim_sar_tb.sv``. A
        sub-microsecond non-overlap in the analog path is not built.
    * - F2
@@ -194,6 +191,149 @@ part in them. It found no serious fault. Its minor findings:
    * - F5
      - Four 1 uF sites polarised from a supply ramp need far more than the class-A
        standing current can lift, so RE can take milliseconds there.
-     - Not fixed; the specification's start-up row is on the 10 nF, 1 kOhm cell. A source
-       boost (R10) is still open.
-     - Listed as pending (``powerup_slow_cell``).
+     - Measured (D9): the sites charge through the CE sink, not its source.
+     - ``make powerup_slow``.
+
+Review of the first circuit
+---------------------------
+
+A second review held the landed first circuit against its plan, by reading its netlists,
+logic and benches and by runs of its own. Its findings D1 to D9 are below. The figures in
+the last column are from the runs named in the README's results table unless a run is
+named here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - ``ready`` rises before a slow site has settled. A step of +7 mV between the parked
+       potential and the set point at 1 uF and 10 kOhm needs about 21 ms to fall under
+       80 nA, and a step of -1 mV at 0.1 uA cuts the source-only WE path off for about
+       9 ms.
+     - serious
+     - A settle setting on ``settle[1:0]`` (8, 96, 640 or 3072 cycles from the change-over
+       to ``ready``), synchronised and latched at the change-over, with its own 12-bit
+       counter. The force-bus sink runs through the settle and stops four cycles before
+       ``ready``.
+     - ``settle.error_fs_pct`` (row ``settle_ready``, every corner): the slowest cell of
+       each setting joined with steps of +7 and -3 mV set on the bench's park line;
+       ``tests/cases/trim_sar_tb.sv`` counts the cycles of every setting.
+   * - D2
+     - The ``slow_site`` run started its 1 uF sites from ``.ic`` at 1.65 V and measured
+       its own initial condition.
+     - serious
+     - No ``.ic``. The logic bridge reads the unknown outputs of the operating point as
+       the state of reset (park lines high, every other control low), so the run starts
+       from the operating point of hold.
+     - ``slow_site`` prints each double layer's drift from the start to the release and
+       fails above 0.1 mV; ``settle`` does the same before its break.
+   * - D3
+     - A settle of more than 27 cycles never ends, because ``count`` has 5 bits.
+     - serious
+     - The settle has its own 12-bit counter.
+     - ``tests/cases/trim_sar_tb.sv`` runs every setting and checks the cycle count and a
+       single sink pulse.
+   * - D4
+     - A ``sel`` change floats the new site for a whole cycle.
+     - serious
+     - The buses change over from the old site to the new one on one rising edge, so the
+       WE loop is never open, and each site floats for half a cycle.
+     - ``tests/cases/trim_sar_tb.sv`` fails any site that floats longer than half a cycle
+       and any moment from the search on with no site on the buses.
+   * - D5
+     - ``ready`` rises before the wake reading is within 1 %.
+     - serious
+     - ``ready`` comes 8 cycles after the change-over at setting 0, after the sink has
+       stopped and the reading has settled.
+     - ``wake.ready_error_pct`` (row ``wake_ready``, every corner with 8 samples).
+   * - D6
+     - The README named the control amplifier as the leading noise source.
+     - minor
+     - Corrected. MP2 and MP3 flicker lead, about 31 % of the noise power each.
+     - ``noise`` prints its six leading contributions at 1 Hz.
+   * - D7
+     - Each make and break pushes charge into the site.
+     - minor
+     - Measured at 14 pC on a 10 nF, 100 Ohm site (1.4 mV on its double layer), because
+       the buses floated for 5 us, the force bus rose and the WE amplifier drifted.
+       Reduced by the change-over of D4.
+     - ``settle.switch_step_10n_mv`` (row ``switch_charge``, every corner, at most 1 mV).
+   * - D8
+     - The sampled rows were judged at tt only.
+     - minor
+     - The lock lists all three corners on them, and the README says what ran for each
+       figure.
+     - ``signoff run`` of ``signoff/potentiostat.toml``.
+   * - D9
+     - Power-up on four 1 uF sites was expected to take about a second.
+     - minor
+     - Measured instead of built. The CE output sinks the charging current, so the
+       class-A source limit is not met on this path.
+     - ``make powerup_slow`` (``benches/powerup_slow.sp``, outside CI); figures in the
+       README.
+
+Review of the settle change
+---------------------------
+
+The settle setting and the change-over of D1 and D4 changed the architecture, so a reviewer
+with no part in them read the specification and the change (the README's sections on ports
+and the wake-up sequence, the diff of ``trim_sar`` and the ``settle`` bench), ran Icarus
+tests of its own against the logic, and ran no analog simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - Serious. The ``settle`` bench joined its site with no step, so it could not fail,
+       and its cells never reached cut-off.
+     - The bench sets the park line 7 mV below and 3 mV above the set point and runs the
+       slowest cell of every setting. It showed that the reading at 0.1 uA needs more
+       than two cycles after the sink stops, so the sink now stops four cycles before
+       ``ready``.
+     - ``settle.error_fs_pct`` (row ``settle_ready``).
+   * - G2
+     - A mask released on the same edge that changed its switch, so a sub-nanosecond
+       hazard could put a site on the park line and a bus at once.
+     - Every switch is the AND of a rising-edge register and a falling-edge mask, and a
+       mask never moves on the edge that changes its switch. A power-down that meets a
+       change-over lets it finish first, so no site floats for a whole cycle.
+     - ``tests/cases/trim_sar_tb.sv`` drops ``pd`` at every half cycle of a wake with the
+       switch checks running.
+   * - G3
+     - A skewed change of ``settle`` or ``sel`` could latch a code that was never
+       applied.
+     - Both act only on two equal synchronised samples. An unsettled ``settle`` at the
+       change-over takes setting 3, and an unsettled ``sel`` at the end of the search
+       keeps the last electrode until ``sel`` is stable.
+     - ``tests/cases/trim_sar_tb.sv`` (skewed ``settle``).
+   * - G4
+     - The logic's comment sorted cells by Rs*Cdl alone, which put 1 uF at 100 Ohm on
+       setting 1.
+     - The comment and the README's settle table name cells by Cdl and Rs.
+     - Reading.
+   * - G5
+     - A comment still said that the buses float.
+     - Rewritten.
+     - Reading.
+   * - G6
+     - The ``settle`` bench held ``en_cmp`` low from the start.
+     - ``en_cmp`` falls on the sink's edge as in the logic. The last strobe of the search
+       is left out, because at a fixed code the latch can sit balanced on ``out`` and
+       stall the transient. The ``wake`` bench runs the whole search.
+     - ``benches/settle.sp``.
+   * - G7
+     - The README quoted 277 us to ``ready``, but the bound over the clock phase is
+       280 us.
+     - ``wake`` releases ``pd`` 0.1 us after a rising edge, the worst phase.
+     - ``wake.ready_us``.

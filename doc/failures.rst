@@ -80,3 +80,38 @@ is now in the sources.
      - The sweep started at 10 Hz, where the 1 uF sites and the lag branch had already
        turned the loop gain by -139 degrees.
      - The loop sweeps start at 1 mHz, below every pole of the cell.
+   * - The ``slow_site`` run started its 1 uF sites off their steady state and read its own
+       initial condition as error.
+     - ``.ic`` forced the double layers to 1.65 V, and without it the logic bridge put its
+       unknown operating-point outputs at half of ``dvdd``, so every switch was half on.
+     - The bridge reads an unknown output as the state of reset (park lines high, every
+       other control low), so the run starts from the operating point of hold. The run
+       fails if a double layer drifts by more than 0.1 mV before the release.
+   * - A change-over pushed 14 pC into a 10 nF, 100 Ohm site, 1.4 mV on its double layer.
+     - The buses floated for 5 us between break and make. The force bus rose by 0.9 V and
+       the WE amplifier, with its input open, drove the pass gate 0.5 V too far.
+     - The buses pass from the old site to the new one on one rising edge, so the loop
+       never opens (2.7 pC).
+   * - Readings at 0.1 uA on 1 uF, 100 Ohm sites were 6 % of full scale high when
+       ``ready`` rose.
+     - When the 1 uA force-bus sink stopped, its current went into the site. A low-Rs site
+       gives the loop little error to act on, so at low current the excess took about
+       0.4 ms to die away, against the 20 us between the sink's stop and ``ready``.
+     - The sink stops halfway through the settle.
+   * - The ``settle`` bench stopped with "timestep too small" at the comparator's last
+       strobe.
+     - At a fixed code the latch could sit balanced on ``out``.
+     - That strobe is left out of the bench. The ``wake`` bench runs the whole search.
+   * - The first GDS of the drawn core had no rhigh devices in LVS, or failed EXTB.b.
+     - Magic writes rhigh without EXTBlock and nSD, a second ``gds write`` in one Magic
+       session also drops the pSD that it derives over rhigh, and the marks of close
+       strips left gaps under 0.31 um.
+     - ``layout/rhigh_gds.py`` adds EXTBlock and nSD as the kit's PCell draws them and
+       merges close marks, and each Magic run writes one GDS.
+   * - The kit's MOS and guard-ring generators gave M2.b and TGO.f errors, and its MIM
+       generator cut a 57.7 um plate to 30 um.
+     - The Metal2 gate strip of ``conn_gates`` sits 0.15 um from the drain and source
+       strips, the ring diffusion is 0.30 um wide, and the MIM generator caps the size
+       unless it is told a larger maximum.
+     - Gates are strapped one finger at a time, ring diffusion is widened by 0.1 um, and
+       the MIM is drawn with ``wmax 60 lmax 60``.

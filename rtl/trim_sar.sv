@@ -5,9 +5,9 @@
 // calibration site to the selected electrode. Each site moves break before make: the new
 // site leaves the park line half a cycle before the buses change over, and the old one
 // rejoins it half a cycle after, so the WE loop is never open. The force-bus sink runs
-// from a cycle ahead of the change-over through a settle time chosen on `settle` and stops
-// two cycles before `ready`, which falls at once when `pd` or `sel` changes. The kept code
-// survives hold and is only replaced when a search completes.
+// from a cycle ahead of the change-over through the first half of a settle time chosen on
+// `settle`, and `ready` rises at its end. `ready` falls at once when `pd` or `sel` changes.
+// The kept code survives hold and is only replaced when a search completes.
 
 `timescale 1ns / 1ps
 
@@ -45,9 +45,10 @@ module trim_sar #(
     } state_t;
 
     localparam int unsigned WAKE_CYCLES = 4;
-    localparam int unsigned SINK_TAIL = 2;
 
-    // settle from the make to ready, in cycles, for Rs*Cdl up to 10 us, 100 us, 1 ms, 10 ms
+    // settle from the change-over to ready, in cycles; the cells that each setting serves
+    // are set by Rs*Cdl (10 us, 100 us, 1 ms, 10 ms) and by Cdl (10 nF, 100 nF, 1 uF, 1 uF),
+    // because a negative step is discharged by the sink at a rate set by Cdl alone
     function automatic logic [11:0] settle_cycles(input logic [1:0] setting);
         case (setting)
             2'd0:    settle_cycles = 12'd8;
@@ -57,33 +58,40 @@ module trim_sar #(
         endcase
     endfunction
 
-    // input synchronisers
+    // input synchronisers; sel and settle act only on two equal samples, so a skewed
+    // change of their bits never selects a code that was not applied
     logic [1:0] pd_sync;
-    logic [1:0] sel_sync [2];
-    logic [1:0] settle_sync [2];
+    logic [1:0] sel_sync [3];
+    logic [1:0] settle_sync [3];
     logic       pd_s;
     logic [1:0] sel_s;
     logic [1:0] settle_s;
+    logic       sel_stable;
+    logic       settle_stable;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            pd_sync     <= 2'b11;
-            sel_sync[0] <= 2'b00;
-            sel_sync[1] <= 2'b00;
-            settle_sync[0] <= 2'b00;
-            settle_sync[1] <= 2'b00;
+            pd_sync <= 2'b11;
+            for (int stage = 0; stage < 3; stage++) begin
+                sel_sync[stage]    <= 2'b00;
+                settle_sync[stage] <= 2'b00;
+            end
         end else begin
-            pd_sync     <= {pd_sync[0], pd};
-            sel_sync[0] <= sel;
-            sel_sync[1] <= sel_sync[0];
+            pd_sync        <= {pd_sync[0], pd};
+            sel_sync[0]    <= sel;
             settle_sync[0] <= settle;
-            settle_sync[1] <= settle_sync[0];
+            for (int stage = 1; stage < 3; stage++) begin
+                sel_sync[stage]    <= sel_sync[stage - 1];
+                settle_sync[stage] <= settle_sync[stage - 1];
+            end
         end
     end
 
-    assign pd_s     = pd_sync[1];
-    assign sel_s    = sel_sync[1];
-    assign settle_s = settle_sync[1];
+    assign pd_s          = pd_sync[1];
+    assign sel_s         = sel_sync[1];
+    assign settle_s      = settle_sync[1];
+    assign sel_stable    = sel_sync[1] == sel_sync[2];
+    assign settle_stable = settle_sync[1] == settle_sync[2];
 
     // sequencer
     state_t      state;
@@ -97,80 +105,78 @@ module trim_sar #(
     logic [1:0]  connected;
     logic [1:0]  target;
     logic        ready_q;
+    logic        change_over;
 
-    // switch states after the next make, and the switches to open half a cycle before it
+    // Switch states from the rising edge, and requests for masks that the falling edge
+    // takes up. A mask holds a switch open from the falling edge after its request to the
+    // falling edge after that, so no mask moves on the edge that changes its switch.
     logic [3:0]  con_q;
     logic [3:0]  park_q;
     logic        con_cal_q;
     logic        park_cal_q;
-    logic [3:0]  break_con;
-    logic [3:0]  break_park;
-    logic        break_con_cal;
-    logic        break_park_cal;
-    logic [3:0]  open_con;
-    logic [3:0]  open_park;
-    logic        open_con_cal;
-    logic        open_park_cal;
-    logic [3:0]  late_park;
-    logic        late_park_cal;
-    logic [3:0]  late_seen;
-    logic        late_seen_cal;
+    logic [3:0]  hold_con;
+    logic [3:0]  hold_park;
+    logic        hold_con_cal;
+    logic        hold_park_cal;
+    logic [3:0]  mask_con;
+    logic [3:0]  mask_park;
+    logic        mask_con_cal;
+    logic        mask_park_cal;
 
     function automatic logic [3:0] onehot(input logic [1:0] index);
         onehot = 4'b0001 << index;
     endfunction
 
+    // a change-over or a make already requested finishes before a power-down is taken up
+    assign change_over = (state == SWITCH && settle_count == 0) || (state == WAKE && count == 0);
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state          <= HOLD;
-            count          <= '0;
-            settle_count   <= '0;
-            settle_end     <= settle_cycles(2'd0);
-            bit_index      <= '0;
-            phase          <= 1'b0;
-            trial          <= '0;
-            kept           <= RESET_CODE;
-            connected      <= 2'd0;
-            target         <= 2'd0;
-            ready_q        <= 1'b0;
-            half           <= 1'b0;
-            en_core        <= 1'b0;
-            en_cmp         <= 1'b0;
-            sink           <= 1'b0;
-            con_q          <= 4'b0000;
-            park_q         <= 4'b1111;
-            con_cal_q      <= 1'b0;
-            park_cal_q     <= 1'b1;
-            break_con      <= 4'b0000;
-            break_park     <= 4'b0000;
-            break_con_cal  <= 1'b0;
-            break_park_cal <= 1'b0;
-            late_park      <= 4'b0000;
-            late_park_cal  <= 1'b0;
+            state         <= HOLD;
+            count         <= '0;
+            settle_count  <= '0;
+            settle_end    <= settle_cycles(2'd0);
+            bit_index     <= '0;
+            phase         <= 1'b0;
+            trial         <= '0;
+            kept          <= RESET_CODE;
+            connected     <= 2'd0;
+            target        <= 2'd0;
+            ready_q       <= 1'b0;
+            half          <= 1'b0;
+            en_core       <= 1'b0;
+            en_cmp        <= 1'b0;
+            sink          <= 1'b0;
+            con_q         <= 4'b0000;
+            park_q        <= 4'b1111;
+            con_cal_q     <= 1'b0;
+            park_cal_q    <= 1'b1;
+            hold_con      <= 4'b0000;
+            hold_park     <= 4'b0000;
+            hold_con_cal  <= 1'b0;
+            hold_park_cal <= 1'b0;
         end else begin
-            break_con      <= 4'b0000;
-            break_park     <= 4'b0000;
-            break_con_cal  <= 1'b0;
-            break_park_cal <= 1'b0;
-            late_park      <= 4'b0000;
-            late_park_cal  <= 1'b0;
+            hold_con      <= 4'b0000;
+            hold_park     <= 4'b0000;
+            hold_con_cal  <= 1'b0;
+            hold_park_cal <= 1'b0;
 
-            if (pd_s && state != HOLD && state != SLEEP) begin
-                state         <= SLEEP;
-                ready_q       <= 1'b0;
-                en_cmp        <= 1'b0;
-                sink          <= 1'b0;
-                break_con     <= 4'b1111;
-                break_con_cal <= 1'b1;
+            if (pd_s && state != HOLD && state != SLEEP && !change_over) begin
+                state        <= SLEEP;
+                ready_q      <= 1'b0;
+                en_cmp       <= 1'b0;
+                sink         <= 1'b0;
+                hold_con     <= 4'b1111;
+                hold_con_cal <= 1'b1;
             end else begin
                 case (state)
                     HOLD: begin
                         if (!pd_s) begin
-                            state          <= WAKE;
-                            count          <= '0;
-                            en_core        <= 1'b1;
-                            en_cmp         <= 1'b1;
-                            break_park_cal <= 1'b1;
+                            state         <= WAKE;
+                            count         <= '0;
+                            en_core       <= 1'b1;
+                            en_cmp        <= 1'b1;
+                            hold_park_cal <= 1'b1;
                         end
                     end
 
@@ -195,14 +201,18 @@ module trim_sar #(
                         if (phase) begin
                             trial[bit_index] <= cmp;
                             if (bit_index == 3'd0) begin
+                                // an unsettled sel keeps the last electrode for now, and
+                                // the read state follows once sel is stable
                                 kept          <= {trial[5:1], cmp};
                                 state         <= SWITCH;
                                 settle_count  <= '0;
-                                target        <= sel_s;
+                                target        <= sel_stable ? sel_s : connected;
                                 en_cmp        <= 1'b0;
-                                break_park    <= onehot(sel_s);
-                                // the sink holds the force bus while the buses float, so the
-                                // pass pair keeps its bias and the make pushes little charge
+                                hold_park     <= onehot(sel_stable ? sel_s : connected);
+                                hold_park_cal <= 1'b1;
+                                // the sink's 1 uA step settles on ical before the
+                                // change-over, and it keeps the pass pair conducting when
+                                // a negative step cuts the new site's current off
                                 sink          <= 1'b1;
                             end else begin
                                 trial[bit_index - 1'b1] <= 1'b1;
@@ -215,17 +225,17 @@ module trim_sar #(
                     SWITCH: begin
                         settle_count <= settle_count + 1'b1;
                         if (settle_count == 0) begin
-                            late_park     <= con_q;
-                            late_park_cal <= con_cal_q;
                             con_q      <= onehot(target);
                             park_q     <= ~onehot(target);
                             con_cal_q  <= 1'b0;
                             park_cal_q <= 1'b1;
                             connected  <= target;
                             half       <= 1'b1;
-                            settle_end <= settle_cycles(settle_s);
+                            settle_end <= settle_cycles(settle_stable ? settle_s : 2'd3);
                         end
-                        if (settle_count == settle_end - SINK_TAIL)
+                        // the loop takes up the sink's 1 uA only slowly on a low-Rs site at
+                        // low current, so the sink stops halfway through the settle
+                        if (settle_count == settle_end >> 1)
                             sink <= 1'b0;
                         if (settle_count == settle_end) begin
                             state   <= READ;
@@ -234,13 +244,13 @@ module trim_sar #(
                     end
 
                     READ: begin
-                        if (sel_s != connected) begin
-                            state      <= SWITCH;
+                        if (sel_stable && sel_s != connected) begin
+                            state        <= SWITCH;
                             settle_count <= '0;
-                            target     <= sel_s;
-                            ready_q    <= 1'b0;
-                            break_park <= onehot(sel_s);
-                            sink       <= 1'b1;
+                            target       <= sel_s;
+                            ready_q      <= 1'b0;
+                            hold_park    <= onehot(sel_s) | con_q;
+                            sink         <= 1'b1;
                         end
                     end
 
@@ -260,33 +270,24 @@ module trim_sar #(
         end
     end
 
-    // A requested break opens its switches on the falling edge ahead of the next rising
-    // edge, and a late park holds the old site off the park line from the change-over to
-    // the falling edge after it. Each mask lasts while its request and its falling-edge
-    // copy disagree in the right sense, which is exactly half a cycle.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            open_con      <= 4'b0000;
-            open_park     <= 4'b0000;
-            open_con_cal  <= 1'b0;
-            open_park_cal <= 1'b0;
-            late_seen     <= 4'b0000;
-            late_seen_cal <= 1'b0;
+            mask_con      <= 4'b0000;
+            mask_park     <= 4'b0000;
+            mask_con_cal  <= 1'b0;
+            mask_park_cal <= 1'b0;
         end else begin
-            open_con      <= break_con;
-            open_park     <= break_park;
-            open_con_cal  <= break_con_cal;
-            open_park_cal <= break_park_cal;
-            late_seen     <= late_park;
-            late_seen_cal <= late_park_cal;
+            mask_con      <= hold_con;
+            mask_park     <= hold_park;
+            mask_con_cal  <= hold_con_cal;
+            mask_park_cal <= hold_park_cal;
         end
     end
 
-    assign con      = con_q & ~(open_con & break_con);
-    assign park     = park_q & ~(open_park & break_park) & ~(late_park & ~late_seen);
-    assign con_cal  = con_cal_q & ~(open_con_cal & break_con_cal);
-    assign park_cal = park_cal_q & ~(open_park_cal & break_park_cal)
-                    & ~(late_park_cal & ~late_seen_cal);
+    assign con      = con_q & ~mask_con;
+    assign park     = park_q & ~mask_park;
+    assign con_cal  = con_cal_q & ~mask_con_cal;
+    assign park_cal = park_cal_q & ~mask_park_cal;
 
     // comparator strobe, launched on the falling edge in the second cycle of a bit
     always_ff @(negedge clk or negedge rst_n) begin

@@ -340,14 +340,14 @@ def test_slow_site_fails_when_a_site_starts_off_steady_state(tmp_path, drift, pa
     assert values["dl1_release_drift_mv"] == pytest.approx(0, abs=1e-9)
 
 
-def settle_table(path, excess_at_ready, gain=1.02, drift=0.0):
+def settle_table(path, excess_at_ready, gain=1.02, drift=0.0, step=0.0):
     """A change-over at 40 us: 2 pC pushed in the first microsecond, then a recharge that
     leaves the given excess over the faradaic current at ready, 80 us after the change-over.
     """
     make, ready, far = 40e-6, 120e-6, 1e-6
     tau = 79e-6 / math.log(0.4e-6 / abs(excess_at_ready))
     sign = 1 if excess_at_ready > 0 else -1
-    lines = [" time out vtop ready sink dl we1_i we1_far"]
+    lines = [" time out vtop ready sink dl we1_i we1_far step"]
     edges = [make - 5e-6, make, make + 1e-6]
     times = sorted({step * 0.1e-6 for step in range(4001)}
                    | {edge + shift for edge in edges for shift in (-1e-12, 1e-12)})
@@ -363,14 +363,14 @@ def settle_table(path, excess_at_ready, gain=1.02, drift=0.0):
         sink = 1.2 if make - 10e-6 <= time < ready - 20e-6 else 0.0
         layer = 1.65 + drift * min(time, 10e-6) / 10e-6
         lines.append(f" {time:.13e} {2.6 - lead * 2e5 * gain:.9f} 2.6 {1.2 if time >= ready else 0.0} "
-                     f"{sink} {layer:.9f} {lead:.6e} {far:.6e}")
+                     f"{sink} {layer:.9f} {lead:.6e} {far:.6e} {step}")
     path.write_text("\n".join(lines) + "\n")
 
 
 @pytest.mark.parametrize("excesses", [(40e-9, -16e-9), (-16e-9, 40e-9)])
 def test_settle_takes_the_worst_case_and_the_pushed_charge(tmp_path, excesses):
     settle_table(tmp_path / "settle_a.dat", excesses[0])
-    settle_table(tmp_path / "settle_b.dat", excesses[1], gain=0.8)
+    settle_table(tmp_path / "settle_b.dat", excesses[1], gain=0.8, step=0.007)
     code, values = figures("settle", tmp_path)
     assert code == 0, values
     assert values["error_fs_pct"] == pytest.approx(0.5, abs=0.005)
@@ -378,6 +378,13 @@ def test_settle_takes_the_worst_case_and_the_pushed_charge(tmp_path, excesses):
     assert values["b_error_fs_pct"] == pytest.approx(100 * excesses[1] / 8e-6, abs=0.005)
     assert values["switch_charge_pc"] == pytest.approx(2.0, abs=0.02)
     assert values["switch_step_10n_mv"] == pytest.approx(0.2, abs=0.002)
+    assert "b_switch_charge_pc" not in values
+
+
+def test_settle_needs_a_case_without_a_step(tmp_path):
+    settle_table(tmp_path / "settle_a.dat", 40e-9, step=-0.003)
+    code, values = figures("settle", tmp_path)
+    assert code != 0 and "switch_charge_pc" not in values
 
 
 def test_settle_fails_on_a_drifting_start_or_no_tables(tmp_path):

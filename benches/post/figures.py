@@ -259,13 +259,15 @@ def settle(folder):
     """Reading at ready against the faradaic current of the moved site, one table a case.
 
     The gain comes from the same run, reading over lead current at the end, so that the
-    figure holds the settle alone and not the untrimmed code.
+    figure holds the settle alone and not the untrimmed code. The charge of the change-over
+    is taken from the cases that join the site with no step, where the recharge of a step
+    does not add to it.
     """
     tables = sorted(folder.glob("settle_*.dat"))
     if not tables:
         raise MeasureError("no settle tables")
     worst = 0.0
-    worst_charge = 0.0
+    charges = []
     for path in tables:
         label = path.stem[len("settle_"):]
         table = read_table(path)
@@ -277,17 +279,18 @@ def settle(folder):
         if np.max(drift) > START_DRIFT:
             raise MeasureError(f"{path.name}: the site did not start in steady state")
 
-        # charge pushed through the lead by the break and the make, beyond the faradaic
-        # current that flows while the site is regulated; the sink starts a cycle early
+        # charge through the lead from the break to just after the change-over, beyond the
+        # faradaic current that flows while the site is regulated; the sink starts a cycle
+        # ahead of the change-over
         sink_line = column(table, "sink")
         make = crossing(time, sink_line, 0.5 * np.max(sink_line)) + 2 * HALF_CYCLE
-        start, stop = make - HALF_CYCLE - 0.2e-6, make + 1e-6
-        lead = window_mean(time, column(table, "we1_i"), start, stop) * (stop - start)
-        regulated = (window_mean(time, column(table, "we1_far"), start, stop)
-                     * (stop - start - HALF_CYCLE))
-        charge = lead - regulated
-        show(f"{label}_switch_charge_pc", 1e12 * charge)
-        worst_charge = max(worst_charge, abs(charge))
+        if not np.any(column(table, "step")):
+            start, stop = make - HALF_CYCLE - 0.2e-6, make + 1e-6
+            lead = window_mean(time, column(table, "we1_i"), start, stop) * (stop - start)
+            regulated = (window_mean(time, column(table, "we1_far"), start, stop)
+                         * (stop - start - HALF_CYCLE))
+            charges.append(lead - regulated)
+            show(f"{label}_switch_charge_pc", 1e12 * charges[-1])
 
         ready_line = column(table, "ready")
         ready = crossing(time, ready_line, 0.5 * np.max(ready_line))
@@ -300,6 +303,9 @@ def settle(folder):
         error = 100 * (reading - faradaic) / FULL_SCALE
         show(f"{label}_error_fs_pct", error)
         worst = max(worst, abs(error))
+    if not charges:
+        raise MeasureError("no case without a step, so no charge of the change-over")
+    worst_charge = max(abs(charge) for charge in charges)
     show("error_fs_pct", worst)
     show("switch_charge_pc", 1e12 * worst_charge)
     show("switch_step_10n_mv", 1e3 * worst_charge / 10e-9)

@@ -84,7 +84,7 @@ module trim_sar_tb;
             fail("buses left without a site");
     end
 
-    // settle: the sink runs from a cycle ahead of the make to two cycles before ready,
+    // settle: the sink runs from a cycle ahead of the make through half the settle,
     // one pulse a make
     int      expected_settle [4] = '{8, 96, 640, 3072};
     realtime make_time = -1;
@@ -109,10 +109,13 @@ module trim_sar_tb;
     always @(negedge sink) begin
         #1;
         if (rst_n && !pd && make_time >= 0
-            && $realtime - 1 - make_time != (expected_settle[settle] - 2) * PERIOD)
+            && $realtime - 1 - make_time != (expected_settle[settle] / 2) * PERIOD)
             fail($sformatf("sink ran %0.1f cycles after the make at settle %0d",
                            ($realtime - 1 - make_time) / PERIOD, settle));
     end
+
+    // an aborted wake may leave its sink pulse without a ready
+    always @(negedge pd) sink_pulses = 0;
 
     always @(posedge ready) begin
         if (sink_pulses != 1) fail($sformatf("%0d sink pulses before ready", sink_pulses));
@@ -198,6 +201,34 @@ module trim_sar_tb;
             cycles(4);
         end
         if (settles_checked < 95) fail($sformatf("only %0d settles checked", settles_checked));
+
+        // pd at every phase of a wake, half a cycle apart; the switch checks run throughout
+        settle = 2'd0;
+        for (int offset = 1; offset < 90; offset++) begin
+            cycles(2);
+            #2000;
+            pd = 1'b0;
+            #(offset * PERIOD / 2);
+            pd = 1'b1;
+            cycles(8);
+            if (!park_cal || con != 4'b0000 || con_cal) fail("not parked after an aborted wake");
+        end
+
+        // a skewed change of settle never latches a setting that was not applied
+        cycles(3);
+        settle = 2'd1;
+        pd = 1'b0;
+        wait (dut.state == dut.SWITCH);
+        @(negedge clk);
+        #(PERIOD / 2 - 1000);
+        settle[0] = 1'b0;
+        #2000;
+        settle[1] = 1'b1;
+        cycles(3);
+        if (dut.settle_end != 12'd96 && dut.settle_end != 12'd640 && dut.settle_end != 12'd3072)
+            fail($sformatf("skewed settle latched %0d cycles", dut.settle_end));
+        pd = 1'b1;
+        cycles(4);
 
         $display("trim_sar_tb: %0d failures", failures);
         $finish;
