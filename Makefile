@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/potentiostat.toml
 
-.PHONY: wake build netlists cosim lvs layout test plots block slow_site crossings clean
+.PHONY: wake build netlists cosim lvs layout test plots block slow_site powerup_slow crossings clean
 
 # the main job: one wake-up at typical
 wake: build
@@ -69,6 +69,10 @@ slow_site: build
 
 powerup_slow: build
 	signoff sim benches/blocks/blocks.toml powerup_slow --corner tt --samples 0
+
+# block benches at the crossings of the ranges, and wake across the trim range
+crossings: netlists cosim
+	benches/blocks/crossings.sh
 
 # README figures, from a fresh wake run at typical (needs matplotlib) and the drawn core
 plots: wake

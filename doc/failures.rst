@@ -115,3 +115,11 @@ is now in the sources.
        unless it is told a larger maximum.
      - Gates are strapped one finger at a time, ring diffusion is widened by 0.1 um, and
        the MIM is drawn with ``wmax 60 lmax 60``.
+   * - On the extracted core the WE loop kept only 37.0 to 40.5 degrees of phase margin,
+       against 48.3 to 51.3 on the schematic.
+     - The drawn fold nodes of the WE amplifier carry about 117 fF each, 61 fF of it
+       between ``fa`` and ``fb``, and ``da`` 80 fF, so the fold pole fell towards the
+       4 MHz crossing of the Rs 10 kOhm, 8 uA case.
+     - The compensation capacitor grows from 16.3 to 20 um square (about 0.6 pF), which
+       moves the crossing down. 23 um gave 54 degrees at that case but 44.8 at Rs 100 Ohm,
+       10 nF and 1 uA, where the amplifier's output pole then came too low.

@@ -627,7 +627,7 @@ proc readout::we_amp {} {
     lassign [pin xrz R2] x y
     tap out $x $y [dict get $tracks1 out]
     lassign [pin xrz R1] xz yz
-    device xcc cap_cmim [expr {$xz - 0.25}] [expr {$yz + 3.6}] w 16.3 l 16.3 guard 0
+    device xcc cap_cmim [expr {$xz - 0.25}] [expr {$yz + 3.6}] w 20 l 20 guard 0
     lassign [bbox xcc] cx1 cy1 cx2 cy2
 
     # cz: resistor head up to the top plate through an island on Metal5

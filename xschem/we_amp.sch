@@ -312,13 +312,13 @@ C {lab_pin.sym} 1500 930 0 0 {name=l94 lab=vcp}
 T {14M to vcp holds the gain near 58 dB, so the loop crosses with the amplifier still flat for small Rs and low current} 1540 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CC
 model=cap_cmim
-w=16.3e-6
-l=16.3e-6
+w=20e-6
+l=20e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 0 {name=l95 lab=cz}
 C {lab_pin.sym} 0 1230 0 0 {name=l96 lab=avdd}
-T {0.4 pF with RZ rolls off the loop above 1 MHz for large Rs} 40 1250 0 0 0.2 0.2 {}
+T {0.6 pF with RZ keeps the crossing below the fold pole, which the drawn fold nodes pull down} 40 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 1200 0 0 {name=RZ
 w=0.5e-6
 l=24.6e-6
@@ -330,4 +330,4 @@ m=1
 }
 C {lab_pin.sym} 300 1170 0 0 {name=l97 lab=out}
 C {lab_pin.sym} 300 1230 0 0 {name=l98 lab=cz}
-T {80k, zero near 5 MHz for phase at large Rs} 340 1250 0 0 0.2 0.2 {}
+T {80k, zero near 3.3 MHz for phase at large Rs} 340 1250 0 0 0.2 0.2 {}
