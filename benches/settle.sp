@@ -96,12 +96,12 @@ foreach case 1 2 3 4 5 6 7 8
     set label = s3_plus_8u
   end
   if $case = 4
-    set cycles = 640
+    set cycles = 1024
     set rv = 1k
     set label = s2_plus
   end
   if $case = 5
-    set cycles = 640
+    set cycles = 1024
     set rv = 100
     set sv = -3m
     set label = s2_minus

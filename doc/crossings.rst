@@ -249,6 +249,15 @@ Control loop phase margin, thin in the block testbench only.
   measured here. In ``wake`` at ss_bcs the strobe nearest to ``vcal`` sees 1.5 mV and the
   search ends on the expected code. No change is proposed.
 
+After these runs
+----------------
+
+These runs were made before the drawn core showed that the WE loop needs a larger
+compensation capacitor in ``we_amp`` (16.3 um square then, 20 um now, see the design
+failures). The block testbenches of ``we_amp`` and ``loops`` and the ``wake`` runs above
+are of the old value and have not been run again at the crossings. The three CI corners
+judge the new value on the extracted core.
+
 What was not run
 ----------------
 

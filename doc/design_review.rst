@@ -217,10 +217,9 @@ named here.
        80 nA, and a step of -1 mV at 0.1 uA cuts the source-only WE path off for about
        9 ms.
      - serious
-     - A settle setting on ``settle[1:0]`` (8, 96, 640 or 3072 cycles from the change-over
+     - A settle setting on ``settle[1:0]`` (8, 96, 1024 or 3072 cycles from the change-over
        to ``ready``), synchronised and latched at the change-over, with its own 12-bit
-       counter. The force-bus sink runs through the settle and stops four cycles before
-       ``ready``.
+       counter. The force-bus sink runs through the first half of the settle.
      - ``settle.error_fs_pct`` (row ``settle_ready``, every corner): the slowest cell of
        each setting joined with steps of +7 and -3 mV set on the bench's park line;
        ``tests/cases/trim_sar_tb.sv`` counts the cycles of every setting.
@@ -228,11 +227,15 @@ named here.
      - The ``slow_site`` run started its 1 uF sites from ``.ic`` at 1.65 V and measured
        its own initial condition.
      - serious
-     - No ``.ic``. The logic bridge reads the unknown outputs of the operating point as
-       the state of reset (park lines high, every other control low), so the run starts
-       from the operating point of hold.
-     - ``slow_site`` prints each double layer's drift from the start to the release and
-       fails above 0.1 mV; ``settle`` does the same before its break.
+     - Open for the ``slow_site`` run. Its ``.ic`` is gone, and the logic bridge reads
+       an unknown output as its state in reset, but the operating point with ``d_cosim``
+       still lands far from hold (the double layers start at -0.37 V and 1.42 V), so the
+       run fails its own check. The ``settle`` bench, without the logic, starts from a true
+       operating point and carries the slow-site cases in CI.
+     - ``slow_site`` (``make slow_site``, outside CI) prints each double layer's drift from
+       the start to the release and fails above 0.1 mV, as it does now (listed as
+       ``slow_site_start`` in ``signoff/pending``); ``settle`` checks the same before its
+       break, and passes.
    * - D3
      - A settle of more than 27 cycles never ends, because ``count`` has 5 bits.
      - serious
@@ -298,9 +301,9 @@ tests of its own against the logic, and ran no analog simulation.
      - Serious. The ``settle`` bench joined its site with no step, so it could not fail,
        and its cells never reached cut-off.
      - The bench sets the park line 7 mV below and 3 mV above the set point and runs the
-       slowest cell of every setting. It showed that the reading at 0.1 uA needs more
-       than two cycles after the sink stops, so the sink now stops four cycles before
-       ``ready``.
+       slowest cell of every setting. It showed that on a low-Rs site at 0.1 uA the loop
+       takes the sink's current back over about 0.4 ms, so the sink now stops halfway
+       through the settle, and that setting 2 needs 1024 cycles at fast_hot.
      - ``settle.error_fs_pct`` (row ``settle_ready``).
    * - G2
      - A mask released on the same edge that changed its switch, so a sub-nanosecond
@@ -337,3 +340,21 @@ tests of its own against the logic, and ran no analog simulation.
        280 us.
      - ``wake`` releases ``pd`` 0.1 us after a rising edge, the worst phase.
      - ``wake.ready_us``.
+
+Drawn core
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - On the extracted core the WE loop kept 37.0 to 40.5 degrees (Rs 10 kOhm, Rct
+       1 MOhm, 8 uA, crossing near 4 MHz), because the drawn fold nodes of the WE
+       amplifier carry about 117 fF each and pull the fold pole down.
+     - The compensation capacitor of ``we_amp`` grows from 16.3 to 20 um square.
+     - ``we_loop`` on the extracted core at every corner (row ``we_loop_margin``).

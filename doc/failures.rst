@@ -82,11 +82,13 @@ is now in the sources.
      - The loop sweeps start at 1 mHz, below every pole of the cell.
    * - The ``slow_site`` run started its 1 uF sites off their steady state and read its own
        initial condition as error.
-     - ``.ic`` forced the double layers to 1.65 V, and without it the logic bridge put its
-       unknown operating-point outputs at half of ``dvdd``, so every switch was half on.
-     - The bridge reads an unknown output as the state of reset (park lines high, every
-       other control low), so the run starts from the operating point of hold. The run
-       fails if a double layer drifts by more than 0.1 mV before the release.
+     - ``.ic`` forced the double layers to 1.65 V. Without it, the operating point with
+       ``d_cosim`` still does not hold the logic in reset, and gmin stepping ends with the
+       double layers at -0.37 V and 1.42 V.
+     - Not fixed. The ``.ic`` is gone and the bridge reads an unknown output as its state
+       in reset, which did not change the operating point. The run fails its check, and
+       the slow-site cases are carried by the ``settle`` bench, which runs without the
+       logic and starts from a true operating point.
    * - A change-over pushed 14 pC into a 10 nF, 100 Ohm site, 1.4 mV on its double layer.
      - The buses floated for 5 us between break and make. The force bus rose by 0.9 V and
        the WE amplifier, with its input open, drove the pass gate 0.5 V too far.
@@ -123,3 +125,8 @@ is now in the sources.
      - The compensation capacitor grows from 16.3 to 20 um square (about 0.6 pF), which
        moves the crossing down. 23 um gave 54 degrees at that case but 44.8 at Rs 100 Ohm,
        10 nF and 1 uA, where the amplifier's output pole then came too low.
+   * - The ``settle`` bench read 1.12 % of full scale at fast_hot on 1 uF, 1 kOhm with a
+       +7 mV step at 0.1 uA and setting 2 (640 cycles).
+     - At 70 C the WE amplifier's gain is lowest, and at 0.1 uA the loop's own resistance
+       (about 1/(A*gm)) adds to Rs, so the double layer settles more slowly than Rs*Cdl.
+     - Setting 2 is 1024 cycles (10.2 ms).

@@ -53,7 +53,7 @@ module trim_sar #(
         case (setting)
             2'd0:    settle_cycles = 12'd8;
             2'd1:    settle_cycles = 12'd96;
-            2'd2:    settle_cycles = 12'd640;
+            2'd2:    settle_cycles = 12'd1024;
             default: settle_cycles = 12'd3072;
         endcase
     endfunction

@@ -4,9 +4,7 @@
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/trim_sar"]
 * one threshold, because a band between two would pass x, which Verilog takes as an edge
 .model to_logic adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=1n fall_delay=1n
-* The outputs are unknown in the operating point, before the logic has seen its reset. The
-* park lines read them high and every other line low, which is the state of reset, so
-* slow sites start from the operating point of hold.
+* An unknown output reads as its state in reset: high on the park lines, low elsewhere.
 .model to_analog_low dac_bridge out_low=0 out_high={dvdd} out_undef=0 t_rise=10n t_fall=10n
 .model to_analog_park dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd} t_rise=10n t_fall=10n
 

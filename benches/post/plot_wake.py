@@ -28,7 +28,7 @@ def main(folder, target):
     top.plot(micro[keep], column(table, "vcal")[keep], "--", label="vcal")
     top.set_ylabel("V")
     top.legend(loc="lower left")
-    top.set_title("wake at tt, schematic: search on ical, then WE1 at 4 uA")
+    top.set_title("wake at tt, extracted core: search on ical, then WE1 at 4 uA")
     bottom.plot(micro[keep], column(table, "strobe")[keep], label="strobe")
     bottom.plot(micro[keep], column(table, "ready")[keep], label="ready")
     bottom.set_xlabel("time after release of pd (us)")

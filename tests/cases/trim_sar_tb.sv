@@ -86,7 +86,7 @@ module trim_sar_tb;
 
     // settle: the sink runs from a cycle ahead of the make through half the settle,
     // one pulse a make
-    int      expected_settle [4] = '{8, 96, 640, 3072};
+    int      expected_settle [4] = '{8, 96, 1024, 3072};
     realtime make_time = -1;
     realtime sink_start = -1;
     int      sink_pulses = 0;
@@ -225,7 +225,7 @@ module trim_sar_tb;
         #2000;
         settle[1] = 1'b1;
         cycles(3);
-        if (dut.settle_end != 12'd96 && dut.settle_end != 12'd640 && dut.settle_end != 12'd3072)
+        if (dut.settle_end != 12'd96 && dut.settle_end != 12'd1024 && dut.settle_end != 12'd3072)
             fail($sformatf("skewed settle latched %0d cycles", dut.settle_end));
         pd = 1'b1;
         cycles(4);

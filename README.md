@@ -14,7 +14,8 @@ so `out = vtop - I * 200 kOhm`. The control amplifier drives the counter electro
 holds RE at `vre`. Unselected WEs, and the calibration site `ical` when it is not in use, are
 parked on `vpark`. At every wake-up the start-up logic steers the bench's 4 uA at `ical`
 through the multiplexer and searches the trim code with a StrongARM comparator against
-`vcal`.
+`vcal`. A settle time chosen on two pins holds `ready` back until a slow sensor's double
+layer has taken up the step between the park line and the set point.
 
 ```
    vre -->[ctrl_amp]--> ce --------+   bench cell: four Randles sites
@@ -34,51 +35,92 @@ through the multiplexer and searches the trim code with a StrongARM comparator a
 
 ## Results
 
-All figures come from the schematic netlists (xschem leaf cells, hand-written levels above),
-with the start-up logic in `d_cosim` where the bench runs it, from one run of
-`signoff run signoff/potentiostat.toml` (the CI job). The value is at tt; the range covers
-tt, slow_cold and fast_hot, and for the rows with mismatch samples also the 16 (`transfer`)
-or 8 (`wake`) fixed-seed samples at tt.
+Every figure below comes from one run of the CI job (`bash .ci/run` on a clean clone,
+commit "Compensation capacitor for the drawn fold nodes", 58.5 minutes on 8 cores), except
+the two `settle` rows. That run missed `settle_ready` at fast_hot with setting 2 at 640
+cycles, so setting 2 became 1024 cycles and the `settle` rows come from runs of the
+`settle` bench on the extracted core at the three corners after that change. The
+readout core is simulated from its extracted layout (Magic, capacitance only). The other
+blocks are simulated from their xschem netlists, whose levels above carry estimated wire
+loads, and the start-up logic runs in `d_cosim` where the bench needs it. The tt column is
+the typical corner without mismatch. The last column covers tt, slow_cold and fast_hot,
+with 16 fixed-seed mismatch samples at each corner for the `transfer` rows and 8 for the
+`wake` rows.
 
-| figure | limit | tt | all corners and samples | bench |
+| figure | limit | tt | every corner and sample | bench |
 |---|---|---|---|---|
-| WE-to-RE potential, lowest, every WE selected, parked and in hold | at least 642 mV | 646.4 mV | 644.2 mV | `transfer` |
-| WE-to-RE potential, highest | at most 658 mV | 649.9 mV | 651.8 mV | `transfer` |
-| linearity, 0.1 to 8 uA | at most 0.5 % FS | 0.002 % | 0.013 % | `transfer` |
+| WE-to-RE potential, lowest, every WE selected, parked and in hold | at least 642 mV | 646.4 mV | 643.9 mV | `transfer` |
+| WE-to-RE potential, highest | at most 658 mV | 649.9 mV | 651.2 mV | `transfer` |
+| linearity, 0.1 to 8 uA | at most 0.5 % FS | 0.001 % | 0.014 % | `transfer` |
 | input-referred noise at 1 Hz, 4 uA (.noise estimate) | at most 100 pA/rtHz | 69.3 | 69.5 | `noise` |
-| gain error before the search (code 23, `ical`) | printed | +0.61 % | -32.0 to +34.9 % | `wake` |
-| gain error after the search, 4 uA on WE1 | within 2 % | -0.52 % | -0.68 to +0.17 % | `wake` |
-| release to a reading within 1 % | at most 300 us | 244 us | 247 us | `wake` |
-| final trim code | | 22 | 3 (slow_cold) to 59 (fast_hot) | `wake` |
-| WE loop phase margin, whole cell grid | at least 45 deg | 51.3 deg | 48.3 deg | `we_loop` |
-| control loop phase margin, whole cell grid | at least 45 deg | 72.8 deg | 67.7 deg | `ce_loop` |
+| gain error before the search (code 23, `ical`) | printed | +3.3 % | -32.3 to +39.2 % (no samples) | `wake` |
+| gain error after the search, 4 uA on WE1 | within 2 % | -0.32 % | -0.57 to +0.55 % | `wake` |
+| release to a reading within 1 % | at most 300 us | 250 us | 253 us (no samples) | `wake` |
+| reading at `ready` against its final value | within 1 % | +0.02 % | +0.08 % | `wake` |
+| final trim code | | 22 | 3 (slow_cold) to 58 (fast_hot) | `wake` |
+| WE loop phase margin, whole cell grid | at least 45 deg | 51.2 deg | 48.0 deg | `we_loop` |
+| control loop phase margin, whole cell grid | at least 45 deg | 72.2 deg | 67.5 deg | `ce_loop` |
 | RE within 8 mV after a 100 us supply ramp | at most 1000 us | 305 us | 305 us | `powerup` |
 | power, reading, zero sensor current | at most 150 uW | 88.5 uW | tt only | `power` |
 | power in hold | at most 60 uW | 40.8 uW | tt only | `power` |
-| largest reading error, WE1 to WE4 at 1, 2, 4, 8 uA | at most 2.5 % FS | 0.27 % | 0.36 % | `scan` |
+| largest reading error, WE1 to WE4 at 1, 2, 4, 8 uA | at most 2.5 % FS | 0.32 % | 0.45 % | `scan` |
+| reading at `ready` against the faradaic current, slowest cells | at most 1 % FS | 0.49 % | 0.58 % | `settle` |
+| step that a change-over gives a 10 nF double layer | at most 1 mV | 0.29 mV | 0.29 mV | `settle` |
+| core alone, linearity (`signoff/readout_core.toml`) | at most 0.5 % FS | 0.001 % | 0.144 % (slow_cold) | `core` |
 
-The stretch goal of 40 pA/rtHz is missed (69.5 pA/rtHz). In a `.noise` run of the `noise`
-deck at tt, the flicker noise of the control amplifier's input pair and fold sources leads
-the output noise between 1 and 10 Hz. The model, the logic bench, the logic's flow and the
-layout are not built yet; they and every other open item are listed in `signoff/pending`.
+The last four rows are the project's own, beside the specification's. The worst `settle`
+case is the 1 uF, 10 kOhm cell at setting 3 with a +7 mV step at 0.1 uA. The parts of the
+specification that are not built yet (the model, the logic bench and reset test, the
+logic's flow, two planted faults and the datasheet) stand in `signoff/pending`, with the
+`slow_site` run below. The stretch goal of 40 pA/rtHz is missed (69.5 pA/rtHz).
+
+The `noise` bench prints its leading contributions at 1 Hz. The flicker noise of the mirror
+pair MP2 and MP3 leads, 62 % of the output noise power at tt, shared over their eight
+fingers in the extracted netlist (3.9 uV/rtHz at `out` each). The NMOS trim mirror
+follows, and then the control amplifier's input pair (about 3.5 % each).
 
 ![wake at tt](doc/wake_tt.png)
 
-The wake at tt, from the schematic (`make plots`, which runs `benches/post/plot_wake.py` on
-the `wake` run). The release of `pd` is at 0 us. The core wakes on `ical` at code 23, the
-six strobes decide the code from the MSB down (`out - vcal` at the strobes: -98.7, +70.9,
--11.9, +29.7, +8.9 and -1.5 mV, so the code ends at 22), and WE1 is switched in near 197 us.
-The reading is within 1 % of its final value 244 us after the release, and `ready` rises at
-237 us.
+The wake at tt (`benches/post/plot_wake.py` on the CI run's `wake` folder). The release of
+`pd` is at 0 us, just after a rising edge, the slowest phase. The core wakes on `ical` at
+code 23, the six strobes decide the code from the MSB down (`out - vcal` at the strobes:
+-119.6, +67.5, -13.8, +28.2, +7.4 and -3.0 mV, so the code ends at 22), and WE1 takes the
+buses near 200 us with the sink on. The reading is within 1 % of its final value 250 us
+after the release, and `ready` rises at 280 us.
 
-On slow sites the reading tracks the WE lead current but not yet the faradaic current: the
-`slow_site` run (`make slow_site`, schematic, tt, 1 uF and 1 kOhm sites) reads WE1 at 4 uA
-24.7 % of full scale low against its faradaic branch when `ready` rises, because the double
-layer still moves after the switch from the park line. This is listed as open.
+### Runs outside CI
 
-The leaf cells leave the MOS junction areas at zero in the schematic, for which the kit's
-model computes areas and perimeters from the width and the finger count. The levels above
-carry an estimated wire capacitance on every net (`spice/`).
+| run | what | result |
+|---|---|---|
+| `make powerup_slow` | power-up on four 1 uF, 1 kOhm sites, references first and supplies first, schematic, tt | RE within 8 mV after 339 us, every double layer within 8 mV of 650 mV after 3.4 ms |
+| `make slow_site` | a wake on 1 uF sites with the logic, schematic, tt | fails its own check: the operating point with `d_cosim` is not hold, so the double layers start far off (listed as `slow_site_start`) |
+| `make crossings` | every block bench at the crossings of the ranges, `wake` across the trim range, schematic | every block works; see `doc/crossings.rst` |
+
+Power-up on 1 uF sites is fast because the sites charge through the CE sink, not through
+its class-A source.
+
+## Layout
+
+![readout core](doc/readout_core_layout.png)
+
+The readout core is drawn by `layout/readout_core.tcl` in Magic from the kit's own device
+generators, 427.7 um by 242.4 um (103,670 um2). The NMOS trim array (bottom) is one
+common-centroid array of 1 um by 30 um units, 28 rows of seven with a dummy at each end of
+every row, and its half-unit leg is one 1 um by 60 um device. Above it are `we_amp`
+(interleaved input pair and fold sinks with end dummies, the 4.3 mm load resistor in 125
+straight segments), `pass_mirror` (MP2 and MP3 interleaved over two rows, MP0 and MP1 in
+four well islands tied to their own sources) and `out_res` (six 47.1 um strips between two
+dummies, and the 5 pF MIM). `signoff/readout_core.toml` passes the kit's KLayout DRC, the
+LVS match and `core_linearity` at every corner (SIGNOFF PASS in the CI run).
+
+On the extracted core the WE loop first lost about 11 degrees at every corner, from 51.3,
+50.1 and 48.3 degrees on the schematic (tt, slow_cold, fast_hot) to 40.5, 39.1 and
+37.0 degrees, in its Rs 10 kOhm, 8 uA case. The folding nodes `fa` and `fb` of the WE
+amplifier carry 117 fF each in the extraction, 61 fF of it between the two, and `da`
+80 fF, none of which the schematic estimated. Added to the schematic as capacitors, these
+three nets alone lowered the fast_hot margin from 48.3 to 38.7 degrees, while the extracted
+core with every capacitor taken out gave 50.6 degrees. The WE amplifier's compensation
+capacitor therefore grew from 16.3 to 20 um square, which gives the margins in the table.
 
 ## Use
 
@@ -87,13 +129,19 @@ Two commands do all the set-up:
 | command | what it does |
 |---|---|
 | `make` | netlists the cells, compiles the start-up logic and runs the `wake` bench at typical, printing its figures |
-| `make test` | the CI job: the tests of the measurement code and of `trim_sar`, then `signoff run signoff/potentiostat.toml` over every corner and sample |
+| `make test` | the CI job: the tests of the measurement code and of `trim_sar`, then `signoff run` on `signoff/readout_core.toml` and on `signoff/potentiostat.toml`, over every corner and sample |
 
-The project needs these tools on the path: the `signoff` command (the project's sign-off; its
-last line is the verdict, and only `SIGNOFF PASS` is signed off), ngspice 45 with XSPICE and
-its Icarus Verilog bridge (`ivlng`), Icarus Verilog, xschem, the IHP SG13G2 kit under
-`$PDK_ROOT/ihp-sg13g2`, and Python 3 with NumPy and pytest (matplotlib for `make plots` only).
-`.ci/run` checks for each tool and installs the Python packages.
+Both build the xschem netlists, the start-up logic for `d_cosim`, and the readout core's
+layout (Magic, then `layout/rhigh_gds.py`). Other targets: `make crossings`,
+`make slow_site`, `make powerup_slow` (runs too long for CI, recorded below) and
+`make plots`.
+
+The project needs these tools on the path: the `signoff` command (the project's sign-off;
+its last line is the verdict, and only `SIGNOFF PASS` is signed off), ngspice 45 with
+XSPICE and its Icarus Verilog bridge (`ivlng`), Icarus Verilog, xschem, Magic, netgen,
+KLayout, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, a Python with the `klayout`
+module in `$PYTHON_EXE`, and Python 3 with NumPy and pytest (matplotlib for `make plots`
+only). `.ci/run` checks for each tool and installs the Python packages.
 
 ## Ports
 
@@ -117,7 +165,9 @@ its Icarus Verilog bridge (`ivlng`), Icarus Verilog, xschem, the IHP SG13G2 kit 
 
 ## Wake-up sequence
 
-When `pd` falls, the release passes a two-stage synchroniser. The logic then enables the
+When `pd` falls, the release passes a two-stage synchroniser. `sel` and `settle` pass
+three stages and act only when the last two samples agree, so a skewed change of their
+bits never selects a code that was not applied. The logic then enables the
 core with `ical` moved from the park line to the buses and waits four cycles, with the
 half-unit leg off, so the untrimmed gain can be read at the kept code. It decides one trim
 bit every two cycles from the MSB down. A trial bit is set on a rising edge and the
@@ -131,8 +181,8 @@ loop stays closed through the change-over. The new site leaves the park line on 
 edge, the force and sense switches change over from the old site to the new one on the
 next rising edge, and the old site rejoins the park line on the falling edge after that.
 Each site therefore moves break before make and floats for 5 us. A 1 uA sink on the force
-bus starts a cycle ahead of the change-over, runs through the settle time and stops two
-cycles before `ready` rises. A change of `sel` is synchronised and switched the same way.
+bus starts a cycle ahead of the change-over and runs through the first half of the settle
+time, and `ready` rises at its end. A change of `sel` is synchronised and switched the same way.
 `ready` falls at once, without waiting for the synchroniser, when `pd` rises or `sel`
 differs from the electrode now connected. The kept code stays in the logic through hold
 and is replaced only when a search completes.
@@ -145,23 +195,29 @@ the `vpark` wire (up to 3.2 mV) and the park switch drop (up to 0.7 mV), so -3 t
 all. The lead ammeter counts the double layer's recharge as current, and so does the
 reading. A positive step decays with Rs*Cdl. A negative step cuts the WE path off, because
 it can only source, until the faradaic current and the sink have discharged the double
-layer (3 mV on 1 uF takes 2.7 ms at 1.1 uA). `ready` therefore waits for a settle time set
-on `settle[1:0]`, synchronised like `sel` and latched at the change-over. Pick the setting
-for the slowest cell in use:
+layer (3 mV on 1 uF takes 2.7 ms at 1.1 uA). This cut-off only happens while the step is
+larger than the faradaic current and the sink times Rs, so 11 mV at 10 kOhm and 0.1 uA.
+`ready` therefore waits for a settle time set on `settle[1:0]`, latched at the change-over.
+The setting is meant to be static. If it is still changing at the change-over, setting 3
+is taken. Pick the setting for the slowest cell in use:
 
 | `settle` | cycles from the change-over to `ready` | time at 100 kHz | cells served (Cdl, Rs) |
 |---|---|---|---|
 | 0 | 8 | 80 us | 10 nF up to 1 kOhm |
 | 1 | 96 | 0.96 ms | 10 nF at 10 kOhm, 100 nF up to 1 kOhm |
-| 2 | 640 | 6.4 ms | 100 nF at 10 kOhm, 1 uF up to 1 kOhm |
+| 2 | 1024 | 10.2 ms | 100 nF at 10 kOhm, 1 uF up to 1 kOhm |
 | 3 | 3072 | 30.7 ms | 1 uF at 10 kOhm |
 
 Each time leaves a +7 mV step below 80 nA (1 % of full scale) of recharge current at its
-slowest cell, and a -3 mV step discharged with time to spare. At a wake-up the reading is
-ready about 200 us plus the settle time after the release (277 us at setting 0). The `wake`
-and `scan` benches run at setting 0, the `settle` bench runs the slowest cell at setting 3
-with the controls switched at the logic's times, and `tests/cases/trim_sar_tb.sv` counts
-the cycles of every setting.
+slowest cell, and discharges a -3 mV step within the first half, where the sink runs. At
+0.1 uA and 70 C the WE loop's own resistance adds to Rs, which is why setting 2 is 1024
+cycles and not the 640 that Rs*Cdl alone would ask. The sink stops halfway, because on a
+low-Rs site at low current the WE loop takes its 1 uA back only slowly (about 0.4 ms on
+1 uF, 100 Ohm at 0.1 uA). At a wake-up `ready` rises 200 us plus the settle time after the
+release, at most 280 us at setting 0. The `wake` and `scan` benches run at setting 0. The
+`settle` bench joins the slowest cell of every setting with steps of +7 and -3 mV, set on
+its park line, and switches the controls at the logic's times without a clock.
+`tests/cases/trim_sar_tb.sv` counts the cycles of every setting.
 
 ## Layout of the repository
 
@@ -171,7 +227,8 @@ the cycles of every setting.
 | `spice/` | the levels above: `readout_core`, `frontend` and `potentiostat` |
 | `rtl/` | start-up logic `trim_sar` |
 | `benches/` | ngspice decks, the bench cell, the `d_cosim` bridge and the post scripts |
-| `benches/blocks/` | block benches of the leaf cells and their configuration, run while designing (`make block BENCH=we_mux CORNER=slow_cold`) |
-| `signoff/` | the sign-off configuration, the copy of the locked limits, and `pending` |
-| `tests/` | tests of the measurement code |
-| `doc/` | design review table and design failures |
+| `benches/blocks/` | block benches of the leaf cells, the crossings and the runs too long for CI, with their configuration (`make block BENCH=we_mux CORNER=slow_cold`) |
+| `layout/` | the Magic script that draws the readout core, the rhigh marks for its GDS, the layout plot |
+| `signoff/` | the two sign-off configurations, the copies of the locked limits, and `pending` |
+| `tests/` | tests of the measurement code and of `trim_sar`, and the planted faults |
+| `doc/` | design review table, design failures, crossings, plots |
