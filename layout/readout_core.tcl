@@ -73,6 +73,22 @@ proc readout::bbox {inst} {
     return $values
 }
 
+# one row of devices left to right, a gap after each; specs are {inst w l nf drain gate
+# source}; returns the hookup list, the x after the last gap and the highest top
+proc readout::device_row {type x y gap specs} {
+    set top 0
+    set devices {}
+    foreach spec $specs {
+        lassign $spec inst w l nf drain gate source
+        device $inst $type $x $y w $w l $l nf $nf guard 0 topc 1 botc 0
+        lappend devices [list $inst $nf $drain $gate $source]
+        lassign [bbox $inst] a b c d
+        set x [expr {$c + $gap}]
+        set top [expr {max($top, $d)}]
+    }
+    return [list $devices $x $top]
+}
+
 proc readout::pin {inst label} {
     box values -9999um -9999um -9999um -9999um
     findlabel $inst/$label
@@ -516,10 +532,7 @@ proc readout::we_amp {} {
     set c1 [expr {$ry1 - 0.6}]
     set tracks1 [channel $c1 {ib vbp vcp vcn da out enb fa fb vss}]
     set ring3 [expr {$c1 + 6.4}]
-    set x [expr {$xb + 1.0}]
-    set top 0
-    set devices {}
-    foreach spec {
+    lassign [device_row sg13_hv_nmos [expr {$xb + 1.0}] [expr {$ring3 + 0.7}] 0.6 {
         {xmnb 4 16 1 ib ib vss}
         {xmnp 2 16 1 vbp ib vss}
         {xmnc 2 16 1 vcp ib vss}
@@ -528,14 +541,7 @@ proc readout::we_amp {} {
         {xmn2b 4 2 1 out vcn fb}
         {xmni 1 0.5 1 enb en vss}
         {xmnsw 1 0.5 1 ib enb vss}
-    } {
-        lassign $spec inst w l nf drain gate source
-        device $inst sg13_hv_nmos $x [expr {$ring3 + 0.7}] w $w l $l nf $nf guard 0 topc 1 botc 0
-        lappend devices [list $inst $nf $drain $gate $source]
-        lassign [bbox $inst] a b c d
-        set x [expr {$c + 0.6}]
-        set top [expr {max($top, $d)}]
-    }
+    }] devices x top
     set ring3_top [expr {$top + 0.7}]
     set n3_right [expr {$x + 0.4}]
     set c2 [expr {$ring3_top + 1.0}]
@@ -550,10 +556,7 @@ proc readout::we_amp {} {
     set c3 [expr {$c2 + 2.6}]
     set tracks3 [channel $c3 {tail vbp vcn vcp pa pb da out enb avdd}]
     set ring_p [expr {$c3 + 6.4}]
-    set x [expr {$xb + 0.4}]
-    set top 0
-    set devices {}
-    foreach spec {
+    lassign [device_row sg13_hv_pmos [expr {$xb + 0.4}] [expr {$ring_p + 0.4}] 0 {
         {xmpt 8 4 4 tail vbp avdd}
         {xmpb 2 4 1 vbp vbp avdd}
         {xmpn 2 4 1 vcn vbp avdd}
@@ -565,14 +568,7 @@ proc readout::we_amp {} {
         {xmpi 1 0.5 1 enb en avdd}
         {xmpsw1 2 0.5 1 out en avdd}
         {xmpsw2 1 0.5 1 vbp en avdd}
-    } {
-        lassign $spec inst w l nf drain gate source
-        device $inst sg13_hv_pmos $x [expr {$ring_p + 0.4}] w $w l $l nf $nf guard 0 topc 1 botc 0
-        lappend devices [list $inst $nf $drain $gate $source]
-        lassign [bbox $inst] a b c d
-        set x $c
-        set top [expr {max($top, $d)}]
-    }
+    }] devices x top
     set ring_p_top [expr {$top + 0.4}]
     set p_right [expr {$x + 0.4}]
     set c4 [expr {$ring_p_top + 1.0}]

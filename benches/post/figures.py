@@ -106,11 +106,11 @@ def noise_parts(path):
             continue
         name, equals, value = line.partition("=")
         try:
+            if not equals:
+                raise ValueError
             number = float(value)
         except ValueError:
             raise MeasureError(f"{path}: unreadable line {line!r}") from None
-        if not equals:
-            raise MeasureError(f"{path}: unreadable line {line!r}")
         name = name.strip()
         values[name] = math.hypot(values.get(name, 0.0), number)
     if "onoise_spectrum" not in values:
