@@ -263,7 +263,8 @@ named here.
    * - D7
      - Each make and break pushes charge into the site.
      - minor
-     - Measured at 14 pC on a 10 nF, 100 Ohm site (1.4 mV on its double layer), because
+     - Measured at 14 pC on a 10 nF, 100 Ohm site (1.4 mV on its double layer; ``settle``
+       bench at tt, schematic core, before the change), because
        the buses floated for 5 us, the force bus rose and the WE amplifier drifted.
        Reduced by the change-over of D4.
      - ``settle.switch_step_10n_mv`` (row ``switch_charge``, every corner, at most 1 mV).
@@ -353,8 +354,9 @@ Drawn core
      - Fix
      - Covered by
    * - E1
-     - On the extracted core the WE loop kept 37.0 to 40.5 degrees (Rs 10 kOhm, Rct
-       1 MOhm, 8 uA, crossing near 4 MHz), because the drawn fold nodes of the WE
+     - On the extracted core the WE loop kept 37.0 to 40.5 degrees (``we_loop`` at the
+       three corners, extracted core; Rs 10 kOhm, Rct 1 MOhm, 8 uA, crossing near 4 MHz),
+       because the drawn fold nodes of the WE
        amplifier carry about 117 fF each and pull the fold pole down.
      - The compensation capacitor of ``we_amp`` grows from 16.3 to 20 um square.
      - ``we_loop`` on the extracted core at every corner (row ``we_loop_margin``).

@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met while bringing up the design, with its cause and the fix that
-is now in the sources.
+is now in the sources. Unless an entry says otherwise, its figures come from a single run at
+tt of the bench it names, while working, with the readout core as schematic until it was
+drawn and extracted after that.
 
 .. list-table::
    :header-rows: 1
@@ -89,7 +91,8 @@ is now in the sources.
        in reset, which did not change the operating point. The run fails its check, and
        the slow-site cases are carried by the ``settle`` bench, which runs without the
        logic and starts from a true operating point.
-   * - A change-over pushed 14 pC into a 10 nF, 100 Ohm site, 1.4 mV on its double layer.
+   * - A change-over pushed 14 pC into a 10 nF, 100 Ohm site, 1.4 mV on its double layer
+       (``settle`` bench, tt, schematic core).
      - The buses floated for 5 us between break and make. The force bus rose by 0.9 V and
        the WE amplifier, with its input open, drove the pass gate 0.5 V too far.
      - The buses pass from the old site to the new one on one rising edge, so the loop
@@ -118,7 +121,7 @@ is now in the sources.
      - Gates are strapped one finger at a time, ring diffusion is widened by 0.1 um, and
        the MIM is drawn with ``wmax 60 lmax 60``.
    * - On the extracted core the WE loop kept only 37.0 to 40.5 degrees of phase margin,
-       against 48.3 to 51.3 on the schematic.
+       against 48.3 to 51.3 on the schematic (``we_loop`` at tt, slow_cold and fast_hot).
      - The drawn fold nodes of the WE amplifier carry about 117 fF each, 61 fF of it
        between ``fa`` and ``fb``, and ``da`` 80 fF, so the fold pole fell towards the
        4 MHz crossing of the Rs 10 kOhm, 8 uA case.
@@ -126,7 +129,8 @@ is now in the sources.
        moves the crossing down. 23 um gave 54 degrees at that case but 44.8 at Rs 100 Ohm,
        10 nF and 1 uA, where the amplifier's output pole then came too low.
    * - The ``settle`` bench read 1.12 % of full scale at fast_hot on 1 uF, 1 kOhm with a
-       +7 mV step at 0.1 uA and setting 2 (640 cycles).
+       +7 mV step at 0.1 uA and setting 2 (640 cycles), in the CI run on the extracted
+       core.
      - At 70 C the WE amplifier's gain is lowest, and at 0.1 uA the loop's own resistance
        (about 1/(A*gm)) adds to Rs, so the double layer settles more slowly than Rs*Cdl.
      - Setting 2 is 1024 cycles (10.2 ms).

@@ -114,12 +114,15 @@ dummies, and the 5 pF MIM). `signoff/readout_core.toml` passes the kit's KLayout
 LVS match and `core_linearity` at every corner (SIGNOFF PASS in the CI run).
 
 On the extracted core the WE loop first lost about 11 degrees at every corner, from 51.3,
-50.1 and 48.3 degrees on the schematic (tt, slow_cold, fast_hot) to 40.5, 39.1 and
-37.0 degrees, in its Rs 10 kOhm, 8 uA case. The folding nodes `fa` and `fb` of the WE
+50.1 and 48.3 degrees on the schematic with the old wire estimates (tt, slow_cold,
+fast_hot) to 40.5, 39.1 and 37.0 degrees on the extracted core, in its Rs 10 kOhm, 8 uA
+case (`we_loop` runs of private copies of `signoff/potentiostat.toml`, one with the four
+leaves as schematics and one as committed, before the capacitor change). The folding nodes `fa` and `fb` of the WE
 amplifier carry 117 fF each in the extraction, 61 fF of it between the two, and `da`
 80 fF, none of which the schematic estimated. Added to the schematic as capacitors, these
-three nets alone lowered the fast_hot margin from 48.3 to 38.7 degrees, while the extracted
-core with every capacitor taken out gave 50.6 degrees. The WE amplifier's compensation
+three nets alone lowered the fast_hot margin from 48.3 to 38.7 degrees (`we_loop`,
+schematic with those capacitors), while the extracted core with every capacitor taken out
+gave 50.6 degrees (`we_loop`, extracted netlist without its capacitors). The WE amplifier's compensation
 capacitor therefore grew from 16.3 to 20 um square, which gives the margins in the table.
 
 ## Use
