@@ -39,7 +39,7 @@ build/lvs/readout_core.spice: $(addprefix build/xschem/,$(addsuffix .spice,$(COR
 # Magic draws the core; its GDS then gets the rhigh marks that Magic leaves out
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
-layout: build/layout/readout_core.gds
+layout: build/layout/readout_core.gds build/layout/readout_core_sim.spice
 
 build/layout/readout_core.gds: layout/readout_core.tcl layout/rhigh_gds.py
 	@mkdir -p build/layout/magic
@@ -47,6 +47,14 @@ build/layout/readout_core.gds: layout/readout_core.tcl layout/rhigh_gds.py
 	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/readout_core.tcl >build/layout/magic.log 2>&1 \
 	  || { tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/rhigh_gds.py build/layout/magic/readout_core.gds $@
+
+# the whole-circuit benches simulate the core from this extraction, its unit arrays merged
+build/layout/readout_core_sim.spice: build/layout/readout_core.gds layout/extract_core.tcl layout/merge_parallel.py spice/readout_core.spice
+	@mkdir -p build/layout/extract
+	EXTRACT_GDS=$(abspath $<) EXTRACT_DIR=$(abspath build/layout/extract) \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract_core.tcl >build/layout/extract.log 2>&1 \
+	  || { tail -20 build/layout/extract.log; exit 1; }
+	python3 layout/merge_parallel.py build/layout/extract/readout_core_flat.spice spice/readout_core.spice $@
 
 build/cosim/trim_sar: rtl/trim_sar.sv benches/cosim/trim_sar_cosim.sv
 	@mkdir -p $(@D)
@@ -74,10 +82,12 @@ powerup_slow: build
 crossings: netlists cosim
 	benches/blocks/crossings.sh
 
-# README figures, from a fresh wake run at typical (needs matplotlib) and the drawn core
-plots: wake
-	python3 benches/post/plot_wake.py build/signoff/potentiostat.sim.wake/spec/wake/tt doc/wake_tt.png
+# README and datasheet figures, from the run folders of the last `make test`
+# (needs matplotlib); RUN names that run in the generated table
+RUN ?= the last make test
+SPEC := build/signoff/potentiostat/spec
+plots:
+	python3 benches/post/plot_wake.py $(SPEC)/wake/tt doc/wake_tt.png
+	python3 benches/post/plot_datasheet.py $(SPEC) tt doc
+	python3 benches/post/datasheet_table.py $(SPEC)/values.csv "$(RUN)" > doc/characteristics.rst
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/readout_core.gds doc/readout_core_layout.png 900
-
-clean:
-	rm -rf build

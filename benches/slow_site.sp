@@ -14,17 +14,18 @@ Vctl3 ictl3 0 4
 Vctl4 ictl4 0 4
 Xcell we1 we2 we3 we4 ce re ical ictl1 ictl2 ictl3 ictl4 sensor_cell rs=1k cdl=1u rct=1meg
 
-* The run starts from the operating point of hold, with the logic in reset and every site
-* parked, so the 1 uF double layers need no initial condition.
+* The operating point with the logic in d_cosim is not the hold state, so the double
+* layers start far off. Eleven time constants of hold bring them to it, and only the last
+* millisecond of hold is saved, for the check that they have stopped moving.
 
-* release at 0.503 ms, WE2 selected at 7.503 ms, settle setting 2 (Rs*Cdl up to 1 ms)
-Vclk clk_src 0 pulse(0 {dvdd} 0.4m 20n 20n 4.98u 10u)
+* release at 12.003 ms, WE2 selected at 19.003 ms, settle setting 2 (Rs*Cdl up to 1 ms)
+Vclk clk_src 0 pulse(0 {dvdd} 11.9m 20n 20n 4.98u 10u)
 Rclk clk_src clk 1k
 Vrst rst_src 0 pwl(0 0 20u 0 20.02u {dvdd})
 Rrst rst_src rst_n 1k
-Vpd pd_src 0 pwl(0 {dvdd} 0.503m {dvdd} 0.50302m 0)
+Vpd pd_src 0 pwl(0 {dvdd} 12.003m {dvdd} 12.00302m 0)
 Rpd pd_src pd 1k
-Vsel0 sel0_src 0 pwl(0 0 7.503m 0 7.50302m {dvdd})
+Vsel0 sel0_src 0 pwl(0 0 19.003m 0 19.00302m {dvdd})
 Rsel0 sel0_src sel0 1k
 Vsel1 sel1 0 0
 Vst1 settle1 0 {dvdd}
@@ -44,7 +45,7 @@ set wr_singlescale
 set wr_vecnames
 save out vtop ready pd sel1 sel0 i(v.xcell.xs1.vam) i(v.xcell.xs2.vam) i(v.xcell.xs1.vfar)
 + i(v.xcell.xs2.vfar) v(xcell.xs1.x) v(xcell.xs2.x) v(xcell.xs3.x) v(xcell.xs4.x)
-tran 1u 14.5m 0 5u
+tran 1u 26m 11m 5u
 let we1_i = i(v.xcell.xs1.vam)
 let we2_i = i(v.xcell.xs2.vam)
 let we1_far = i(v.xcell.xs1.vfar)

@@ -360,3 +360,25 @@ Drawn core
        amplifier carry about 117 fF each and pull the fold pole down.
      - The compensation capacitor of ``we_amp`` grows from 16.3 to 20 um square.
      - ``we_loop`` on the extracted core at every corner (row ``we_loop_margin``).
+
+Logic bench
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - A ``pd`` pulse of 5 us during a reading: ``ready`` fell with ``pd``, came back when
+       the pulse ended, and fell again two edges later when the logic took the pulse up and
+       went to sleep. A host that samples on ``ready`` would take one more reading from a
+       core that is about to power down.
+     - ``ready`` is also held low while either synchroniser stage of ``pd`` is high, so it
+       stays low until ``SLEEP`` clears it. A pulse that no rising edge sees is ignored
+       as before.
+     - ``logic`` bench, rule "ready came back after a pd that the synchroniser took up"
+       (95 failures on the logic before the fix, none after).

@@ -134,3 +134,8 @@ drawn and extracted after that.
      - At 70 C the WE amplifier's gain is lowest, and at 0.1 uA the loop's own resistance
        (about 1/(A*gm)) adds to Rs, so the double layer settles more slowly than Rs*Cdl.
      - Setting 2 is 1024 cycles (10.2 ms).
+   * - The logic bench found ``ready`` high again for up to two cycles after a ``pd`` pulse
+       shorter than a cycle, before the logic went to sleep.
+     - ``ready`` was gated by the raw ``pd`` only, and the sleep follows the second
+       synchroniser stage.
+     - ``ready`` is also gated by both synchroniser stages of ``pd``.

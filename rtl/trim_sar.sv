@@ -298,7 +298,8 @@ module trim_sar #(
     assign code  = kept;
     assign trim  = (state == SEARCH) ? trial : kept;
 
-    // ready drops without waiting for the synchronisers
-    assign ready = ready_q && !pd && (sel == connected);
+    // ready drops without waiting for the synchronisers, and stays low while a pd pulse is
+    // in them, so a pulse shorter than the synchroniser does not let ready back before SLEEP
+    assign ready = ready_q && !pd && !pd_sync[0] && !pd_sync[1] && (sel == connected);
 
 endmodule

@@ -1,0 +1,543 @@
+// Self-checking bench of trim_sar around the behavioural readout
+
+`timescale 1ns / 1ps
+
+module logic_tb;
+
+    localparam realtime PERIOD = 10000.0;
+    localparam realtime HALF_PERIOD = PERIOD / 2;
+    localparam int      SHOWN_FAILURES = 12;
+
+    logic       clk = 1'b0;
+    logic       rst_n;
+    logic       pd = 1'b1;
+    logic [1:0] sel = 2'd0;
+    logic [1:0] settle = 2'd0;
+    logic       cmp;
+
+    logic       ready;
+    logic [5:0] code;
+    logic [5:0] trim;
+    logic       half;
+    logic       en_core;
+    logic       en_cmp;
+    logic       strobe;
+    logic [3:0] con;
+    logic [3:0] park;
+    logic       con_cal;
+    logic       park_cal;
+    logic       sink;
+
+    trim_sar dut (.*);
+
+    readout_model model (
+        .trim   (trim),
+        .half   (half),
+        .en_cmp (en_cmp),
+        .strobe (strobe),
+        .cmp    (cmp)
+    );
+
+    always #(HALF_PERIOD) clk = ~clk;
+
+    int settle_table [4] = '{8, 96, 1024, 3072};
+
+    int failures = 0;
+
+    task automatic fail(input string what);
+        failures++;
+        if (failures <= SHOWN_FAILURES)
+            $display("FAIL at %0.3f us: %s", $realtime / 1000.0, what);
+    endtask
+
+    function automatic logic [3:0] onehot(input logic [1:0] index);
+        return 4'b0001 << index;
+    endfunction
+
+    function automatic string site_name(input int site);
+        if (site == 4) return "ical";
+        return $sformatf("WE%0d", site + 1);
+    endfunction
+
+    // edge and input history
+    realtime    last_rise = -1;
+    realtime    last_pd_fall = -1.0e12;
+    realtime    sel_since = 0;
+    realtime    sel_held_until [4] = '{-1.0e12, -1.0e12, -1.0e12, -1.0e12};
+    logic [1:0] sel_value = 2'd0;
+
+    always @(posedge clk) last_rise = $realtime;
+
+    // last rising edge that took pd up
+    realtime    last_pd_taken = -1;
+    always @(posedge clk) if (pd === 1'b1) last_pd_taken = $realtime;
+    always @(negedge pd) last_pd_fall = $realtime;
+
+    // a sel value counts as applied once it has been held for a whole cycle
+    always @(sel) begin
+        if ($realtime - sel_since >= PERIOD) sel_held_until[sel_value] = $realtime;
+        sel_value = sel;
+        sel_since = $realtime;
+    end
+
+    function automatic bit sel_applied(input logic [1:0] site);
+        if (sel == site && $realtime - sel_since >= PERIOD) return 1;
+        return $realtime - sel_held_until[site] <= 8 * PERIOD;
+    endfunction
+
+    // the logic takes up a pd pulse at most three edges after it ends
+    function automatic bit pd_recent();
+        return pd || $realtime - last_pd_fall <= 4 * PERIOD;
+    endfunction
+
+    // switch, sink and ready bookkeeping
+    bit         checking = 0;
+    logic [4:0] on_bus;
+    logic [4:0] parked;
+    logic [4:0] on_bus_before = 5'b00000;
+    logic [4:0] parked_before = 5'b11111;
+    logic       sink_before = 1'b0;
+    logic       ready_before = 1'b0;
+    realtime    float_start [5] = '{-1, -1, -1, -1, -1};
+    realtime    event_time;
+    logic [4:0] made;
+    realtime    last_we_make = -1;
+    realtime    last_cal_make = -1;
+    realtime    sink_rise = -1;
+    realtime    last_ready_rise = -1;
+    realtime    expected;
+    bit         sink_pending = 0;
+    bit         loop_closed = 0;
+    int         make_setting = 0;
+    logic [1:0] last_site = 2'd0;
+    int         settles_checked [4] = '{0, 0, 0, 0};
+    int         sink_ends_checked [4] = '{0, 0, 0, 0};
+
+    assign on_bus = {con_cal, con};
+    assign parked = {park_cal, park};
+
+    task automatic check_float(input int site, input realtime start);
+        #(HALF_PERIOD + 0.002);
+        if (float_start[site] == start)
+            fail($sformatf("%s off the buses and the park line for over half a cycle", site_name(site)));
+    endtask
+
+    task automatic check_reading();
+        if (half !== 1'b1) fail("half leg off while ready");
+        if (trim !== code) fail($sformatf("trim %0d is not the kept code %0d while ready", trim, code));
+        if (park !== ~onehot(sel) || park_cal !== 1'b1)
+            fail($sformatf("park lines %b, park_cal %b while WE%0d is read", park, park_cal, sel + 1));
+        if (en_core !== 1'b1 || en_cmp !== 1'b0 || sink !== 1'b0 || strobe !== 1'b0)
+            fail($sformatf("en_core %b, en_cmp %b, sink %b, strobe %b while ready",
+                           en_core, en_cmp, sink, strobe));
+    endtask
+
+    // every output rule, just after each change
+    always @(on_bus or parked or ready or pd or sel or sink or en_core or en_cmp or half or code
+             or trim or strobe) begin
+        event_time = $realtime;
+        #0.001;
+        if (checking) begin
+            made = on_bus & ~on_bus_before;
+
+            if (^{ready, code, trim, half, en_core, en_cmp, strobe, con, park, con_cal, park_cal, sink} === 1'bx)
+                fail($sformatf("unknown output (con %b, park %b, code %b)", on_bus, parked, code));
+
+            // break before make
+            for (int site = 0; site < 5; site++)
+                if (on_bus[site] && parked[site])
+                    fail($sformatf("%s on the buses and the park line together", site_name(site)));
+            if (on_bus[0] + on_bus[1] + on_bus[2] + on_bus[3] + on_bus[4] > 1)
+                fail($sformatf("more than one site on the buses (con %b, con_cal %b)", con, con_cal));
+
+            // each move floats the site for exactly half a cycle
+            for (int site = 0; site < 5; site++) begin
+                if (on_bus[site] || parked[site]) begin
+                    if (rst_n && ((on_bus[site] && !on_bus_before[site] && parked_before[site])
+                                  || (parked[site] && !parked_before[site] && on_bus_before[site])))
+                        fail($sformatf("%s moved between the park line and the buses at once", site_name(site)));
+                    else if (rst_n && float_start[site] >= 0
+                             && event_time - float_start[site] < HALF_PERIOD - 0.002)
+                        fail($sformatf("%s moved after only %0.2f us off both lines", site_name(site),
+                                       (event_time - float_start[site]) / 1000.0));
+                    float_start[site] = -1;
+                end else if (float_start[site] < 0) begin
+                    float_start[site] = event_time;
+                    fork
+                        check_float(site, event_time);
+                    join_none
+                end
+            end
+
+            // the WE loop stays closed from the wake until pd is taken up
+            if (!en_core) loop_closed = 0;
+            if (loop_closed && on_bus == 5'b00000 && !pd_recent())
+                fail("buses left without a site while the core is awake");
+
+            // makes
+            if (made[4]) begin
+                if (event_time != last_rise) fail("ical made off a rising edge");
+                if (sink) fail("sink on when ical joined the buses");
+                last_cal_make = event_time;
+                loop_closed = 1;
+            end
+            for (int site = 0; site < 4; site++) begin
+                if (made[site]) begin
+                    if (event_time != last_rise)
+                        fail($sformatf("WE%0d made off a rising edge", site + 1));
+                    if (!sink || !sink_pending || event_time - sink_rise != PERIOD)
+                        fail($sformatf("WE%0d made without the sink starting one cycle ahead", site + 1));
+                    if (!sel_applied(site[1:0]) && site[1:0] != last_site)
+                        fail($sformatf("WE%0d made, which sel never held (sel %0d)", site + 1, sel));
+                    sink_pending = 0;
+                    last_we_make = event_time;
+                    last_site = site[1:0];
+                    make_setting = settle;
+                    loop_closed = 1;
+                end
+            end
+
+            // one sink pulse per change-over, ending halfway through the settle
+            if (sink && !sink_before) begin
+                if (event_time != last_rise) fail("sink started off a rising edge");
+                if (sink_pending) fail("second sink pulse before its change-over");
+                sink_pending = 1;
+                sink_rise = event_time;
+            end
+            if (!sink && sink_before) begin
+                expected = (settle_table[make_setting] / 2) * PERIOD;
+                if (sink_pending) begin
+                    if (!pd_recent()) fail("sink stopped before its change-over");
+                    sink_pending = 0;
+                end else if (event_time - last_we_make == expected)
+                    sink_ends_checked[make_setting]++;
+                else if (!(pd_recent() && event_time - last_we_make < expected))
+                    fail($sformatf("sink ran %0.1f cycles after the make at settle %0d, not %0d",
+                                   (event_time - last_we_make) / PERIOD, make_setting,
+                                   settle_table[make_setting] / 2));
+            end
+
+            // ready and the settle; a ready that comes back between edges follows pd or sel
+            if (ready && (pd || con != onehot(sel) || con_cal))
+                fail($sformatf("ready high with pd %b, sel %0d, con %b, con_cal %b", pd, sel, con, con_cal));
+            if (ready && !ready_before) begin
+                last_ready_rise = event_time;
+                expected = settle_table[make_setting] * PERIOD;
+                if (last_we_make < 0 || last_cal_make > last_we_make)
+                    fail("ready rose with no change-over to a WE since the wake");
+                else if (last_pd_taken > last_we_make)
+                    fail("ready came back after a pd that the synchroniser took up");
+                else if (event_time == last_rise) begin
+                    if (event_time - last_we_make != expected)
+                        fail($sformatf("ready %0.1f cycles after the make at settle %0d, not %0d",
+                                       (event_time - last_we_make) / PERIOD, make_setting,
+                                       settle_table[make_setting]));
+                    else settles_checked[make_setting]++;
+                end else if (event_time - last_we_make < expected)
+                    fail($sformatf("ready came back %0.1f cycles after the make at settle %0d",
+                                   (event_time - last_we_make) / PERIOD, make_setting));
+            end
+            if (ready) check_reading();
+        end
+        on_bus_before = on_bus;
+        parked_before = parked;
+        sink_before = sink;
+        ready_before = ready;
+    end
+
+    // search: six strobes per wake, each decision read on the rising edge before the strobe falls
+    int         strobes = 0;
+    int         decisions = 0;
+    logic [5:0] decided;
+    logic [5:0] code_at_wake;
+    realtime    last_trim_change = 0;
+    realtime    completion_time = -1;
+    realtime    wake_start = -1;
+    int         searches_checked = 0;
+    int         searches_cut = 0;
+
+    always @(trim or half) last_trim_change = $realtime;
+
+    always @(posedge en_cmp) begin
+        wake_start = $realtime;
+        strobes = 0;
+        decisions = 0;
+        decided = '0;
+        code_at_wake = code;
+        model.clear();
+    end
+
+    always @(posedge strobe) begin
+        if (checking) begin
+            strobes++;
+            if (strobes > 6) fail("more than six strobes in one wake");
+            if (en_cmp !== 1'b1) fail("strobe with the comparator off");
+            if (con_cal !== 1'b1 || con !== 4'b0000 || park_cal !== 1'b0 || en_core !== 1'b1)
+                fail($sformatf("strobe with ical off the buses (con %b, con_cal %b)", con, con_cal));
+            if (half !== 1'b0) fail("strobe with the half leg on");
+            // out settles to 0.6 % of its step in 15 us, so no strobe may come sooner
+            if ($realtime - last_trim_change < 1.5 * PERIOD - 1.0)
+                fail($sformatf("strobe %0.2f us after the trial changed",
+                               ($realtime - last_trim_change) / 1000.0));
+        end
+    end
+
+    always @(negedge strobe) begin
+        if (checking) begin
+            decisions++;
+            decided = {decided[4:0], cmp};
+            if (decisions == 6 && sink && sink_rise == $realtime - HALF_PERIOD) begin
+                completion_time = sink_rise;
+                check_code();
+            end
+        end
+    end
+
+    // a wake whose search was cut by pd keeps the code it started with
+    always @(negedge en_cmp) begin
+        #(PERIOD);
+        if (checking && wake_start >= 0 && completion_time < wake_start) begin
+            searches_cut++;
+            if (code !== code_at_wake)
+                fail($sformatf("cut search changed the code from %0d to %0d", code_at_wake, code));
+        end
+    end
+
+    task automatic check_code();
+        real needed;
+        real bound;
+        real error;
+        needed = model.needed_code;
+        // half a step, widened by the largest shift that offset and noise gave a decision
+        bound = 0.5 + model.worst_shift + 1.0e-9;
+        error = real'(code) + 0.5 - needed;
+        searches_checked++;
+        if (code !== decided)
+            fail($sformatf("code %0d is not the decided %0d", code, decided));
+        if (needed < 0.0 && code !== 6'd0)
+            fail($sformatf("needed %0.2f below the range gave code %0d", needed, code));
+        else if (needed > 64.0 && code !== 6'd63)
+            fail($sformatf("needed %0.2f above the range gave code %0d", needed, code));
+        else if (needed >= 0.0 && needed <= 64.0 && (error > bound || -error > bound))
+            fail($sformatf("needed %0.2f gave code %0d, %0.3f steps off with %0.3f allowed",
+                           needed, code, error, bound));
+    endtask
+
+    // the kept code moves only on the edge that completes a search, which the strobe
+    // confirms half a cycle later
+    task automatic check_code_change(input realtime change_time, input logic [5:0] value);
+        #(HALF_PERIOD + 1.0);
+        if (change_time != completion_time)
+            fail($sformatf("code moved to %0d with no completed search", value));
+    endtask
+
+    always @(code)
+        if (checking && rst_n)
+            fork
+                check_code_change($realtime, code);
+            join_none
+
+    // stimulus
+    task automatic cycles(input int count);
+        repeat (count) @(posedge clk);
+    endtask
+
+    // Disturbance times after the release, which comes 1 ns after a clock edge. The early
+    // ones fall 1 ns after and 1 ns before every edge from the release through the search
+    // and the change-over. The late ones sit either side of the sink release and of ready,
+    // and in the reading. Each kind of disturbance takes them in turn.
+    localparam int EARLY = 89;
+    realtime early_delays [EARLY];
+    realtime late_delays [$];
+    int      reading_offsets [4] = '{4, 7, 10, 14};
+    int      early_next [4] = '{0, 0, 0, 0};
+    int      late_next [4] = '{0, 0, 0, 0};
+    bit      early_hit [4][EARLY];
+    int      late_hits = 0;
+    int      early_missed = 0;
+    int      late_used = 0;
+    realtime widths [5] = '{PERIOD / 4, PERIOD / 2, PERIOD, 1.5 * PERIOD, 3 * PERIOD};
+    real     beyond [5] = '{64.0, 64.5, 66.0, -0.5, -2.0};
+    bit      disturb_done;
+
+    task automatic build_delays(input int setting);
+        int length;
+        length = settle_table[setting];
+        early_delays[0] = 0;
+        for (int step = 1; step < 45; step++) begin
+            early_delays[2 * step - 1] = step * HALF_PERIOD;
+            early_delays[2 * step] = step * HALF_PERIOD - 2.0;
+        end
+        late_delays.delete();
+        for (int step = -3; step <= 3; step++) late_delays.push_back((2 * (20 + length / 2) + step) * HALF_PERIOD);
+        for (int step = -3; step <= 3; step++) late_delays.push_back((2 * (20 + length) + step) * HALF_PERIOD);
+        foreach (reading_offsets[index])
+            late_delays.push_back((2 * (20 + length) + reading_offsets[index]) * HALF_PERIOD);
+        foreach (late_delays[index])
+            if (index % 2) late_delays[index] -= 2.0;
+        late_next = '{0, 0, 0, 0};
+    endtask
+
+    task automatic change_sel(input logic [1:0] value, input bit skewed);
+        if (skewed && value[0] != sel[0] && value[1] != sel[1]) begin
+            sel[0] = value[0];
+            #(PERIOD / 4);
+        end
+        sel = value;
+    endtask
+
+    task automatic disturb(input int kind, input realtime delay, input realtime width,
+                           input logic [1:0] new_sel, input bit skewed);
+        logic [1:0] old_sel;
+        #(delay);
+        case (kind)
+            1: begin
+                pd = 1'b1;
+                #(width);
+                pd = 1'b0;
+            end
+            2: change_sel(new_sel, skewed);
+            3: begin
+                old_sel = sel;
+                change_sel(new_sel, skewed);
+                #(width);
+                change_sel(old_sel, skewed);
+            end
+            default: ;
+        endcase
+        disturb_done = 1;
+    endtask
+
+    // ready, or for a short point a settle under way, once the disturbance is over
+    task automatic wait_settled(input bit full, input int limit, input string what, output bit seen);
+        seen = 0;
+        for (int count = 0; count < limit; count++) begin
+            @(negedge clk);
+            if (disturb_done && (ready === 1'b1 || (!full && sink === 1'b1 && !sink_pending))) begin
+                seen = 1;
+                return;
+            end
+        end
+        fail($sformatf("no %s within %0d cycles %s", full ? "ready" : "change-over", limit, what));
+    endtask
+
+    // One needed gain: release pd, disturb it once, check the reading, and back to hold.
+    // Short points end in the settle, so only the full ones wait the long settings out.
+    task automatic run_point(input int point, input int setting, input bit full, input real needed);
+        int         kind;
+        int         slot;
+        int         index;
+        realtime    delay;
+        realtime    release_time;
+        logic [1:0] new_sel;
+        bit         seen;
+        int         length;
+
+        length = settle_table[setting];
+        kind = point % 4;
+        slot = point / 4;
+        if (!full || (setting < 2 && slot % 2)) begin
+            index = early_next[kind] % EARLY;
+            early_next[kind]++;
+            early_hit[kind][index] = 1;
+            delay = early_delays[index];
+        end else begin
+            index = late_next[kind] % late_delays.size();
+            late_next[kind]++;
+            if (kind != 0 && late_next[kind] <= late_delays.size()) late_hits++;
+            delay = late_delays[index];
+        end
+        new_sel = sel + 2'd1 + 2'(slot % 3);
+        model.needed_code = needed;
+
+        // release just after a rising edge or just after a falling one
+        @(posedge clk);
+        #1;
+        if (point % 8 >= 4) #(HALF_PERIOD);
+        release_time = $realtime;
+        pd = 1'b0;
+        disturb_done = (kind == 0);
+        if (kind != 0)
+            fork
+                disturb(kind, delay, widths[slot % 5], new_sel, slot % 2);
+            join_none
+
+        wait_settled(full, full ? 3 * length + 120 : 150,
+                     $sformatf("after the release (point %0d, kind %0d, delay %0.3f us)", point, kind,
+                               delay / 1000.0), seen);
+        if (seen && full && kind == 0 && last_ready_rise - release_time > (20 + length) * PERIOD)
+            fail($sformatf("wake took %0.1f cycles to ready at settle %0d",
+                           (last_ready_rise - release_time) / PERIOD, setting));
+
+        // a sel change in the reading, at an edge or between
+        if (seen && full && kind == 3) begin
+            cycles(2);
+            #(1 + (slot % 2) * HALF_PERIOD);
+            sel = sel + 2'd1;
+            wait_settled(1, 2 * length + 40, "after a sel change in the reading", seen);
+        end
+
+        cycles(2);
+        #(1 + (point % 3) * PERIOD / 3);
+        disable fork;
+        pd = 1'b1;
+
+        // a pd pulse that the synchroniser caught may still give a short wake here
+        cycles(8);
+        #1;
+        if (park !== 4'b1111 || park_cal !== 1'b1 || con !== 4'b0000 || con_cal !== 1'b0
+            || en_core !== 1'b0 || ready !== 1'b0 || sink !== 1'b0)
+            fail($sformatf("not parked in hold (park %b, park_cal %b, con %b, con_cal %b)",
+                           park, park_cal, con, con_cal));
+    endtask
+
+    // the needed gain over every code in tenths of a step, and past both ends
+    task automatic sweep(input int setting, input int full_every, input real offset_mv,
+                         input real noise_mv, input int seed);
+        settle = setting[1:0];
+        model.offset_mv = offset_mv;
+        model.noise_mv = noise_mv;
+        model.seed = seed;
+        build_delays(setting);
+        late_used += 3 * late_delays.size();
+        cycles(4);
+        for (int point = 0; point < 645; point++)
+            run_point(point, setting, (point / 4) % full_every == 0,
+                      point < 640 ? point / 10.0 : beyond[point - 640]);
+        $display("sweep at settle %0d with offset %0.1f mV and noise %0.1f mV: %0d failures so far",
+                 setting, offset_mv, noise_mv, failures);
+    endtask
+
+    initial begin
+        #1 rst_n = 1'b0;
+        #1 checking = 1;
+        #12000 rst_n = 1'b1;
+        cycles(3);
+
+        sweep(0, 1, 0.0, 0.0, 11);
+        sweep(1, 1, 0.0, 0.0, 12);
+        sweep(0, 1, 3.0, 0.5, 13);
+        sweep(1, 1, -3.0, 0.5, 14);
+        sweep(2, 4, 2.0, 0.8, 15);
+        sweep(3, 8, -2.0, 0.8, 16);
+
+        for (int setting = 0; setting < 4; setting++) begin
+            $display("settle %0d: %0d settles and %0d sink pulses counted", setting,
+                     settles_checked[setting], sink_ends_checked[setting]);
+            if (settles_checked[setting] < 40)
+                fail($sformatf("only %0d settles counted at setting %0d", settles_checked[setting], setting));
+        end
+        $display("%0d completed and %0d cut searches checked", searches_checked, searches_cut);
+        for (int kind = 1; kind < 4; kind++)
+            for (int index = 0; index < EARLY; index++)
+                if (!early_hit[kind][index]) early_missed++;
+        $display("disturbances: %0d early phases missed, %0d of %0d late ones applied",
+                 early_missed, late_hits, late_used);
+        if (early_missed > 0 || late_hits < late_used)
+            fail("not every disturbance phase was applied");
+        if (searches_checked < 6 * 645) fail($sformatf("only %0d searches checked", searches_checked));
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,105 @@
+"""Simulation netlist of the drawn core: merge_parallel.py EXTRACTED SCHEMATIC TARGET.
+
+The flat extraction of readout_core gets the schematic's name and port order, and the
+parallel unit devices of each array become one multi-finger device.
+"""
+
+import re
+import sys
+from collections import OrderedDict
+
+UNITS = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+AREAS = ("ad", "as", "pd", "ps")
+CELL = "readout_core"
+
+
+def value(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([afpnum]?)", text)
+    if not match:
+        raise ValueError(f"unreadable value {text}")
+    return float(match.group(1)) * UNITS.get(match.group(2), 1.0)
+
+
+def is_mos(words):
+    return len(words) > 5 and words[0][0] in "Xx" and re.fullmatch(r"sg13_(hv|lv)_[np]mos", words[5])
+
+
+def subckt_header(lines, name=None):
+    """Index of the .subckt line, index after its continuation lines, and its ports."""
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and name in (None, words[1]):
+            ports = words[2:]
+            following = index + 1
+            while following < len(lines) and lines[following].startswith("+"):
+                ports += lines[following][1:].split()
+                following += 1
+            return index, following, ports
+    raise ValueError(f"no .subckt {name or ''}")
+
+
+def merge(lines):
+    """Parallel MOS devices of equal size become one device with a finger per unit."""
+    groups = OrderedDict()
+    kept = []
+    for line in lines:
+        words = line.split()
+        if not is_mos(words):
+            kept.append(line)
+            continue
+        drain, gate, source, bulk = words[1:5]
+        params = dict(word.split("=", 1) for word in words[6:])
+        if params.get("M", params.get("m", "1")) != "1" or params.get("ng", "1") != "1":
+            raise ValueError(f"device already merged: {line}")
+
+        # a unit drawn the other way round is still parallel, with drain and source swapped
+        if source < drain:
+            drain, source = source, drain
+            params["ad"], params["as"] = params["as"], params["ad"]
+            params["pd"], params["ps"] = params["ps"], params["pd"]
+        key = (words[5], drain, gate, source, bulk, params["w"], params["l"])
+        if key not in groups:
+            groups[key] = {"name": words[0], "count": 0, **{area: 0.0 for area in AREAS}}
+            kept.append(key)
+        group = groups[key]
+        group["count"] += 1
+        for area in AREAS:
+            group[area] += value(params[area])
+
+    # one finger per unit with the units' summed junctions, as the schematic writes an array
+    merged = []
+    for item in kept:
+        if isinstance(item, str):
+            merged.append(item)
+            continue
+        model, drain, gate, source, bulk, width, length = item
+        group = groups[item]
+        areas = " ".join(f"{area}={group[area]:.6g}" for area in AREAS)
+        total = group["count"] * value(width)
+        merged.append(f"{group['name']} {drain} {gate} {source} {bulk} {model} {areas} "
+                      f"w={total:.6g} l={length} ng={group['count']} pre_layout=0")
+    return merged
+
+
+def main(extracted, schematic, target):
+    lines = open(extracted).read().splitlines()
+    start, end, ports = subckt_header(lines)
+    _, _, wanted = subckt_header(open(schematic).read().splitlines(), CELL)
+    if sorted(ports) != sorted(wanted):
+        raise SystemExit(f"ports differ: extracted {sorted(ports)}, schematic {sorted(wanted)}")
+    lines[start:end] = [f".subckt {CELL} " + " ".join(wanted)]
+    lines = [f".ends {CELL}" if line.lower().startswith(".ends") else line for line in lines]
+
+    merged = merge(lines)
+    before = sum(1 for line in lines if is_mos(line.split()))
+    after = sum(1 for line in merged if is_mos(line.split()))
+    with open(target, "w") as output:
+        output.write(f"* {CELL} extracted by Magic, parallel units merged by layout/merge_parallel.py\n")
+        output.write("\n".join(merged) + "\n")
+    print(f"merge_parallel: {before} MOS devices into {after}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 4:
+        sys.exit("usage: merge_parallel.py EXTRACTED SCHEMATIC TARGET")
+    main(*sys.argv[1:])
