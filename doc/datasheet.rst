@@ -12,7 +12,7 @@ sensor's double layer has taken up the change-over.
 Every figure below names the run that made it and says whether it comes from the model,
 from schematics or from the extracted layout. In the CI run the readout core is simulated
 from its extracted layout (Magic, capacitance only, its unit arrays merged into
-multi-finger devices), and the other analog blocks from their xschem netlists with
+devices of M units), and the other analog blocks from their xschem netlists with
 estimated wire loads.
 
 Block diagram
@@ -218,7 +218,18 @@ Electrical characteristics
 
 .. include:: characteristics.rst
 
-RUN_NOTES
+Rows marked "model" come from the command bench ``model``, which runs its own block
+simulations of the extracted core, ``we_mux``, ``ctrl_amp``, ``bias`` and ``strongarm`` at
+each corner and feeds the model in ``model/``. The logic rows come from Icarus runs of the
+RTL, and the flow rows from the routed ``trim_sar``. The noise figures are ``.noise``
+estimates, because ngspice has no periodic noise analysis.
+
+The gain error before the search (``wake.gain_error_untrimmed_pct``, printed and not
+bound) is read on ``ical`` 40 us after the core wakes, while the WE loop is still
+recovering from the make. It moves with the hold state of nodes that only leakage
+defines, such as the WE amplifier's tail in hold: the same layout gave +3.3 % at tt with
+every unit device extracted on its own and +0.6 % with the units merged, while the gain
+after the search agreed within 0.01 %.
 
 Curves
 ------

@@ -139,3 +139,19 @@ drawn and extracted after that.
      - ``ready`` was gated by the raw ``pd`` only, and the sleep follows the second
        synchroniser stage.
      - ``ready`` is also gated by both synchroniser stages of ``pd``.
+   * - ``make slow_site`` (schematic, tt) still fails its check that the 1 uF double layers
+       are still at the release, after 11 ms of hold: they move 1.85 mV together in the
+       last millisecond.
+     - With the logic in ``d_cosim`` the operating point is not the hold state, and the
+       shared solution node settles far more slowly than Rs*Cdl.
+     - None yet. It is the third attempt, listed in ``signoff/pending``. The ``settle``
+       bench, whose controls need no ``d_cosim``, carries the slow sites in CI.
+   * - In the CI run of the model's commit, the ``wake`` bench stopped at slow_cold,
+       mismatch sample 7, 46 us after the release, on a time step too small (node
+       ``ibias``), as the first trial code pulled ``out`` down.
+     - The simulation netlist of the drawn core then merged each array's units into one
+       device of many fingers, on which ngspice met a point it could not step past. The same
+       deck passed with the units unmerged, and with ``itl4``, ``maxord`` or ``gmin`` changed
+       it still stopped.
+     - Each array is merged into one device of M units of the drawn size
+       (``layout/merge_parallel.py``), and that sample runs through (gain -0.51 %).

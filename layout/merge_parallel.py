@@ -1,7 +1,7 @@
 """Simulation netlist of the drawn core: merge_parallel.py EXTRACTED SCHEMATIC TARGET.
 
 The flat extraction of readout_core gets the schematic's name and port order, and the
-parallel unit devices of each array become one multi-finger device.
+parallel unit devices of each array become one device with M units.
 """
 
 import re
@@ -39,7 +39,7 @@ def subckt_header(lines, name=None):
 
 
 def merge(lines):
-    """Parallel MOS devices of equal size become one device with a finger per unit."""
+    """Parallel MOS devices of equal size become one device of M units."""
     groups = OrderedDict()
     kept = []
     for line in lines:
@@ -66,7 +66,9 @@ def merge(lines):
         for area in AREAS:
             group[area] += value(params[area])
 
-    # one finger per unit with the units' summed junctions, as the schematic writes an array
+    # M units with the units' mean junctions. The kit scales the threshold mismatch by
+    # 1/sqrt(M), and shares one width draw, which overstates that small part. One device of
+    # M fingers instead stopped a slow_cold mismatch sample of wake on a time step too small.
     merged = []
     for item in kept:
         if isinstance(item, str):
@@ -74,10 +76,10 @@ def merge(lines):
             continue
         model, drain, gate, source, bulk, width, length = item
         group = groups[item]
-        areas = " ".join(f"{area}={group[area]:.6g}" for area in AREAS)
-        total = group["count"] * value(width)
+        count = group["count"]
+        areas = " ".join(f"{area}={group[area] / count:.6g}" for area in AREAS)
         merged.append(f"{group['name']} {drain} {gate} {source} {bulk} {model} {areas} "
-                      f"w={total:.6g} l={length} ng={group['count']} pre_layout=0")
+                      f"w={width} l={length} m={count} pre_layout=0")
     return merged
 
 

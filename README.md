@@ -93,7 +93,7 @@ after the release, and `ready` rises at 280 us.
 | run | what | result |
 |---|---|---|
 | `make powerup_slow` | power-up on four 1 uF, 1 kOhm sites, references first and supplies first, schematic, tt | RE within 8 mV after 339 us, every double layer within 8 mV of 650 mV after 3.4 ms |
-| `make slow_site` | a wake on 1 uF sites with the logic, schematic, tt | fails its own check: the operating point with `d_cosim` is not hold, so the double layers start far off (listed as `slow_site_start`) |
+| `make slow_site` | a wake on 1 uF sites with the logic, after 11 ms of hold, schematic, tt | fails its own check: the operating point with `d_cosim` is not hold, and after 11 ms the four double layers still move 1.85 mV together in the last millisecond of hold, against 0.1 mV (listed as `slow_site_start` with its three attempts) |
 | `make crossings` | every block bench at the crossings of the ranges, `wake` across the trim range, schematic | every block works; see `doc/crossings.rst` |
 
 Power-up on 1 uF sites is fast because the sites charge through the CE sink, not through
@@ -132,19 +132,22 @@ Two commands do all the set-up:
 | command | what it does |
 |---|---|
 | `make` | netlists the cells, compiles the start-up logic and runs the `wake` bench at typical, printing its figures |
-| `make test` | the CI job: the tests of the measurement code and of `trim_sar`, then `signoff run` on `signoff/readout_core.toml` and on `signoff/potentiostat.toml`, over every corner and sample |
+| `make test` | the CI job: the tests of the measurement code, the model and `trim_sar`, then `signoff run` on `signoff/readout_core.toml` and on `signoff/potentiostat.toml`, over every corner and sample |
 
-Both build the xschem netlists, the start-up logic for `d_cosim`, and the readout core's
-layout (Magic, then `layout/rhigh_gds.py`). Other targets: `make crossings`,
+Both build the xschem netlists, the start-up logic for `d_cosim`, the readout core's
+layout (Magic, then `layout/rhigh_gds.py`) and its simulation netlist (Magic's flat
+extraction, then `layout/merge_parallel.py`). Other targets: `make crossings`,
 `make slow_site`, `make powerup_slow` (runs too long for CI, recorded below) and
-`make plots`.
+`make plots` (the README's and datasheet's figures from the run folders of the last
+`make test`).
 
 The project needs these tools on the path: the `signoff` command (the project's sign-off;
 its last line is the verdict, and only `SIGNOFF PASS` is signed off), ngspice 45 with
 XSPICE and its Icarus Verilog bridge (`ivlng`), Icarus Verilog, xschem, Magic, netgen,
-KLayout, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, a Python with the `klayout`
-module in `$PYTHON_EXE`, and Python 3 with NumPy and pytest (matplotlib for `make plots`
-only). `.ci/run` checks for each tool and installs the Python packages.
+KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts in `$FLOW_HOME`, the IHP SG13G2 kit
+under `$PDK_ROOT/ihp-sg13g2`, a Python with the `klayout` module in `$PYTHON_EXE`, and
+Python 3 with NumPy and pytest (matplotlib for `make plots` only). `.ci/run` checks for
+each tool and installs the Python packages.
 
 ## Ports
 
@@ -230,8 +233,11 @@ its park line, and switches the controls at the logic's times without a clock.
 | `spice/` | the levels above: `readout_core`, `frontend` and `potentiostat` |
 | `rtl/` | start-up logic `trim_sar` |
 | `benches/` | ngspice decks, the bench cell, the `d_cosim` bridge and the post scripts |
+| `benches/logic/` | the logic bench around a behavioural readout, and the reset test, in Icarus |
+| `model/` | the error and noise model, its block decks and its command bench |
+| `flow/` | the OpenROAD flow of `trim_sar`: configuration, constraints and the script that reads its slack |
 | `benches/blocks/` | block benches of the leaf cells, the crossings and the runs too long for CI, with their configuration (`make block BENCH=we_mux CORNER=slow_cold`) |
-| `layout/` | the Magic script that draws the readout core, the rhigh marks for its GDS, the layout plot |
+| `layout/` | the Magic script that draws the readout core, the rhigh marks for its GDS, its simulation netlist, the layout plot |
 | `signoff/` | the two sign-off configurations, the copies of the locked limits, and `pending` |
-| `tests/` | tests of the measurement code and of `trim_sar`, and the planted faults |
-| `doc/` | design review table, design failures, crossings, plots |
+| `tests/` | tests of the measurement code, the model and `trim_sar`, the lactate record, and the planted faults |
+| `doc/` | datasheet, design review table, design failures, crossings, plots |
