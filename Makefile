@@ -60,15 +60,18 @@ build/cosim/trim_sar: rtl/trim_sar.sv benches/cosim/trim_sar_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
-# The core's own sign-off is short and runs beside the long one, whose last minutes leave
-# cores idle. Its report is printed after, and either verdict can fail the job.
-test: build
-	python3 -m pytest -q tests
-	@signoff run signoff/readout_core.toml >build/readout_core_signoff.log 2>&1 & core=$$!; \
+# The tests and the core's own sign-off are short and run beside the long sign-off, whose
+# last minutes leave cores idle. Their logs are printed after it, and any of the three can
+# fail the job.
+test:
+	$(MAKE) -j4 build
+	@python3 -m pytest -q tests >build/pytest.log 2>&1 & tests=$$!; \
+	  signoff run signoff/readout_core.toml >build/readout_core_signoff.log 2>&1 & core=$$!; \
 	  signoff run $(CONFIG); whole=$$?; \
-	  wait $$core; own=$$?; \
+	  wait $$tests; unit=$$?; wait $$core; own=$$?; \
+	  echo "python3 -m pytest -q tests"; cat build/pytest.log; \
 	  echo "signoff run signoff/readout_core.toml"; cat build/readout_core_signoff.log; \
-	  [ $$whole -eq 0 ] && [ $$own -eq 0 ]
+	  [ $$whole -eq 0 ] && [ $$unit -eq 0 ] && [ $$own -eq 0 ]
 
 # one block bench while designing: make block BENCH=we_mux CORNER=slow_cold
 BENCH ?= we_amp

@@ -18,7 +18,9 @@ fi
 rm -rf "$work"
 mkdir -p "$work"
 
-orfs=(make -C "$FLOW_HOME" -j1 DESIGN_CONFIG="$design/config.mk" WORK_HOME="$work" NUM_CORES=1)
+# The flow runs in the last minutes of sign-off, when half the cores are idle, so the
+# router and the placer get four threads.
+orfs=(make -C "$FLOW_HOME" -j1 DESIGN_CONFIG="$design/config.mk" WORK_HOME="$work" NUM_CORES=4)
 results=$work/results/ihp-sg13g2/trim_sar/base
 
 fail() {

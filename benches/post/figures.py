@@ -255,7 +255,7 @@ def slow_site(folder):
             show(f"we{site}_{label}_lead_error_pct", 100 * (reading - lead) / FULL_SCALE)
 
 
-def settle(folder):
+def settle(folder, charge=True):
     """Reading at ready against the faradaic current of the moved site, one table a case.
 
     The gain comes from the same run, reading over lead current at the end, so that the
@@ -303,16 +303,19 @@ def settle(folder):
         error = 100 * (reading - faradaic) / FULL_SCALE
         show(f"{label}_error_fs_pct", error)
         worst = max(worst, abs(error))
+    show("error_fs_pct", worst)
+    if not charge:
+        return
     if not charges:
         raise MeasureError("no case without a step, so no charge of the change-over")
-    worst_charge = max(abs(charge) for charge in charges)
-    show("error_fs_pct", worst)
+    worst_charge = max(abs(value) for value in charges)
     show("switch_charge_pc", 1e12 * worst_charge)
     show("switch_step_10n_mv", 1e3 * worst_charge / 10e-9)
 
 
 BENCHES = {"loop": loop, "transfer": transfer, "noise": noise, "powerup": powerup,
            "wake": wake, "scan": scan, "slow_site": slow_site, "settle": settle, "core": core,
+           "settle_slowest": lambda folder: settle(folder, charge=False),
            "powerup_slow": powerup_slow}
 
 

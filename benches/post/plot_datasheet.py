@@ -106,7 +106,7 @@ def settle(folder, corner, target):
         axes.axvline(1e3 * (crossing(time, ready, 0.5 * np.max(ready)) - start), color="grey", linewidth=0.5)
     axes.set_xlabel("time from the sink's start (ms)")
     axes.set_ylabel("current (uA)")
-    axes.set_ylim(-0.5, 1.5)
+    axes.set_ylim(-0.5, 3)
     axes.set_title(f"settle setting 3, 1 uF and 10 kOhm at 0.1 uA, {corner}, extracted core")
     axes.legend(fontsize=7)
     save(figure, target)
@@ -117,7 +117,7 @@ def main(spec, corner, doc):
     transfer(spec / "transfer" / corner, corner, doc / "transfer.png")
     noise(spec / "noise" / corner, corner, doc / "noise.png")
     loops(spec, corner, doc / "loops.png")
-    settle(spec / "settle" / corner, corner, doc / "settle.png")
+    settle(spec / "settle_slowest" / corner, corner, doc / "settle.png")
 
 
 if __name__ == "__main__":

@@ -190,7 +190,9 @@ Each site therefore moves break before make and floats for 5 us. A 1 uA sink on 
 bus starts a cycle ahead of the change-over and runs through the first half of the settle
 time, and `ready` rises at its end. A change of `sel` is synchronised and switched the same way.
 `ready` falls at once, without waiting for the synchroniser, when `pd` rises or `sel`
-differs from the electrode now connected. The kept code stays in the logic through hold
+differs from the electrode now connected, and it stays low while a `pd` pulse is still in
+the synchroniser, so a short pulse cannot give one more reading before the core sleeps.
+`pd` must be held for two clock cycles to be taken up. The kept code stays in the logic through hold
 and is replaced only when a search completes.
 
 ### Settle time
