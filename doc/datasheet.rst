@@ -234,29 +234,203 @@ after the search agreed within 0.01 %.
 Curves
 ------
 
-CURVES
+The curves come from the run folders of the CI run named under Electrical
+characteristics, at tt, drawn by the scripts that ``make plots`` runs
+(``benches/post/plot_datasheet.py`` and ``benches/post/plot_wake.py``).
+
+.. figure:: transfer.png
+
+   Reading of WE1 against its true current and the deviation from the best straight line
+   (``transfer`` bench, tt, extracted core, code 23 with the half leg on).
+
+.. figure:: noise.png
+
+   Input-referred noise at 4 uA on the 1 uF, 1 kOhm, 200 kOhm site, with the five largest
+   device contributions at 1 Hz (``noise`` bench, tt, extracted core, ``.noise`` estimate).
+   The two leading devices are MP3 (``x78``) and MP2 (``x137``), each the merged four
+   units of the drawn array. Above a few hertz the amplifiers' voltage noise across the 1 uF double layer takes over.
+
+.. figure:: loops.png
+
+   Loop gain and phase of the case with the lowest phase margin of each loop (``we_loop``
+   and ``ce_loop`` benches, tt, extracted core, 55 cell cases each, loop broken at the
+   amplifier input with the other loop closed).
+
+.. figure:: wake_tt.png
+
+   A wake-up at tt: release of ``pd`` at 0 us just after a rising edge, the search on
+   ``ical`` at code 23 with its six strobes, and WE1 at 4 uA on the buses with ``ready``
+   at 280 us (``wake`` bench, extracted core, logic in ``d_cosim``).
+
+.. figure:: settle.png
+
+   Settle setting 3 on a 1 uF, 10 kOhm site at 0.1 uA, with steps of +7 and -3 mV between
+   the park line and the set point (``settle_slowest`` bench, tt, extracted core, controls
+   at the logic's times without a clock). The sink runs for the first half of the settle.
+   The grey line is ``ready``.
+
+.. figure:: readout_core_layout.png
+
+   The drawn readout core, 427.7 um by 242.4 um (``make layout``).
 
 Noise budget
 ------------
 
-NOISE
+The plan budgeted 84 pA/rtHz at 1 Hz against the limit of 100, on a 1 uF site at 4 uA.
+The model splits the input-referred noise into the same parts from its own ``.noise`` runs
+of the blocks (``model`` bench, extracted core), and the whole-circuit ``noise`` bench
+gives the total on transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 16 16 16
+
+   * - Part, pA/rtHz at 1 Hz
+     - Plan
+     - Model, tt
+     - Model, slow_cold
+     - Model, fast_hot
+   * - MP2 and MP3 (flicker)
+     - 55
+     - 54.4
+     - 55.1
+     - 53.5
+   * - NMOS trim mirror and legs
+     - 45
+     - 23.1
+     - 23.2
+     - 22.8
+   * - ``out_res``
+     - 15
+     - 5.9
+     - 5.9
+     - 5.9
+   * - ``we_amp`` voltage noise through the site
+     - 30
+     - 20.3
+     - 20.0
+     - 21.2
+   * - ``ctrl_amp`` voltage noise through the site
+     - 30
+     - 29.0
+     - 28.2
+     - 30.8
+   * - Sum in power
+     - 84
+     - 69.2
+     - 69.3
+     - 69.4
+   * - Whole circuit, ``noise`` bench
+     -
+     - 69.3
+     -
+     - 69.5
+
+The pair MP2 and MP3 is the largest part, as planned. The trim mirror came in at half its
+budget because its 30 um long units have little flicker noise. The stretch goal of
+40 pA/rtHz is missed. It would take more than a larger mirror pair, because the other
+parts alone add up to 42.5 pA/rtHz at tt.
 
 Power-up on slow sites
 ----------------------
 
-POWERUP
+The ``powerup`` bench ramps the supplies in 100 us with ``pd`` high on 10 nF sites, and
+RE settles within 8 mV of its set point after 302 to 305 us over the three corners (CI
+run, extracted core). On four 1 uF, 1 kOhm sites,
+``make powerup_slow`` (schematic, tt, the run recorded in the README) settles RE within
+8 mV after 339 us and every double layer within 8 mV of 650 mV after 3.4 ms, because the
+sites charge through the control amplifier's sink. A host should wait that long after
+power-up before the first release on slow sites.
 
 Start-up logic
 --------------
 
-LOGIC
+``trim_sar`` runs on the kit's 1.2 V standard cells. Its ``logic`` bench (Icarus) wraps
+it in a behavioural readout whose comparator decides from the gain k(code) with an offset
+and seeded noise. It sweeps the needed gain over every code in tenths of a step at every
+settle setting, with ``pd`` and ``sel`` changes at every phase, and checks the code after
+each search, the code kept through hold and through a cut search, that no site is parked
+and connected at once or floats for more than half a cycle, that ``ready`` is low whenever
+``pd`` is high or the connected site differs from ``sel``, and the settle in exact cycles.
+A reset test starts from unknown inputs and counts unknown outputs after reset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Logic figure (CI run)
+     - Value
+   * - Failed checks of the logic bench
+     - 0, over 4,211 completed and 341 cut searches
+   * - Unknown outputs after reset
+     - 0
+   * - Route and antenna violations after the stock flow
+     - 0
+   * - Setup slack, slow corner (1.08 V, 125 C) with a 5 % derate
+     - 2998.6 ns
+   * - Hold slack, slow corner
+     - 0.377 ns
+   * - Setup slack, fast corner (1.32 V, -40 C) with a 5 % derate
+     - 2999.3 ns
+   * - Hold slack, fast corner
+     - 0.131 ns
+
+The flow (``flow/run.sh``, OpenROAD-flow-scripts on IHP SG13G2 at 100 kHz) places 539
+standard cells (84 flip-flops) and 2,890 fillers on a die of 173.6 um by 173.6 um, a core
+of 138.2 um by 136.1 um at 46 % cell utilisation. The setup slack is large because the
+clock period is 10 us and the longest paths are half cycles. The slow and fast readings
+share the flow's one nominal parasitic extraction, because the kit's flow has a single
+extraction rules file.
 
 Area
 ----
 
-AREA
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Block
+     - Size
+     - Area
+   * - ``readout_core`` (drawn, ``make layout``)
+     - 427.7 um by 242.4 um
+     - 103,670 um2
+   * - ``trim_sar`` (routed by the flow in CI)
+     - 173.6 um by 173.6 um
+     - 30,125 um2
+   * - ``ctrl_amp``, ``we_mux``, ``strongarm``, ``bias``, level shifters
+     - not drawn
+     -
 
 Open items
 ----------
 
-PENDING
+Every row of the specification is met in the CI run named above, on the extracted core
+where it is drawn, and signoff ends SIGNOFF PASS on both configurations. These items stay
+open:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - State
+   * - ``slow_site_start`` (in ``signoff/pending``)
+     - ``make slow_site``, a wake-up on 1 uF sites with the logic in ``d_cosim``
+       (schematic, tt), fails its own check that the double layers are at rest at the
+       release. With ``d_cosim`` the operating point is not the hold state, and after 11 ms
+       of hold the four double layers still move 1.85 mV together in the last millisecond,
+       against 0.1 mV. Three attempts are recorded there. The ``settle`` and
+       ``settle_slowest`` benches carry the slow sites in CI with controls that need no
+       ``d_cosim``.
+   * - Noise stretch goal
+     - 69.5 pA/rtHz at worst against the stretch goal of 40 (the binding limit of 100 is
+       met).
+   * - WE offset in the step spread
+     - The model takes the WE amplifier's offset spread as the plan's 3 mV at 3 sigma,
+       because one run at one seed cannot give a spread.
+   * - Flow parasitics
+     - The slow and fast slack use one nominal extraction of the routed ``trim_sar``.
+   * - Undrawn blocks
+     - ``ctrl_amp``, ``we_mux``, ``strongarm``, ``bias`` and the level shifters are
+       simulated from schematics with estimated wire loads, and have no layout or area.

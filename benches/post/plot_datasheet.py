@@ -42,6 +42,15 @@ def transfer(folder, corner, target):
     save(figure, target)
 
 
+def short_name(name):
+    """Device path without the bench's levels, and its noise kind in words."""
+    name = name.removeprefix("n.").replace("xdut.xfront.", "")
+    for model in ("nmos", "pmos"):
+        name = name.replace(f".nsg13_hv_{model}_flicker", f" ({model.upper()} 1/f)")
+        name = name.replace(f".nsg13_hv_{model}", f" ({model.upper()})")
+    return name
+
+
 # input-referred spectrum with the leading parts at 1 Hz
 def noise(folder, corner, target):
     table = read_table(folder / "noise.dat")
@@ -55,7 +64,7 @@ def noise(folder, corner, target):
     axes.set_ylabel("input noise (pA/rtHz)")
     axes.set_title(f"noise at 4 uA, 1 uF site, {corner}, extracted core")
     axes.grid(True, which="both", alpha=0.3)
-    lines = [f"{name}: {100 * value ** 2 / total ** 2:.0f} %" for name, value in parts[:5]]
+    lines = [f"{short_name(name)}: {100 * value ** 2 / total ** 2:.0f} %" for name, value in parts[:5]]
     axes.text(0.98, 0.97, "power at 1 Hz\n" + "\n".join(lines), transform=axes.transAxes,
               ha="right", va="top", fontsize=7, family="monospace")
     save(figure, target)

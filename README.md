@@ -35,28 +35,27 @@ layer has taken up the step between the park line and the set point.
 
 ## Results
 
-Every figure below comes from one run of the CI job (`bash .ci/run` on a clean clone,
-commit "Compensation capacitor for the drawn fold nodes", 58.5 minutes on 8 cores), except
-the two `settle` rows. That run missed `settle_ready` at fast_hot with setting 2 at 640
-cycles, so setting 2 became 1024 cycles and the `settle` rows come from runs of the
-`settle` bench on the extracted core at the three corners after that change. The
-readout core is simulated from its extracted layout (Magic, capacitance only). The other
-blocks are simulated from their xschem netlists, whose levels above carry estimated wire
-loads, and the start-up logic runs in `d_cosim` where the bench needs it. The tt column is
-the typical corner without mismatch. The last column covers tt, slow_cold and fast_hot,
-with 16 fixed-seed mismatch samples at each corner for the `transfer` rows and 8 for the
-`wake` rows.
+Every figure below comes from one run of the CI job (`bash .ci/run` on a clean clone with
+an empty HOME, commit "Slowest settle cases in a deck of their own, flow on four threads,
+parallel build and tests beside the long sign-off", 19.7 minutes on 8 cores), which ended
+SIGNOFF PASS on both configurations. The readout core is simulated from its extracted
+layout (Magic, capacitance only, see Layout). The other blocks are simulated from their
+xschem netlists, whose levels above carry estimated wire loads, and the start-up logic
+runs in `d_cosim` where the bench needs it. The tt column is the typical corner without
+mismatch. The last column covers tt, slow_cold and fast_hot, with 16 fixed-seed mismatch
+samples at each corner for the `transfer` rows and 8 for the `wake` rows. The datasheet
+(`doc/datasheet.rst`) gives every row as min, typ and max.
 
 | figure | limit | tt | every corner and sample | bench |
 |---|---|---|---|---|
-| WE-to-RE potential, lowest, every WE selected, parked and in hold | at least 642 mV | 646.4 mV | 643.9 mV | `transfer` |
-| WE-to-RE potential, highest | at most 658 mV | 649.9 mV | 651.2 mV | `transfer` |
-| linearity, 0.1 to 8 uA | at most 0.5 % FS | 0.001 % | 0.014 % | `transfer` |
+| WE-to-RE potential, lowest, every WE selected, parked and in hold | at least 642 mV | 646.5 mV (tt samples' mean) | 643.9 mV | `transfer` |
+| WE-to-RE potential, highest | at most 658 mV | 649.8 mV (tt samples' mean) | 652.1 mV | `transfer` |
+| linearity, 0.1 to 8 uA | at most 0.5 % FS | 0.002 % | 0.014 % | `transfer` |
 | input-referred noise at 1 Hz, 4 uA (.noise estimate) | at most 100 pA/rtHz | 69.3 | 69.5 | `noise` |
-| gain error before the search (code 23, `ical`) | printed | +3.3 % | -32.3 to +39.2 % (no samples) | `wake` |
-| gain error after the search, 4 uA on WE1 | within 2 % | -0.32 % | -0.57 to +0.55 % | `wake` |
+| gain error before the search (code 23, `ical`) | printed | +0.6 % | -32.3 to +39.2 % (no samples) | `wake` |
+| gain error after the search, 4 uA on WE1 | within 2 % | -0.32 % | -0.51 to +0.74 % | `wake` |
 | release to a reading within 1 % | at most 300 us | 250 us | 253 us (no samples) | `wake` |
-| reading at `ready` against its final value | within 1 % | +0.02 % | +0.08 % | `wake` |
+| reading at `ready` against its final value | within 1 % | +0.02 % | +0.09 % | `wake` |
 | final trim code | | 22 | 3 (slow_cold) to 58 (fast_hot) | `wake` |
 | WE loop phase margin, whole cell grid | at least 45 deg | 51.2 deg | 48.0 deg | `we_loop` |
 | control loop phase margin, whole cell grid | at least 45 deg | 72.2 deg | 67.5 deg | `ce_loop` |
@@ -64,19 +63,25 @@ with 16 fixed-seed mismatch samples at each corner for the `transfer` rows and 8
 | power, reading, zero sensor current | at most 150 uW | 88.5 uW | tt only | `power` |
 | power in hold | at most 60 uW | 40.8 uW | tt only | `power` |
 | largest reading error, WE1 to WE4 at 1, 2, 4, 8 uA | at most 2.5 % FS | 0.32 % | 0.45 % | `scan` |
-| reading at `ready` against the faradaic current, slowest cells | at most 1 % FS | 0.49 % | 0.58 % | `settle` |
+| model gain against the whole-chain transistor run, 4 uA | at most 1 % | 0.001 % | 0.002 % | `model` |
+| largest error of a recovered lactate step | at most 2 % | 0.52 % | 1.39 % (fast_hot) | `model` |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | once | `logic` |
+| route and antenna violations of `trim_sar` | 0 | 0 | once | `flow` |
+| setup and hold slack with a 5 % derate, slow and fast corners | at least 0 | | 0.131 ns (hold, fast) | `flow` |
+| reading at `ready` against the faradaic current, 1 uF and 10 kOhm at setting 3 | at most 1 % FS | 0.49 % | 0.58 % | `settle_slowest` |
+| the same, slowest cells of settings 0 to 2 and setting 3 at 8 uA | at most 1 % FS | 0.44 % | 0.46 % | `settle` |
 | step that a change-over gives a 10 nF double layer | at most 1 mV | 0.29 mV | 0.29 mV | `settle` |
 | core alone, linearity (`signoff/readout_core.toml`) | at most 0.5 % FS | 0.001 % | 0.144 % (slow_cold) | `core` |
 
-The last four rows are the project's own, beside the specification's. The worst `settle`
-case is the 1 uF, 10 kOhm cell at setting 3 with a +7 mV step at 0.1 uA. The parts of the
-specification that are not built yet (the model, the logic bench and reset test, the
-logic's flow, two planted faults and the datasheet) stand in `signoff/pending`, with the
-`slow_site` run below. The stretch goal of 40 pA/rtHz is missed (69.5 pA/rtHz).
+The row of the reading at `ready` and the three `settle` rows are the project's own,
+beside the specification's. The stretch goal of
+40 pA/rtHz is missed (69.5 pA/rtHz). The gain error before the search depends on the hold
+state of leakage-defined nodes (see Layout). `signoff/pending` lists only the
+`slow_site` run below, with its three attempts.
 
 The `noise` bench prints its leading contributions at 1 Hz. The flicker noise of the mirror
-pair MP2 and MP3 leads, 62 % of the output noise power at tt, shared over their eight
-fingers in the extracted netlist (3.9 uV/rtHz at `out` each). The NMOS trim mirror
+pair MP2 and MP3 leads, 62 % of the output noise power at tt (7.7 uV/rtHz at `out` from
+each, one merged device of four units in the simulation netlist). The NMOS trim mirror
 follows, and then the control amplifier's input pair (about 3.5 % each).
 
 ![wake at tt](doc/wake_tt.png)
@@ -84,7 +89,7 @@ follows, and then the control amplifier's input pair (about 3.5 % each).
 The wake at tt (`benches/post/plot_wake.py` on the CI run's `wake` folder). The release of
 `pd` is at 0 us, just after a rising edge, the slowest phase. The core wakes on `ical` at
 code 23, the six strobes decide the code from the MSB down (`out - vcal` at the strobes:
--119.6, +67.5, -13.8, +28.2, +7.4 and -3.0 mV, so the code ends at 22), and WE1 takes the
+-98.6, +69.7, -13.5, +28.2, +7.4 and -3.1 mV, so the code ends at 22), and WE1 takes the
 buses near 200 us with the sink on. The reading is within 1 % of its final value 250 us
 after the release, and `ready` rises at 280 us.
 
@@ -98,6 +103,33 @@ after the release, and `ready` rises at 280 us.
 
 Power-up on 1 uF sites is fast because the sites charge through the CE sink, not through
 its class-A source.
+
+## Model
+
+`model/` is a Python model of the read chain's errors and noise, in the form of its
+equations (`model/README.md`). Its command bench `model` simulates the blocks at each
+corner of sign-off (the extracted core on `bias`, `ctrl_amp`, `we_mux`, `strongarm`, and
+the whole chain at code 23 for comparison), takes the mirror ratio, the leg weights, the
+resistor, the bend of the gain, the WE error, the comparator's offset and noise, the park
+drop and every noise density from those runs, and then replays a chronoamperometry record
+of lactate steps (`tests/cases/lactate_steps.csv`, 0.2 mM steps to 1 mM on a 5 uA/mM
+sensor, one sample every 10 s, each sample a full wake-up with search, settle and a 20 ms
+reading). In the CI run named under Results the model's gain at 4 uA matched the
+transistors within 0.002 % at every corner, every lactate step was recovered within
+1.39 %, and its noise at 1 Hz came to 69.2 to 69.4 pA/rtHz against 69.3 to
+69.5 pA/rtHz from the `noise` bench. The step spread at a change-over is -3.8 to +6.7 mV
+over the corners, and setting 3 settles falling steps up to 9.5 mV and rising steps up to
+13.8 mV on 1 uF, 10 kOhm at 0.1 uA (both at fast_hot), so at least 5.7 mV of margin is
+left at every corner. The we_amp offset in that spread is
+the plan's 3 sigma figure of 3 mV, because one run at one seed cannot give a spread.
+
+## Start-up logic
+
+`benches/logic/` holds the logic bench and the reset test, which the command bench `logic`
+runs in Icarus. The bench checked 4,211 completed and 341 cut searches with no failure in the CI run, and the
+reset test found no unknown output. `flow/` takes `trim_sar` through the kit's stock
+OpenROAD flow at 100 kHz with slow and fast corners and a 5 % derate. The datasheet gives
+its slack and floorplan.
 
 ## Layout
 
@@ -124,6 +156,18 @@ three nets alone lowered the fast_hot margin from 48.3 to 38.7 degrees (`we_loop
 schematic with those capacitors), while the extracted core with every capacitor taken out
 gave 50.6 degrees (`we_loop`, extracted netlist without its capacitors). The WE amplifier's compensation
 capacitor therefore grew from 16.3 to 20 um square, which gives the margins in the table.
+
+The whole-circuit benches and the model simulate the core from
+`build/layout/readout_core_sim.spice`: Magic's flat extraction of the drawn core, in which
+`layout/merge_parallel.py` merges every array's parallel units into one device of M units.
+signoff matches it against the schematic (LVS) before it simulates it. The core then has
+55 MOS devices instead of 551, and the benches run about twice as fast. `signoff sim` runs
+at tt with both netlists gave the same figures (active power 88.49 uW, noise
+69.33 pA/rtHz, gain error after the search -0.319 % against -0.322 %), except the gain
+error read before the search: +0.6 % against +3.3 %. That reading is taken 40 us after the
+core wakes, while the WE loop still recovers from the make, and it follows the hold state
+of nodes that only leakage defines, such as the WE amplifier's tail, whose hold operating
+point differed between the merged and unmerged netlists by 70 mV in our runs.
 
 ## Use
 
