@@ -277,9 +277,10 @@ Noise budget
 ------------
 
 The plan budgeted 84 pA/rtHz at 1 Hz against the limit of 100, on a 1 uF site at 4 uA.
-The model splits the input-referred noise into the same parts from its own ``.noise`` runs
-of the blocks (``model`` bench, extracted core), and the whole-circuit ``noise`` bench
-gives the total on transistors.
+In the CI run named under Electrical characteristics, the model split the input-referred
+noise into the same parts from its own ``.noise`` runs of the blocks (``model`` bench,
+extracted core), and the whole-circuit ``noise`` bench gave the total on transistors
+(extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -335,8 +336,8 @@ Power-up on slow sites
 ----------------------
 
 The ``powerup`` bench ramps the supplies in 100 us with ``pd`` high on 10 nF sites, and
-RE settles within 8 mV of its set point after 302 to 305 us over the three corners (CI
-run, extracted core). On four 1 uF, 1 kOhm sites,
+RE settles within 8 mV of its set point after 302 to 305 us over the three corners (the CI
+run named under Electrical characteristics, extracted core). On four 1 uF, 1 kOhm sites,
 ``make powerup_slow`` (schematic, tt, the run recorded in the README) settles RE within
 8 mV after 339 us and every double layer within 8 mV of 650 mV after 3.4 ms, because the
 sites charge through the control amplifier's sink. A host should wait that long after
@@ -375,7 +376,8 @@ A reset test starts from unknown inputs and counts unknown outputs after reset.
    * - Hold slack, fast corner
      - 0.131 ns
 
-The flow (``flow/run.sh``, OpenROAD-flow-scripts on IHP SG13G2 at 100 kHz) places 539
+In the CI run the flow (``flow/run.sh``, OpenROAD-flow-scripts on IHP SG13G2 at 100 kHz)
+placed 539
 standard cells (84 flip-flops) and 2,890 fillers on a die of 173.6 um by 173.6 um, a core
 of 138.2 um by 136.1 um at 46 % cell utilisation. The setup slack is large because the
 clock period is 10 us and the longest paths are half cycles. The slow and fast readings

@@ -155,3 +155,17 @@ drawn and extracted after that.
        it still stopped.
      - Each array is merged into one device of M units of the drawn size
        (``layout/merge_parallel.py``), and that sample runs through (gain -0.51 %).
+   * - The model's noise at 1 Hz fell from 69.2 to 66.1 pA/rtHz (``model`` bench, tt) when it
+       first ran on the merged simulation netlist of the core, and the WE amplifier's part
+       read 0.006 pA/rtHz.
+     - The model found the WE amplifier's devices by the net prefix ``xamp_`` of signoff's
+       own extraction, and our extraction names those nets ``amp.``, so they were counted as
+       current noise of the core.
+     - Both prefixes are read. The model gives 69.2 pA/rtHz again, against 69.3 from the
+       ``noise`` bench.
+   * - The first routes of ``trim_sar`` kept a Metal3 spacing error between ``clk`` and the
+       power ring's via stack on the left edge through more than 15 router iterations, and
+       the clock tree's root buffer drove 16 buffers against Liberty's fanout limit of 8.
+     - Pins on the side edges sat next to the ring's via stacks, and a clock buffer
+       distance of 100 um let one root buffer reach every leaf buffer.
+     - Pins go on the top and bottom edges only, and the buffer distance is 50 um.

@@ -112,21 +112,22 @@ def core(header, netlist):
         "alter isensor dc = 4u",
         "",
         "* noise of the chain against the pin current, reference code",
-        f"noise v(out) isensor {NOISE_SWEEP}",
-        "setplot previous",
-        "write noise_current.raw",
+        *_noise_run("v(out)", "isensor", "noise_current.raw"),
         "",
         "* the WE amplifier's voltage noise, with the site on the pin",
         "alter rlink = 0.001",
         "alter isensor dc = 0",
         "alter isite dc = 4u",
-        f"noise v(out) vwe_src {NOISE_SWEEP}",
-        "setplot previous",
-        "write noise_amplifier.raw",
+        *_noise_run("v(out)", "vwe_src", "noise_amplifier.raw"),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def _noise_run(output, source, raw):
+    """A .noise sweep whose spectra are written to a raw file."""
+    return [f"noise {output} {source} {NOISE_SWEEP}", "setplot previous", f"write {raw}"]
 
 
 def control(header, netlist):
@@ -159,9 +160,7 @@ def control(header, netlist):
         ".control",
         "set num_threads=1",
         "set filetype=ascii",
-        f"noise v(re) vre_src {NOISE_SWEEP}",
-        "setplot previous",
-        "write noise_control.raw",
+        *_noise_run("v(re)", "vre_src", "noise_control.raw"),
         ".endc",
         ".end",
     ]

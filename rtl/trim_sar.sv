@@ -299,7 +299,8 @@ module trim_sar #(
     assign trim  = (state == SEARCH) ? trial : kept;
 
     // ready drops without waiting for the synchronisers, and stays low while a pd pulse is
-    // in them, so a pulse shorter than the synchroniser does not let ready back before SLEEP
+    // in them, so a pulse shorter than the synchroniser does not let ready back before SLEEP.
+    // The first stage can be metastable only while pd moves, and then only holds ready low.
     assign ready = ready_q && !pd && !pd_sync[0] && !pd_sync[1] && (sel == connected);
 
 endmodule

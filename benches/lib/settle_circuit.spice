@@ -1,5 +1,5 @@
-* settle circuit: the change-over from ical to WE1 with controls at the logic's times and no
-* clock; the decks settle.sp and settle_slowest.sp run its cases
+* settle circuit and cases: the change-over from ical to WE1 with controls at the logic's
+* times and no clock, for the decks settle.sp and settle_slowest.sp
 .param settle=3072 isense=0.1 rsv=10k cdlv=1u rctv=1meg code=23 step=0
 .param period=10u tbreak=35u tmake={tbreak + 5u} tsink={tmake + settle/2*period}
 .param tready={tmake + settle*period} edge=20n
@@ -68,3 +68,77 @@ Xdut avdd 0 dvdd we1 we2 we3 we4 ce re vre vwe vpark vtop vcal ical ibias out cm
 + en_core en_cmp strobe half trim0 trim1 trim2 trim3 trim4 trim5
 + con1 con2 con3 con4 conc park1 park2 park3 park4 parkc sink potentiostat
 Cout out 0 5p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save out vtop ready sink v(xcell.xs1.x) i(v.xcell.xs1.vam) i(v.xcell.xs1.vfar)
+
+* cases: the slowest cell of settings 3, 2, 1 and 0 with the largest positive and negative
+* steps, and a 10 nF, 100 Ohm site with no step for the charge of the change-over; the
+* including deck chooses them in $cases, set in a control block ahead of the include
+foreach case $cases
+  set cycles = 3072
+  set iv = 0.1
+  set rv = 10k
+  set cv = 1u
+  set sv = 7m
+  set label = s3_plus
+  if $case = 2
+    set sv = -3m
+    set label = s3_minus
+  end
+  if $case = 3
+    set iv = 8
+    set label = s3_plus_8u
+  end
+  if $case = 4
+    set cycles = 1024
+    set rv = 1k
+    set label = s2_plus
+  end
+  if $case = 5
+    set cycles = 1024
+    set rv = 100
+    set sv = -3m
+    set label = s2_minus
+  end
+  if $case = 6
+    set cycles = 96
+    set rv = 100
+    set cv = 100n
+    set sv = -3m
+    set label = s1_minus
+  end
+  if $case = 7
+    set cycles = 8
+    set rv = 1k
+    set cv = 10n
+    set sv = -3m
+    set label = s0_minus
+  end
+  if $case = 8
+    set cycles = 8
+    set rv = 100
+    set cv = 10n
+    set sv = 0
+    set label = charge
+  end
+  alterparam settle = $cycles
+  alterparam isense = $iv
+  alterparam rsv = $rv
+  alterparam cdlv = $cv
+  alterparam step = $sv
+  reset
+  let stop = 80e-6 + $cycles * 10e-6
+  tran 2u $&stop 0 20u
+  let we1_i = i(v.xcell.xs1.vam)
+  let we1_far = i(v.xcell.xs1.vfar)
+  let dl = v(xcell.xs1.x)
+  let step = 0 * time + $sv
+  set table = settle_{$label}.dat
+  wrdata $table out vtop ready sink dl we1_i we1_far step
+  destroy all
+end
+.endc

@@ -51,6 +51,12 @@ def column(table, name):
     return table[name]
 
 
+def loop_phase(loop):
+    """Unwrapped phase of a loop gain in degrees, its first point within -180 to +180."""
+    phase = np.degrees(np.unwrap(np.angle(np.asarray(loop, dtype=complex))))
+    return phase - 360 * math.floor((phase[0] + 180) / 360)
+
+
 def phase_margin(frequency, loop):
     """Lowest phase margin over every downward unity crossing of a loop gain.
 
@@ -65,8 +71,7 @@ def phase_margin(frequency, loop):
         raise MeasureError("loop gain is zero at some frequency")
 
     magnitude = 20 * np.log10(np.abs(loop))
-    phase = np.degrees(np.unwrap(np.angle(loop)))
-    phase -= 360 * math.floor((phase[0] + 180) / 360)
+    phase = loop_phase(loop)
     if magnitude[0] <= 0:
         raise MeasureError("no loop gain at the lowest frequency")
     if not -135 <= phase[0] <= 45:

@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from figures import FULL_SCALE, noise_parts  # noqa: E402
-from measure import column, crossing, phase_margin, read_table  # noqa: E402
+from measure import column, crossing, loop_phase, phase_margin, read_table  # noqa: E402
 
 SIZE = (6.4, 3.6)
 RESOLUTION = 90
@@ -87,9 +87,7 @@ def loops(spec, corner, target):
         frequency = column(table, "frequency")
         label = f"{bench} {path.stem[len('loop_'):]}, {margin:.1f} deg"
         gain.semilogx(frequency, 20 * np.log10(np.abs(loop)), label=label)
-        angle = np.degrees(np.unwrap(np.angle(loop)))
-        angle -= 360 * np.floor((angle[0] + 180) / 360)
-        phase.semilogx(frequency, angle)
+        phase.semilogx(frequency, loop_phase(loop))
     gain.axhline(0, color="grey", linewidth=0.5)
     gain.set_ylabel("loop gain (dB)")
     gain.legend(fontsize=6)

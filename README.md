@@ -267,9 +267,11 @@ cycles and not the 640 that Rs*Cdl alone would ask. The sink stops halfway, beca
 low-Rs site at low current the WE loop takes its 1 uA back only slowly (about 0.4 ms on
 1 uF, 100 Ohm at 0.1 uA). At a wake-up `ready` rises 200 us plus the settle time after the
 release, at most 280 us at setting 0. The `wake` and `scan` benches run at setting 0. The
-`settle` bench joins the slowest cell of every setting with steps of +7 and -3 mV, set on
-its park line, and switches the controls at the logic's times without a clock.
-`tests/cases/trim_sar_tb.sv` counts the cycles of every setting.
+`settle` and `settle_slowest` benches join the slowest cell of every setting with steps of
++7 and -3 mV, set on their park line, and switch the controls at the logic's times without
+a clock (`benches/lib/settle_circuit.spice` holds the circuit and the cases, and each deck
+picks its cases). `tests/cases/trim_sar_tb.sv` and the `logic` bench count the cycles of
+every setting.
 
 ## Layout of the repository
 
