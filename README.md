@@ -97,8 +97,8 @@ after the release, and `ready` rises at 280 us.
 
 | run | what | result |
 |---|---|---|
-| `make powerup_slow` | power-up on four 1 uF, 1 kOhm sites, references first and supplies first, schematic, tt | RE within 8 mV after 339 us, every double layer within 8 mV of 650 mV after 3.4 ms |
-| `make slow_site` | a wake on 1 uF sites with the logic, after 11 ms of hold, schematic, tt | fails its own check: the operating point with `d_cosim` is not hold, and after 11 ms the four double layers still move 1.85 mV together in the last millisecond of hold, against 0.1 mV (listed as `slow_site_start` with its three attempts) |
+| `make powerup_slow` | power-up on four 1 uF, 1 kOhm sites, references first and supplies first, schematic, tt, run on commit 02299e3 (the logic has changed since only in what it does after a release) | RE within 8 mV after 339 us, every double layer within 8 mV of 650 mV after 3.4 ms |
+| `make slow_site` | a wake on 1 uF sites with the logic, after 11 ms of hold, schematic, tt, run with the deck as committed in 488e5be | fails its own check: the operating point with `d_cosim` is not hold, and after 11 ms the four double layers still move 1.85 mV together in the last millisecond of hold, against 0.1 mV (listed as `slow_site_start` with its three attempts) |
 | `make crossings` | every block bench at the crossings of the ranges, `wake` across the trim range, schematic | every block works; see `doc/crossings.rst` |
 
 Power-up on 1 uF sites is fast because the sites charge through the CE sink, not through
