@@ -75,6 +75,15 @@ def classify_core_device(model, nets, parameters):
     return "core_other"
 
 
+def check_core_groups(devices):
+    """Every noise group of the core must hold transistors, or a renamed net hid them."""
+    groups = {classify_core_device(*device) for device in devices.values()
+              if device[0].startswith("sg13_")}
+    missing = {"pass_pair", "trim_mirror", "we_amp"} - groups
+    if missing:
+        raise ResultError(f"no transistors of {', '.join(sorted(missing))} in the core netlist")
+
+
 def group_noise(vectors, devices, instance=CORE_INSTANCE):
     """Output noise density of each group (V/rtHz), from a plot with every device's part."""
     groups = {}
@@ -106,6 +115,7 @@ def _spectra(path):
 def noise_from_runs(folder, devices):
     """Current groups of the chain, and the voltage noise of both amplifiers."""
     folder = Path(folder)
+    check_core_groups(devices)
     vectors, frequency, transimpedance = _spectra(folder / "noise_current.raw")
     current = {group: density / transimpedance
                for group, density in group_noise(vectors, devices).items() if group != "bench"}

@@ -249,3 +249,15 @@ def test_ngspice_error_fails_the_run(tmp_path):
         check_log(path)
     with pytest.raises(ResultError):
         check_log(tmp_path / "absent.log")
+
+
+def test_core_without_amplifier_nets_fails():
+    devices = {
+        "x1": ("sg13_hv_pmos", ["avdd", "n2", "n3", "avdd"], {"w": "13u", "l": "10.4u"}),
+        "x2": ("sg13_hv_nmos", ["d0", "in", "vss", "vss"], {"w": "1u", "l": "30u"}),
+        "x3": ("sg13_hv_pmos", ["fold", "vwe", "tail", "tail"], {"w": "12u", "l": "3u"}),
+    }
+    with pytest.raises(ResultError):
+        blocks.check_core_groups(devices)
+    devices["x3"] = ("sg13_hv_pmos", ["amp.fold", "vwe", "amp.tail", "amp.tail"], {"w": "12u", "l": "3u"})
+    blocks.check_core_groups(devices)
