@@ -169,3 +169,14 @@ drawn and extracted after that.
      - Pins on the side edges sat next to the ring's via stacks, and a clock buffer
        distance of 100 um let one root buffer reach every leaf buffer.
      - Pins go on the top and bottom edges only, and the buffer distance is 50 um.
+   * - The CI run of 28a88f5 stopped two ``wake`` mismatch samples (slow_cold sample 3 and
+       fast_hot sample 6) on a time step too small at the first trial code, although the
+       runs of f26632d and ffcabf2, with the same decks and design, had passed every
+       sample.
+     - Magic writes the same extraction in a different order from run to run, so the
+       simulation netlist of the core, and with it ngspice's matrix and time steps, changed
+       between clones. At the first trial code five trim bits switch at once, and in some
+       orders ngspice cannot step past it.
+     - ``layout/merge_parallel.py`` sorts the devices and capacitors and numbers them in
+       that order, so every clone simulates the same netlist (checked on the extractions of
+       five clones).

@@ -83,6 +83,30 @@ def merge(lines):
     return merged
 
 
+def in_order(lines):
+    """Devices and capacitors sorted by their nets and sizes, and numbered in that order.
+
+    Magic writes the same extraction in a different order from run to run, and ngspice's
+    time steps follow the order of the matrix, so a wake-up that stops on a time step too
+    small in one order runs through in another. A fixed order makes every run the same.
+    """
+    elements = {"X": [], "C": []}
+    others = []
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in elements and not line.startswith("."):
+            # a capacitor's two nets come in either order
+            if words[0][0] == "C":
+                words[1:3] = sorted(words[1:3])
+            elements[words[0][0]].append(" ".join(words[1:]))
+        else:
+            others.append(line)
+    ends = next(index for index, line in enumerate(others) if line.startswith(".ends"))
+    numbered = [f"{kind}{number} {body}" for kind in elements
+                for number, body in enumerate(sorted(elements[kind]), 1)]
+    return others[:ends] + numbered + others[ends:]
+
+
 def main(extracted, schematic, target):
     lines = open(extracted).read().splitlines()
     start, end, ports = subckt_header(lines)
@@ -92,7 +116,7 @@ def main(extracted, schematic, target):
     lines[start:end] = [f".subckt {CELL} " + " ".join(wanted)]
     lines = [f".ends {CELL}" if line.lower().startswith(".ends") else line for line in lines]
 
-    merged = merge(lines)
+    merged = in_order(merge(lines))
     before = sum(1 for line in lines if is_mos(line.split()))
     after = sum(1 for line in merged if is_mos(line.split()))
     with open(target, "w") as output:
