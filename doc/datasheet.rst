@@ -247,7 +247,7 @@ characteristics, at tt, drawn by the scripts that ``make plots`` runs
 
    Input-referred noise at 4 uA on the 1 uF, 1 kOhm, 200 kOhm site, with the five largest
    device contributions at 1 Hz (``noise`` bench, tt, extracted core, ``.noise`` estimate).
-   The two leading devices are MP3 (``x78``) and MP2 (``x137``), each the merged four
+   The two leading devices are MP2 (``x151``) and MP3 (``x152``), each the merged four
    units of the drawn array. Above a few hertz the amplifiers' voltage noise across the 1 uF double layer takes over.
 
 .. figure:: loops.png

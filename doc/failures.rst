@@ -179,4 +179,6 @@ drawn and extracted after that.
        orders ngspice cannot step past it.
      - ``layout/merge_parallel.py`` sorts the devices and capacitors and numbers them in
        that order, so every clone simulates the same netlist (checked on the extractions of
-       five clones).
+       five clones). The order also decides which device takes which mismatch draw, so the
+       sampled figures moved (gain after the search -0.76 to +0.66 % instead of -0.51 to
+       +0.74 %), all within their limits.

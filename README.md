@@ -36,8 +36,8 @@ layer has taken up the step between the park line and the set point.
 ## Results
 
 Every figure below comes from one run of the CI job (`bash .ci/run` on a clean clone with
-an empty HOME, commit "Slowest settle cases in a deck of their own, flow on four threads,
-parallel build and tests beside the long sign-off", 19.7 minutes on 8 cores), which ended
+an empty HOME, commit "Simulation netlist of the core in a fixed order, so every clone
+runs the same matrix", 15.5 minutes on 8 cores), which ended
 SIGNOFF PASS on both configurations. The readout core is simulated from its extracted
 layout (Magic, capacitance only, see Layout). The other blocks are simulated from their
 xschem netlists, whose levels above carry estimated wire loads, and the start-up logic
@@ -49,13 +49,13 @@ samples at each corner for the `transfer` rows and 8 for the `wake` rows. The da
 | figure | limit | tt | every corner and sample | bench |
 |---|---|---|---|---|
 | WE-to-RE potential, lowest, every WE selected, parked and in hold | at least 642 mV | 646.5 mV (tt samples' mean) | 643.9 mV | `transfer` |
-| WE-to-RE potential, highest | at most 658 mV | 649.8 mV (tt samples' mean) | 652.1 mV | `transfer` |
+| WE-to-RE potential, highest | at most 658 mV | 650.2 mV (tt samples' mean) | 652.9 mV | `transfer` |
 | linearity, 0.1 to 8 uA | at most 0.5 % FS | 0.002 % | 0.014 % | `transfer` |
 | input-referred noise at 1 Hz, 4 uA (.noise estimate) | at most 100 pA/rtHz | 69.3 | 69.5 | `noise` |
 | gain error before the search (code 23, `ical`) | printed | +0.6 % | -32.3 to +39.2 % (no samples) | `wake` |
-| gain error after the search, 4 uA on WE1 | within 2 % | -0.32 % | -0.51 to +0.74 % | `wake` |
+| gain error after the search, 4 uA on WE1 | within 2 % | -0.32 % | -0.76 to +0.66 % | `wake` |
 | release to a reading within 1 % | at most 300 us | 250 us | 253 us (no samples) | `wake` |
-| reading at `ready` against its final value | within 1 % | +0.02 % | +0.09 % | `wake` |
+| reading at `ready` against its final value | within 1 % | +0.02 % | +0.07 % | `wake` |
 | final trim code | | 22 | 3 (slow_cold) to 58 (fast_hot) | `wake` |
 | WE loop phase margin, whole cell grid | at least 45 deg | 51.2 deg | 48.0 deg | `we_loop` |
 | control loop phase margin, whole cell grid | at least 45 deg | 72.2 deg | 67.5 deg | `ce_loop` |
