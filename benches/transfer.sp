@@ -28,7 +28,7 @@ set wr_singlescale
 set wr_vecnames
 
 * WE1 read, the others parked
-dc Vctl 0.1 8 0.1
+dc Vctl 0.05 8.1 0.05
 let iwe = i(v.xcell.xs1.vam)
 let drop = v(vtop) - v(out)
 let pot1 = v(we1) - v(re)
@@ -40,7 +40,7 @@ wrdata transfer_read.dat iwe drop pot1 pot2 pot3 pot4
 * hold: every site parked, core asleep
 alterparam core=0
 reset
-dc Vctl 0.1 8 0.1
+dc Vctl 0.05 8.1 0.05
 let pot1 = v(we1) - v(re)
 let pot2 = v(we2) - v(re)
 let pot3 = v(we3) - v(re)
@@ -51,7 +51,7 @@ wrdata transfer_hold.dat pot1 pot2 pot3 pot4
 alterparam core=1
 alterparam rct=1meg
 reset
-dc Vctl 0.1 8 0.1
+dc Vctl 0.05 8.1 0.05
 let iwe = i(v.xcell.xs1.vam)
 let drop = v(vtop) - v(out)
 wrdata transfer_rct.dat iwe drop

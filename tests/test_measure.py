@@ -216,6 +216,8 @@ def test_transfer_takes_extremes_over_every_site(tmp_path, sites):
     assert code == 0
     assert values["we_min_mv"] == pytest.approx(645)
     assert values["we_max_mv"] == pytest.approx(657)
+    assert values["lead_min_ua"] == pytest.approx(0.1)
+    assert values["lead_max_ua"] == pytest.approx(8)
     assert values["linearity_fs_pct"] == pytest.approx(0, abs=1e-6)
     assert values["transimpedance_kohm"] == pytest.approx(200)
     assert values["rct_gain_change_pct"] == pytest.approx(0.5, abs=1e-6)

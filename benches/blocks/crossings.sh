@@ -7,8 +7,8 @@ cd "$(dirname "$self")/../.."
 config=benches/blocks/blocks.toml
 out=${CROSSINGS_DIR:-build/crossings}
 jobs=${JOBS:-3}
-corners="tt slow_cold fast_hot_low ss_bcs_low ss_bcs_high ff_wcs_low ff_wcs_high"
-wake_corners="ss_bcs_low ss_bcs_high ff_wcs_low ff_wcs_high"
+corners="tt slow_cold fast_cold fast_hot_low ss_bcs_low ss_bcs_high ff_wcs_high"
+wake_corners="ss_bcs_low ss_bcs_high fast_cold ff_wcs_high"
 benches="bias ctrl_amp we_amp loops level_up we_mux out_res trim_mirror trim_noise strongarm wake"
 
 # one bench, its corners in turn

@@ -1,7 +1,9 @@
 * bench electrochemical cell: four Randles sites sharing CE and RE, calibration site, pin loads
 * Each site's WE lead carries a 0 V ammeter (vam), which every figure takes as the true current;
 * vfar measures the faradaic branch alone, without the double-layer charging current.
-* The sensor current of a site follows its control node at 1 uA/V, so one DC sweep moves them all.
+* The sensor current of a site follows its control node at 1 uA/V of lead current, so one DC sweep
+* moves them all. At the set potential Rct returns Rs/(Rs + Rct) of the sensor current, so the
+* source is scaled by 1 + Rs/Rct.
 
 .subckt randles_site pin sol ictl rs=1k cdl=10n rct=100k
 Vam pin lead 0
@@ -10,7 +12,7 @@ Cdl x sol {cdl}
 Vfar x faradaic 0
 Rct faradaic interface {rct}
 Veq interface sol 0.65
-Gsens faradaic sol ictl 0 1u
+Gsens faradaic sol ictl 0 {1u * (1 + rs / rct)}
 .ends randles_site
 
 * returns to ground with the bench's 4 uA sink, so the WE loop never drives a bare pin

@@ -60,6 +60,8 @@ def transfer(folder):
     show("we_max_mv", np.max(potentials))
     current = column(read, "iwe")
     reading = column(read, "drop")
+    show("lead_min_ua", 1e6 * np.min(current))
+    show("lead_max_ua", 1e6 * np.max(current))
     show("linearity_fs_pct", line_error_fs(current, reading, FULL_SCALE))
     slope = np.polyfit(current, reading, 1)[0]
     show("transimpedance_kohm", slope / 1000)
