@@ -21,8 +21,9 @@ Xfront avdd 0 ibias we1 we2 we3 we4 ical ce re re_amp vre vwe vpark vtop out sen
 Xcmp avdd 0 dvdd out vcal 0 ib_cmp cmp strongarm
 Cout out 0 5p
 
-* loop probe at the amplifier input
+* series probe and shunt injection at the amplifier input
 Vprobe re_amp re dc 0 ac 1
+Iinj 0 re_amp dc 0 ac 0
 
 .control
 set num_threads=1
@@ -52,10 +53,21 @@ foreach sitev 1 0
           alterparam rct = $rctv
           alterparam ictl = $iv
           reset
+
+          alter @vprobe[acmag] = 1
+          alter @iinj[acmag] = 0
           ac dec 20 1m 1g
-          let loop = -v(re) / v(re_amp)
+          let tv = -v(re) / v(re_amp)
+          set voltage_plot = $curplot
+
+          alter @vprobe[acmag] = 0
+          alter @iinj[acmag] = 1
+          ac dec 20 1m 1g
+          let ti = i(vprobe) / (1 - i(vprobe))
+          let tv = {$voltage_plot}.tv
+
           set table = loop_site{$sitev}_rs{$rsv}_cdl{$cdlv}_rct{$rctv}_i{$iv}u.dat
-          wrdata $table loop
+          wrdata $table tv ti
           destroy all
         end
       end

@@ -1,6 +1,7 @@
 """Tests of the bench measurements on signals with known answers."""
 
 import math
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -11,8 +12,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 
-from measure import (MeasureError, crossing, crossings, line_error_fs, log_interpolate,  # noqa: E402
-                     phase_margin, read_table, settle_time, window_mean)
+from measure import (MeasureError, crossing, crossings, double_injection,  # noqa: E402
+                     downward_crossings, line_error_fs, log_interpolate, phase_margin,
+                     read_table, settle_time, window_mean)
 
 FREQUENCY = np.logspace(0, 9, 1801)
 
@@ -37,18 +39,24 @@ def test_pole_at_unity_frequency():
     assert crossing_hz == pytest.approx(78.6e3, rel=0.01)
 
 
-def test_two_crossings_give_the_lower_margin():
-    # a loop that falls through 0 dB, comes back and falls again
+def test_upward_crossing_fails():
+    # falls through 0 dB at 1 kHz, rises again near 100 kHz on a double zero, falls near 10 MHz
     s = 2j * np.pi * FREQUENCY
-    loop = (2e3 * (1 + s / (2 * np.pi * 3e4)) ** 2
-            / ((1 + s / (2 * np.pi * 1e2)) * (1 + s / (2 * np.pi * 1e3))
-               * (1 + s / (2 * np.pi * 1e6)) ** 2))
-    magnitude = 20 * np.log10(np.abs(loop))
-    downward = np.sum((magnitude[:-1] >= 0) & (magnitude[1:] < 0))
-    assert downward >= 1
-    margin, _ = phase_margin(FREQUENCY, loop)
-    reversed_margin, _ = phase_margin(FREQUENCY, loop)
-    assert margin == reversed_margin
+    loop = (integrator_with_pole(1e3, 1e12) * (1 + s / (2 * np.pi * 1e4)) ** 2
+            / (1 + s / (2 * np.pi * 1e6)) ** 2)
+    assert len(downward_crossings(FREQUENCY, loop)) == 2
+    with pytest.raises(MeasureError, match="rises"):
+        phase_margin(FREQUENCY, loop)
+
+
+def test_gain_above_0_db_at_the_top_fails():
+    # an integrator that levels out at +6 dB, as a series probe behind a resistor reads
+    loop = integrator_with_pole(1e5, 1e12) + 2
+    assert not downward_crossings(FREQUENCY, loop)
+    with pytest.raises(MeasureError, match="still"):
+        phase_margin(FREQUENCY, loop)
+    with pytest.raises(MeasureError, match="still"):
+        phase_margin(FREQUENCY[:-200], integrator_with_pole(3e8, 1e12)[:-200])
 
 
 def test_positive_feedback_is_not_a_margin():
@@ -63,6 +71,60 @@ def test_positive_feedback_is_not_a_margin():
 def test_loop_that_never_crosses_fails():
     with pytest.raises(MeasureError):
         phase_margin(FREQUENCY, np.full(len(FREQUENCY), 10 + 0j))
+
+
+# double injection
+
+def loaded_ratios(loop, load):
+    """Both injection ratios of a unilateral loop whose return side has load times the
+    impedance of its amplifier side. The amplifier alone has a gain of loop * (1 + load).
+    """
+    amplifier = loop * (1 + load)
+    return amplifier + load, (1 + amplifier) / load
+
+
+def test_double_injection_recovers_the_loaded_loop():
+    s = 2j * np.pi * FREQUENCY
+    loop = integrator_with_pole(1e5, 3e5)
+    load = 0.5 + s / (2 * np.pi * 2e5)
+    voltage_ratio, current_ratio = loaded_ratios(loop, load)
+    assert np.allclose(double_injection(voltage_ratio, current_ratio), loop, rtol=1e-9)
+    assert np.allclose(double_injection(current_ratio, voltage_ratio), loop, rtol=1e-9)
+    assert not np.allclose(voltage_ratio, loop, rtol=0.1)
+
+
+def test_double_injection_needs_matching_ratios():
+    with pytest.raises(MeasureError):
+        double_injection(np.ones(3), np.ones(4))
+    with pytest.raises(MeasureError):
+        double_injection(np.array([1.0, -3.0]), np.array([1.0, 1.0]))
+
+
+def test_loaded_loop_in_ngspice(tmp_path):
+    # the deck's loop in closed form: an inverting gain of 3000 with poles at 1 kHz and
+    # 1 MHz, 10k and 4p in parallel at its output, 10k and 2p in parallel at its input
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+    deck = ROOT / "tests" / "cases" / "loaded_loop.sp"
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    table = read_table(tmp_path / "loop_loaded.dat")
+    frequency = table["frequency"]
+    s = 2j * np.pi * frequency
+    amplifier = 3000 / ((1 + s * 1e3 * 159.155e-9) * (1 + s * 1e3 * 159.155e-12))
+    source = 1 / (1 / 10e3 + s * 4e-12)
+    load = 1 / (1 / 10e3 + s * 2e-12)
+    true_margin, true_crossing = phase_margin(frequency, amplifier * load / (load + source))
+
+    margin, crossing_hz = phase_margin(frequency, double_injection(table["tv"], table["ti"]))
+    assert margin == pytest.approx(true_margin, abs=0.5)
+    assert crossing_hz == pytest.approx(true_crossing, rel=0.01)
+    single, _ = phase_margin(frequency, table["tv"])
+    assert single - true_margin > 5
+
+    code, values = figures("loop", tmp_path, "--cases", "1")
+    assert code == 0
+    assert values["phase_margin_deg"] == pytest.approx(true_margin, abs=0.5)
 
 
 # straight line
@@ -164,10 +226,15 @@ def figures(bench, folder, *options):
     return result.returncode, values
 
 
-def loop_table(path, unity, pole):
-    lines = [" frequency loop loop"]
-    for frequency, gain in zip(FREQUENCY[::10], integrator_with_pole(unity, pole)[::10]):
-        lines.append(f" {frequency:.6e} {gain.real:.9e} {gain.imag:.9e}")
+def loop_table(path, unity, pole, columns=("tv", "ti")):
+    voltage_ratio, current_ratio = loaded_ratios(integrator_with_pole(unity, pole)[::10], 0.5)
+    ratios = {"tv": voltage_ratio, "ti": current_ratio}
+    lines = [" frequency " + " ".join(f"{name} {name}" for name in columns)]
+    for index, frequency in enumerate(FREQUENCY[::10]):
+        words = [f"{frequency:.6e}"]
+        for name in columns:
+            words += [f"{ratios[name][index].real:.9e}", f"{ratios[name][index].imag:.9e}"]
+        lines.append(" " + " ".join(words))
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -178,6 +245,43 @@ def test_loop_picks_the_worst_case_in_either_order(tmp_path, order):
     code, values = figures("loop", tmp_path)
     assert code == 0
     assert values["phase_margin_deg"] == pytest.approx(51.8, abs=0.5)
+
+
+def test_loop_logs_the_single_probe_beside_the_margin(tmp_path):
+    loop_table(tmp_path / "loop_a.dat", 1e5, 1e5)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "post" / "figures.py"),
+                             "loop", str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "single probe" in result.stdout
+    assert "phase_margin_deg = 51.8" in result.stdout
+
+
+@pytest.mark.parametrize("columns", [("tv",), ("ti",), ("tv", "tv")])
+def test_loop_with_a_missing_ratio_fails(tmp_path, columns):
+    loop_table(tmp_path / "loop_a.dat", 1e5, 1e12)
+    loop_table(tmp_path / "loop_b.dat", 1e5, 1e5, columns)
+    code, values = figures("loop", tmp_path)
+    assert code != 0 and "phase_margin_deg" not in values
+
+
+def test_loop_with_a_real_ratio_fails(tmp_path):
+    loop_table(tmp_path / "loop_a.dat", 1e5, 1e5)
+    lines = (tmp_path / "loop_a.dat").read_text().splitlines()
+    lines[0] = " frequency tv tv ti"
+    lines[1:] = [" ".join(line.split()[:4]) for line in lines[1:]]
+    (tmp_path / "loop_a.dat").write_text("\n".join(lines) + "\n")
+    code, values = figures("loop", tmp_path)
+    assert code != 0 and "phase_margin_deg" not in values
+
+
+def test_loop_with_a_garbled_table_fails(tmp_path):
+    loop_table(tmp_path / "loop_a.dat", 1e5, 1e12)
+    loop_table(tmp_path / "loop_b.dat", 1e5, 1e5)
+    text = (tmp_path / "loop_b.dat").read_text().splitlines()
+    text[40] = text[40][:30]
+    (tmp_path / "loop_b.dat").write_text("\n".join(text) + "\n")
+    code, values = figures("loop", tmp_path)
+    assert code != 0 and "phase_margin_deg" not in values
 
 
 def test_loop_without_tables_fails(tmp_path):

@@ -13,9 +13,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import (MeasureError, column, crossing, crossings, line_error_fs,  # noqa: E402
-                     log_interpolate, phase_margin, read_table, settle_time, value_at,
-                     window_mean)
+from measure import (MeasureError, column, crossing, crossings, double_injection,  # noqa: E402
+                     downward_crossings, line_error_fs, log_interpolate, phase_margin,
+                     read_table, settle_time, value_at, window_mean)
 
 TRANSIMPEDANCE = 200e3
 FULL_SCALE = 8e-6
@@ -31,19 +31,52 @@ def show(name, value):
 
 
 def loop(folder, cases=None):
-    """Worst phase margin over the loop_*.dat tables, one table a cell case."""
+    """Worst phase margin over the loop_*.dat tables, one table a cell case.
+
+    Each table holds both ratios of a double injection, tv and ti. The margin that the
+    series probe alone gives is logged beside it and judges nothing.
+    """
     tables = sorted(folder.glob("loop_*.dat"))
     if not tables:
         raise MeasureError("no loop tables")
     if cases is not None and len(tables) != cases:
         raise MeasureError(f"{len(tables)} loop tables, {cases} expected")
     worst = None
+    worst_single = None
     for path in tables:
+        case = path.stem[len("loop_"):]
         table = read_table(path)
-        margin, frequency = phase_margin(column(table, "frequency"), column(table, "loop"))
+        ratios = []
+        for name in ("tv", "ti"):
+            values = column(table, name)
+            if not np.iscomplexobj(values):
+                raise MeasureError(f"{path.name}: {name} is not complex")
+            ratios.append(values)
+        frequency = column(table, "frequency")
+        margin, crossing_hz = phase_margin(frequency, double_injection(*ratios))
         if worst is None or margin < worst[0]:
-            worst = (margin, frequency, path.stem[len("loop_"):])
+            worst = (margin, crossing_hz, case)
+
+        # the single probe judges nothing, so it is read at its first fall through 0 dB
+        falls = downward_crossings(frequency, ratios[0])
+        try:
+            phase_margin(frequency, ratios[0])
+            note = ""
+        except MeasureError as error:
+            note = f" ({error})"
+        if falls:
+            single_text = f"{falls[0][0]:.2f} deg{note}"
+            if worst_single is None or falls[0][0] < worst_single[0]:
+                worst_single = (falls[0][0], case)
+        else:
+            single_text = f"none{note}"
+        print(f"{case}: {margin:.2f} deg at {crossing_hz:.4g} Hz, single probe {single_text}")
+
     print(f"worst case: {worst[2]}, crossing at {worst[1]:.4g} Hz, {len(tables)} cases")
+    if worst_single is None:
+        print("single probe: no case gives a margin")
+    else:
+        print(f"single probe: worst case {worst_single[1]}, {worst_single[0]:.2f} deg")
     show("phase_margin_deg", worst[0])
 
 

@@ -57,11 +57,27 @@ def loop_phase(loop):
     return phase - 360 * math.floor((phase[0] + 180) / 360)
 
 
-def phase_margin(frequency, loop):
-    """Lowest phase margin over every downward unity crossing of a loop gain.
+def double_injection(voltage_ratio, current_ratio):
+    """Loop gain from a series voltage and a shunt current injected at the same point.
 
-    The loop gain carries the feedback sign, so a stable loop starts near 0 degrees.
-    Returns (margin in degrees, crossing frequency).
+    voltage_ratio is -v(return side)/v(amplifier side) with the voltage source driven, and
+    current_ratio is i/(1 - i) with a unit current into the amplifier side, where i is the
+    current that the idle voltage source carries from the amplifier side to the return side.
+    """
+    voltage_ratio = np.asarray(voltage_ratio, dtype=complex)
+    current_ratio = np.asarray(current_ratio, dtype=complex)
+    if voltage_ratio.shape != current_ratio.shape:
+        raise MeasureError("voltage and current ratios differ in length")
+    denominator = voltage_ratio + current_ratio + 2
+    if np.any(denominator == 0):
+        raise MeasureError("voltage and current ratios cancel at some frequency")
+    return (voltage_ratio * current_ratio - 1) / denominator
+
+
+def downward_crossings(frequency, loop):
+    """Phase margin and frequency of every downward unity crossing of a loop gain, in order.
+
+    This judges nothing about the rest of the sweep, which is what phase_margin adds.
     """
     frequency = np.asarray(frequency, dtype=float)
     loop = np.asarray(loop, dtype=complex)
@@ -72,22 +88,40 @@ def phase_margin(frequency, loop):
 
     magnitude = 20 * np.log10(np.abs(loop))
     phase = loop_phase(loop)
-    if magnitude[0] <= 0:
-        raise MeasureError("no loop gain at the lowest frequency")
-    if not -135 <= phase[0] <= 45:
-        raise MeasureError(f"loop gain starts at {phase[0]:.0f} degrees, so the feedback is positive")
-
-    worst = None
+    found = []
     for index in range(1, len(magnitude)):
         if magnitude[index - 1] >= 0 > magnitude[index]:
             share = magnitude[index - 1] / (magnitude[index - 1] - magnitude[index])
             margin = 180 + phase[index - 1] + share * (phase[index] - phase[index - 1])
             crossing = frequency[index - 1] * (frequency[index] / frequency[index - 1]) ** share
-            if worst is None or margin < worst[0]:
-                worst = (margin, crossing)
-    if worst is None:
-        raise MeasureError("loop gain never falls through 0 dB")
-    return worst
+            found.append((margin, crossing))
+    return found
+
+
+def phase_margin(frequency, loop):
+    """Phase margin at the unity crossing of a loop gain.
+
+    The loop gain carries the feedback sign, so a stable loop starts near 0 degrees. A gain
+    that rises through 0 dB anywhere, or still stands above it at the top of the sweep, has
+    no margin that this can judge.
+    Returns (margin in degrees, crossing frequency).
+    """
+    found = downward_crossings(frequency, loop)
+    magnitude = 20 * np.log10(np.abs(np.asarray(loop, dtype=complex)))
+    phase = loop_phase(loop)
+    if magnitude[0] <= 0:
+        raise MeasureError("no loop gain at the lowest frequency")
+    if not -135 <= phase[0] <= 45:
+        raise MeasureError(f"loop gain starts at {phase[0]:.0f} degrees, so the feedback is positive")
+
+    if magnitude[-1] >= 0:
+        raise MeasureError(f"loop gain is still {magnitude[-1]:.1f} dB at {frequency[-1]:.3g} Hz")
+    for index in range(1, len(magnitude)):
+        if magnitude[index - 1] < 0 <= magnitude[index]:
+            raise MeasureError(f"loop gain rises through 0 dB near {frequency[index]:.3g} Hz")
+
+    # starting above 0 dB, ending below it and never rising, the gain crosses exactly once
+    return found[0]
 
 
 def line_error_fs(x, y, full_scale):
