@@ -1,4 +1,4 @@
-* WE and CE loop gain over the cell grid, each broken at its amplifier input
+* WE and CE loop gain over the cell grid, each by double injection at its amplifier input
 .include $ROOT/build/xschem/pass_mirror.spice
 
 Vavdd avdd 0 {vdd}
@@ -12,10 +12,11 @@ Vcopy copy 0 0.8
 Iibw 0 ibw 1u
 Iibc 0 ibc 1u
 
-* WE loop: series injection between the sense switch and vp
+* WE loop: series and shunt injection between the sense switch and vp
 Xwe avdd 0 vp vwe gate ibw en we_amp
 Xpass avdd gate force copy pass_mirror
 Vinjw vp sense dc 0 ac 0
+Iinjw 0 vp dc 0 ac 0
 Rsense1 we1 sense 1k
 Rforce1 we1 force 1k
 * 1e12 stands for an open switch
@@ -26,9 +27,10 @@ Rpark2 we2 park 100
 Rpark3 we3 park 100
 Rpark4 we4 park 100
 
-* CE loop: series injection between the RE pin and the re input
+* CE loop: series and shunt injection between the RE pin and the re input
 Xctrl avdd 0 vre re_in ce ibc ctrl_amp
 Vinjc re_in re dc 0 ac 0
+Iinjc 0 re_in dc 0 ac 0
 Rce ce sol 1k
 Rre sol re 1m
 Cce ce 0 5p
@@ -68,7 +70,7 @@ Cical ical 0 5p
 
 .control
 set num_threads=1
-save sense vp re re_in gate ce
+save sense vp re re_in gate ce vinjw#branch vinjc#branch
 let we_worst = 1000
 let ce_worst = 1000
 let we_ugf_at_worst = 0
@@ -93,7 +95,14 @@ foreach rs 100 1000 10000
     alter @vinjw[acmag] = 1
     alter @vinjc[acmag] = 0
     ac dec 20 10 100meg
-    let t = -v(sense)/v(vp)
+    let tv = -v(sense)/v(vp)
+    set voltage_plot = $curplot
+    alter @vinjw[acmag] = 0
+    alter @iinjw[acmag] = 1
+    ac dec 20 10 100meg
+    let ti = i(vinjw)/(1 - i(vinjw))
+    let tv = {$voltage_plot}.tv
+    let t = (tv*ti - 1)/(tv + ti + 2)
     let tdb = db(t)
     let tph = 180 + cph(t)*180/pi
     meas ac ugf1 when tdb=0 fall=1
@@ -112,10 +121,17 @@ foreach rs 100 1000 10000
      set we_case = "rs=$rs cdl=$cdl rct=$rct isen=$isen"
     end
 
-    alter @vinjw[acmag] = 0
+    alter @iinjw[acmag] = 0
     alter @vinjc[acmag] = 1
     ac dec 20 10 100meg
-    let t = -v(re)/v(re_in)
+    let tv = -v(re)/v(re_in)
+    set voltage_plot = $curplot
+    alter @vinjc[acmag] = 0
+    alter @iinjc[acmag] = 1
+    ac dec 20 10 100meg
+    let ti = i(vinjc)/(1 - i(vinjc))
+    let tv = {$voltage_plot}.tv
+    let t = (tv*ti - 1)/(tv + ti + 2)
     let tdb = db(t)
     let tph = 180 + cph(t)*180/pi
     meas ac ugf1 when tdb=0 fall=1
@@ -133,7 +149,7 @@ foreach rs 100 1000 10000
      let ce_ugf_at_worst = ugf
      set ce_case = "rs=$rs cdl=$cdl rct=$rct isen=$isen"
     end
-    alter @vinjc[acmag] = 0
+    alter @iinjc[acmag] = 0
     destroy all
    end
   end
@@ -164,7 +180,14 @@ op
 echo "op cal gate=$&v(gate) ce=$&v(ce)"
 alter @vinjw[acmag] = 1
 ac dec 20 10 100meg
-let t = -v(sense)/v(vp)
+let tv = -v(sense)/v(vp)
+set voltage_plot = $curplot
+alter @vinjw[acmag] = 0
+alter @iinjw[acmag] = 1
+ac dec 20 10 100meg
+let ti = i(vinjw)/(1 - i(vinjw))
+let tv = {$voltage_plot}.tv
+let t = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t)
 let tph = 180 + cph(t)*180/pi
 meas ac we_cal_ugf when tdb=0 fall=last
