@@ -11,7 +11,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from figures import FULL_SCALE, noise_parts  # noqa: E402
-from measure import column, crossing, loop_phase, phase_margin, read_table  # noqa: E402
+from measure import (column, crossing, double_injection, loop_phase, phase_margin,  # noqa: E402
+                     read_table)
 
 SIZE = (6.4, 3.6)
 RESOLUTION = 90
@@ -77,21 +78,21 @@ def loops(spec, corner, target):
         worst = None
         for path in sorted((spec / bench / corner).glob("loop_*.dat")):
             table = read_table(path)
-            margin, _ = phase_margin(column(table, "frequency"), column(table, "loop"))
+            frequency = column(table, "frequency")
+            loop = double_injection(column(table, "tv"), column(table, "ti"))
+            margin, _ = phase_margin(frequency, loop)
             if worst is None or margin < worst[0]:
-                worst = (margin, path, table)
+                worst = (margin, path, frequency, loop)
         if worst is None:
             raise SystemExit(f"no loop tables in {spec / bench / corner}")
-        margin, path, table = worst
-        loop = column(table, "loop")
-        frequency = column(table, "frequency")
+        margin, path, frequency, loop = worst
         label = f"{bench} {path.stem[len('loop_'):]}, {margin:.1f} deg"
         gain.semilogx(frequency, 20 * np.log10(np.abs(loop)), label=label)
         phase.semilogx(frequency, loop_phase(loop))
     gain.axhline(0, color="grey", linewidth=0.5)
     gain.set_ylabel("loop gain (dB)")
     gain.legend(fontsize=6)
-    gain.set_title(f"lowest phase margin of each loop at {corner}, extracted core")
+    gain.set_title(f"lowest phase margin of each loop at {corner}, double injection, extracted core")
     phase.axhline(-180, color="grey", linewidth=0.5)
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
