@@ -34,6 +34,10 @@ Xdut avdd 0 dvdd we1 we2 we3 we4 ce re vre vwe vpark vtop vcal ical ibias out cm
 + con1 con2 con3 con4 conc park1 park2 park3 park4 parkc sink potentiostat
 Cout out 0 5p
 
+* Five trim bits switch at once at the first trial code. With the default tolerance ngspice
+* cannot step past that instant in some netlist orders and corners.
+.option reltol=1e-4
+
 .control
 set num_threads=1
 set wr_singlescale

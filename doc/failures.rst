@@ -182,3 +182,20 @@ drawn and extracted after that.
        five clones). The order also decides which device takes which mismatch draw, so the
        sampled figures moved (gain after the search -0.76 to +0.66 % instead of -0.51 to
        +0.74 %), all within their limits.
+   * - The ``we_loop`` bench gave 48.0 degrees at slow_cold and 43.7 at fast_cold on the
+       extracted core (Rs 10 kOhm, Cdl 1 uF, Rct 1 MOhm, 8 uA), where the loop has 41.8 and
+       38.6.
+     - The series voltage probe sat between the sense bus (the sense switch and Rs) and the
+       gate of the WE amplifier's input pair, which near the 5 MHz crossing is not a high
+       impedance against it. A single probe is exact only there.
+     - Both loop benches take the loop gain by double injection, a series voltage and then a
+       shunt current at the same point. ``tests/cases/loaded_loop.sp`` is a loaded loop of
+       known margin (47.27 degrees) on which the single probe reads 81.75 and the double
+       injection 47.27.
+   * - After the bench cell's sensor sources were scaled to give their lead current, the
+       ``wake`` bench stopped at fast_hot, 43.5 us after the release, on a time step too
+       small (every mismatch sample still ran).
+     - The same instant as before: five trim bits switch at the first trial code, and a small
+       change anywhere in the circuit moves ngspice onto a step that it cannot take.
+     - The ``wake`` deck runs with ``reltol=1e-4``, which steps through it at every corner,
+       at about 1.6 times the run time.
