@@ -197,5 +197,5 @@ drawn and extracted after that.
        small (every mismatch sample still ran).
      - The same instant as before: five trim bits switch at the first trial code, and a small
        change anywhere in the circuit moves ngspice onto a step that it cannot take.
-     - The ``wake`` deck runs with ``reltol=1e-4``, which steps through it at every corner,
+     - The ``wake`` deck runs with ``reltol=1e-4``, which steps through it (tt and fast_hot run through),
        at about 1.6 times the run time.
