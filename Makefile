@@ -87,7 +87,7 @@ powerup_slow: build
 	signoff sim benches/blocks/blocks.toml powerup_slow --corner tt --samples 0
 
 # block benches at the crossings of the ranges, and wake across the trim range
-crossings: netlists cosim
+crossings: build
 	benches/blocks/crossings.sh
 
 # README and datasheet figures, from the run folders of the last `make test`
