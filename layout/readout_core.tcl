@@ -75,12 +75,12 @@ proc readout::bbox {inst} {
 
 # one row of devices left to right, a gap after each; specs are {inst w l nf drain gate
 # source}; returns the hookup list, the x after the last gap and the highest top
-proc readout::device_row {type x y gap specs} {
+proc readout::device_row {type x y gap specs {options {}}} {
     set top 0
     set devices {}
     foreach spec $specs {
         lassign $spec inst w l nf drain gate source
-        device $inst $type $x $y w $w l $l nf $nf guard 0 topc 1 botc 0
+        device $inst $type $x $y w $w l $l nf $nf guard 0 topc 1 botc 0 {*}$options
         lappend devices [list $inst $nf $drain $gate $source]
         lassign [bbox $inst] a b c d
         set x [expr {$c + $gap}]
@@ -118,7 +118,9 @@ proc readout::reach {net y x} {
 
 proc readout::drop {net x y track} {
     variable stubs
-    vwire m2 $x $y $track 0.2
+    # a stub shorter than 0.8 um is padded to reach Metal2's minimum area
+    set middle [expr {($y + $track) / 2.0}]
+    vwire m2 $x [expr {min($y, $track, $middle - 0.4)}] [expr {max($y, $track, $middle + 0.4)}] 0.2
     via 2 $x $track
     reach $net $track $x
     lappend stubs [list $net $x [expr {min($y, $track)}] [expr {max($y, $track)}]]
@@ -452,6 +454,25 @@ proc readout::gates {inst nf} {
     return $result
 }
 
+# width of a device row before it is placed, drawn once off to the side
+proc readout::row_width {type gap specs {options {}}} {
+    lassign [device_row $type -900 -900 $gap $specs $options] devices x
+    foreach device $devices {
+        delete_unit [lindex $device 0]
+    }
+    return [expr {$x + 900 - $gap}]
+}
+
+# Metal1 pad and via on each gate contact of a device drawn with viagate 0, kept
+# above the contact so that it clears the drain and source Metal1 of a short gate
+proc readout::gate_vias {inst nf} {
+    foreach gate [gates $inst $nf] {
+        lassign [pin $inst $gate] x y
+        rect m1 [expr {$x - 0.15}] [expr {$y - 0.08}] [expr {$x + 0.15}] [expr {$y + 0.32}]
+        via 1 $x [expr {$y + 0.07}]
+    }
+}
+
 # one track per net, stacked upwards from base
 proc readout::channel {base nets} {
     set result [dict create]
@@ -466,43 +487,90 @@ proc readout::channel {base nets} {
 proc readout::we_amp {} {
     start we_amp
 
-    # left column: XRL with the fold sinks above it
+    # compensation sizes, with room kept right of XCC for a larger capacitor
+    set cc_size 20
+    set cc_room 40
+    set rz_length 24.6
 
-    # XRL, 125 segments of 34.4 um joined in Metal1
-    set xa 1.0
-    set segments 125
-    device xrl rhigh $xa 2.0 w 0.5 l 34.4 nx $segments bar 0 guard 0 vias 0
-    lassign [bbox xrl] rx1 ry1 rx2 ry2
-    for {set i 0} {$i < $segments - 1} {incr i} {
-        set side [expr {$i % 2 == 0 ? "R1" : "R2"}]
-        lassign [pin xrl ${side}_$i] xa1 ya
-        lassign [pin xrl ${side}_[expr {$i + 1}]] xa2
-        hwire m1 $ya $xa1 $xa2 0.26
-    }
-    set c0 [expr {$ry2 + 1.0}]
-    set tracks0 [channel $c0 {out fa fb vss}]
-    lassign [pin xrl R1_[expr {$segments - 1}]] x y
-    tap out $x $y [dict get $tracks0 out]
-    lassign [pin xrl R2_0] x y
-    tap vcp $x $y [expr {$ry1 - 1.2}]
+    # XRL, 80 strips of 53.75 um in series between two dummies
+    set rl_strips 80
+    set rl_length 53.75
 
-    # fold sinks XMN1A/B, two rows with end dummies
-    set ring_n [expr {$c0 + 3.4}]
+    # column from the input pair at the bottom to the PMOS loads on top, port trunks on the left
+    set x0 5.5
     device sink_unit sg13_hv_nmos -300 -300 w 4 l 16 nf 1 guard 0 topc 1 botc 0
     lassign [bbox sink_unit] ux1 uy1 ux2 uy2
-    set unit_height [expr {$uy2 - $uy1}]
-    set pitch [expr {$ux2 - $ux1 + 0.5}]
-    set row_y [list [expr {$ring_n + 0.7}] [expr {$ring_n + 0.7 + $unit_height + 1.4}]]
-    set ib_track [expr {$ring_n + 0.7 + $unit_height + 0.7}]
-    set ring_n_top [expr {[lindex $row_y 1] + $unit_height + 0.7}]
-    set tracks_up [channel [expr {$ring_n_top + 1.0}] {fa fb}]
+    set sink_height [expr {$uy2 - $uy1}]
+    set sink_pitch [expr {$ux2 - $ux1 + 0.5}]
+    set right [expr {$x0 + 1.0 + 7 * $sink_pitch - 0.5 + 1.0}]
+
+    # input pair XMP1A/B, ABBAABBA with end dummies, gates down to vn and vp
+    set pair_gates [channel 0.6 {vn vp}]
+    device pair_unit sg13_hv_pmos -300 -300 w 12 l 3 nf 2 guard 0 topc 1 botc 0
+    lassign [bbox pair_unit] px1 py1 px2 py2
+    set pair_width [expr {$px2 - $px1}]
+    set pair_height [expr {$py2 - $py1}]
+    set pattern {dummy a b b a a b b a dummy}
+    set pair_outer [expr {[llength $pattern] * $pair_width + 4.4}]
+    set xb [expr {$x0 + 2.0}]
+    set ring_pp 2.4
+    set ring_pn [expr {$ring_pp + 1.8}]
+    set ring_pn_top [expr {$ring_pn + 0.8 + $pair_height}]
+    set ring_pp_top [expr {$ring_pn_top + 1.8}]
+    set fold_low [channel [expr {$ring_pp_top + 1.0}] {avdd tail vbp fa vss fb}]
+    set px [expr {$xb + 2.2}]
+    for {set c 0} {$c < [llength $pattern]} {incr c} {
+        set inst xmp1_$c
+        place $inst pair_unit [expr {$px + $c * $pair_width}] [expr {$ring_pn + 0.4}] v
+        set kind [lindex $pattern $c]
+        if {$kind eq "dummy"} {
+            foreach contact [contacts $inst 2] {
+                lassign $contact x y
+                vwire m1 $x $y $ring_pn_top 0.3
+            }
+            tie_gate $inst S1 2
+            continue
+        }
+        if {$kind eq "a"} {
+            hookup $inst 2 fa vp tail $fold_low $pair_gates tail $ring_pn_top
+        } else {
+            hookup $inst 2 fb vn tail $fold_low $pair_gates tail $ring_pn_top
+        }
+    }
+    delete_unit pair_unit
+    set pair_right [expr {$px + [llength $pattern] * $pair_width + 0.4}]
+    nwell_ring [expr {$xb + 1.8}] $ring_pn $pair_right $ring_pn_top
+    ptap_ring $xb $ring_pp [expr {$pair_right + 1.8}] $ring_pp_top
+    tap tail [expr {$pair_right - 0.1}] $ring_pn_top [dict get $fold_low tail]
+    tap vss [expr {$xb + 0.5}] $ring_pp_top [dict get $fold_low vss]
+
+    # tail source XMPT in its own avdd well right of the pair, drains up to tail
+    set t_left [expr {$pair_right + 3.6}]
+    lassign [device_row sg13_hv_pmos [expr {$t_left + 0.4}] [expr {$ring_pn + 0.4}] 0 {
+        {xmpt 8 4 4 tail vbp avdd}
+    } {viagate 0}] tail_devices x top
+    foreach device $tail_devices {
+        gate_vias {*}[lrange $device 0 1]
+        hookup {*}$device $fold_low $fold_low avdd $ring_pn
+    }
+    nwell_ring $t_left $ring_pn [expr {$x + 0.4}] [expr {$top + 0.4}]
+    tap avdd [expr {$x + 0.4}] [expr {$top + 0.4}] [dict get $fold_low avdd]
+    lassign [bbox xmpt] a b c d
+    set vbp_x [expr {($a + $c) / 2.0}]
+
+    # fold sinks XMN1A/B, two interleaved rows with end dummies, drains out to fa and fb
+    set ring_n [expr {[dict get $fold_low fb] + 1.4}]
+    set row_y [list [expr {$ring_n + 0.7}] [expr {$ring_n + 0.7 + $sink_height + 1.4}]]
+    set ib_track [expr {$ring_n + 0.7 + $sink_height + 0.7}]
+    set ring_n_top [expr {[lindex $row_y 1] + $sink_height + 0.7}]
+    set fold_high [channel [expr {$ring_n_top + 1.0}] {fa vss fb}]
     set rows {{dummy a b a b a dummy} {dummy b a b a b dummy}}
     for {set r 0} {$r < 2} {incr r} {
         set ring_y [expr {$r == 0 ? $ring_n : $ring_n_top}]
-        set drains [expr {$r == 0 ? $tracks0 : $tracks_up}]
+        set drains [expr {$r == 0 ? $fold_low : $fold_high}]
         for {set c 0} {$c < 7} {incr c} {
             set inst xmn1_${r}_$c
-            place $inst sink_unit [expr {$xa + 1.0 + $c * $pitch}] [lindex $row_y $r] \
+            place $inst sink_unit [expr {$x0 + 1.0 + $c * $sink_pitch}] [lindex $row_y $r] \
                 [expr {$r == 0 ? "" : "v"}]
             strap $inst S $ring_y
             set kind [lindex $rows $r $c]
@@ -517,47 +585,49 @@ proc readout::we_amp {} {
         }
     }
     delete_unit sink_unit
-    set sink_right [expr {$xa + 1.0 + 7 * $pitch - 0.5 + 1.0}]
-    ptap_ring $xa $ring_n $sink_right $ring_n_top
-    tap vss [expr {$xa + 0.6}] $ring_n [dict get $tracks0 vss]
-    set left_top [expr {[dict get $tracks_up fb] + 0.5}]
+    ptap_ring $x0 $ring_n $right $ring_n_top
+    tap vss [expr {$x0 + 0.6}] $ring_n [dict get $fold_low vss]
+    tap vss [expr {$x0 + 0.6}] $ring_n_top [dict get $fold_high vss]
 
-    # trunk gutter between the columns: nets of both columns first
-    set shared {vcp out fa fb vss ib}
-    set own {vbp vcn da enb en tail vp vn avdd}
-    set gutter [expr {max($sink_right, $rx2) + 1.5}]
-    set xb [expr {$gutter + 0.7 * ([llength $shared] + [llength $own]) + 2.5}]
+    # The supply track between fa and fb shields them over their whole common run.
+    foreach tracks [list $fold_low $fold_high] {
+        reach vss [dict get $tracks vss] [expr {$right - 1.0}]
+    }
 
-    # right column: bias, cascode and switch NMOS in their own ring
-    set c1 [expr {$ry1 - 0.6}]
-    set tracks1 [channel $c1 {ib vbp vcp vcn da out enb fa fb vss}]
-    set ring3 [expr {$c1 + 6.4}]
-    lassign [device_row sg13_hv_nmos [expr {$xb + 1.0}] [expr {$ring3 + 0.7}] 0.6 {
+    # cascodes XMN2A/B right above the sinks, NMOS bias and enable on their left
+    set ring3 [expr {[dict get $fold_high fb] + 1.2}]
+    set cascodes {
+        {xmn2a 4 2 1 da vcn fa}
+        {xmn2b 4 2 1 out vcn fb}
+    }
+    # The generator's Metal2 gate pads sit 0.2 um from a drain stub that passes them
+    # upwards, so these gates get their own via on the contact instead.
+    set cascode_x [expr {$right - 1.0 - [row_width sg13_hv_nmos 0.6 $cascodes {viagate 0}]}]
+    lassign [device_row sg13_hv_nmos $cascode_x [expr {$ring3 + 0.7}] 0.6 $cascodes {viagate 0}] \
+        cascode_devices x top3
+    lassign [device_row sg13_hv_nmos [expr {$x0 + 1.0}] [expr {$ring3 + 0.7}] 0.6 {
+        {xmni 1 0.5 1 enb en vss}
+        {xmnsw 1 0.5 1 ib enb vss}
+        {xmncn 1 20 1 vcn vcn vss}
         {xmnb 4 16 1 ib ib vss}
         {xmnp 2 16 1 vbp ib vss}
         {xmnc 2 16 1 vcp ib vss}
-        {xmncn 1 20 1 vcn vcn vss}
-        {xmn2a 4 2 1 da vcn fa}
-        {xmn2b 4 2 1 out vcn fb}
-        {xmni 1 0.5 1 enb en vss}
-        {xmnsw 1 0.5 1 ib enb vss}
-    }] devices x top
-    set ring3_top [expr {$top + 0.7}]
-    set n3_right [expr {$x + 0.4}]
-    set c2 [expr {$ring3_top + 1.0}]
-    set gates3 [channel $c2 {ib vcn en enb}]
-    foreach dev $devices {
-        hookup {*}$dev $tracks1 $gates3 vss $ring3
+    } {viagate 0}] bias_devices x top
+    set ring3_top [expr {max($top, $top3) + 0.7}]
+    set gates3 [channel [expr {$ring3_top + 1.0}] {ib vcn enb en}]
+    set loads [channel [expr {[dict get $gates3 en] + 0.8}] {enb vbp vcp da out vcn pa pb}]
+    set nmos_tracks [dict merge $loads [dict remove $fold_high vss] [dict remove $gates3 en]]
+    foreach device [concat $bias_devices $cascode_devices] {
+        gate_vias {*}[lrange $device 0 1]
+        hookup {*}$device $nmos_tracks $gates3 vss $ring3
     }
-    ptap_ring $xb $ring3 $n3_right $ring3_top
-    tap vss [expr {$xb + 0.6}] $ring3 [dict get $tracks1 vss]
+    ptap_ring $x0 $ring3 $right $ring3_top
+    tap vss [expr {$x0 + 0.6}] $ring3 [dict get $fold_high vss]
 
-    # PMOS bias, cascodes, load mirror and switches in the avdd well
-    set c3 [expr {$c2 + 2.6}]
-    set tracks3 [channel $c3 {tail vbp vcn vcp pa pb da out enb avdd}]
-    set ring_p [expr {$c3 + 6.4}]
-    lassign [device_row sg13_hv_pmos [expr {$xb + 0.4}] [expr {$ring_p + 0.4}] 0 {
-        {xmpt 8 4 4 tail vbp avdd}
+    # PMOS bias, tail source and loads in the avdd well, loads and XMPSW1 at the out end
+    set pmos {
+        {xmpi 1 0.5 1 enb en avdd}
+        {xmpsw2 1 0.5 1 vbp en avdd}
         {xmpb 2 4 1 vbp vbp avdd}
         {xmpn 2 4 1 vcn vbp avdd}
         {xmpcp 1.5 8 1 vcp vcp avdd}
@@ -565,98 +635,108 @@ proc readout::we_amp {} {
         {xmp4a 4 2 2 da vcp pa}
         {xmp4b 4 2 2 out vcp pb}
         {xmp3b 4 4 2 pb da avdd}
-        {xmpi 1 0.5 1 enb en avdd}
         {xmpsw1 2 0.5 1 out en avdd}
-        {xmpsw2 1 0.5 1 vbp en avdd}
-    }] devices x top
+    }
+    set ring_p [expr {[dict get $loads pb] + 1.0}]
+    set p_left [expr {$right - 0.8 - [row_width sg13_hv_pmos 0 $pmos]}]
+    lassign [device_row sg13_hv_pmos [expr {$p_left + 0.4}] [expr {$ring_p + 0.4}] 0 $pmos] \
+        pmos_devices x top
     set ring_p_top [expr {$top + 0.4}]
-    set p_right [expr {$x + 0.4}]
-    set c4 [expr {$ring_p_top + 1.0}]
-    set gates4 [channel $c4 {vbp vcp da en}]
-    foreach dev $devices {
-        hookup {*}$dev $tracks3 $gates4 avdd $ring_p
+    set gates4 [channel [expr {$ring_p_top + 1.0}] {en da vbp vcp avdd}]
+    foreach device $pmos_devices {
+        hookup {*}$device $loads $gates4 avdd $ring_p
     }
-    nwell_ring $xb $ring_p $p_right $ring_p_top
-    tap avdd [expr {$xb + 0.5}] $ring_p [dict get $tracks3 avdd]
+    nwell_ring $p_left $ring_p [expr {$x + 0.4}] $ring_p_top
+    tap avdd [expr {$x - 0.1}] $ring_p_top [dict get $gates4 avdd]
+    set top_edge [expr {[dict get $gates4 avdd] + 1.0}]
 
-    # input pair XMP1A/B, ABBAABBA with end dummies, gates facing down
-    set pair_gates [channel [expr {$c4 + 2.4}] {vn vp}]
-    set ring_pp [expr {$c4 + 4.2}]
-    set ring_pn [expr {$ring_pp + 1.8}]
-    device pair_unit sg13_hv_pmos -300 -300 w 12 l 3 nf 2 guard 0 topc 1 botc 0
-    lassign [bbox pair_unit] ux1 uy1 ux2 uy2
-    set unit_width [expr {$ux2 - $ux1}]
-    set unit_height [expr {$uy2 - $uy1}]
-    set ring_pn_top [expr {$ring_pn + 0.4 + $unit_height + 0.4}]
-    set ring_pp_top [expr {$ring_pn_top + 1.8}]
-    set tracks5 [channel [expr {$ring_pp_top + 1.0}] {fa fb tail vss}]
-    set pattern {dummy a b b a a b b a dummy}
-    set px [expr {$xb + 2.2}]
-    for {set c 0} {$c < [llength $pattern]} {incr c} {
-        set inst xmp1_$c
-        place $inst pair_unit [expr {$px + $c * $unit_width}] [expr {$ring_pn + 0.4}] v
-        set kind [lindex $pattern $c]
-        if {$kind eq "dummy"} {
-            foreach contact [contacts $inst 2] {
-                lassign $contact x y
-                vwire m1 $x $y $ring_pn_top 0.3
-            }
-            tie_gate $inst S1 2
-            continue
-        }
-        if {$kind eq "a"} {
-            hookup $inst 2 fa vp tail $tracks5 $pair_gates tail $ring_pn_top
-        } else {
-            hookup $inst 2 fb vn tail $tracks5 $pair_gates tail $ring_pn_top
+    # bias risers over their PMOS devices
+    foreach {net inst low high} [list vcn xmpn $gates3 $loads \
+            vcp xmpcp $loads $gates4 da xmp4a $loads $gates4] {
+        lassign [bbox $inst] a b c d
+        riser $net [expr {($a + $c) / 2.0}] [dict get $low $net] [dict get $high $net]
+    }
+    riser vbp $vbp_x [dict get $fold_low vbp] [dict get $gates4 vbp]
+
+    # XRL in its own guard ring left of XCC, its top below the PMOS gate tracks
+    set rail_x [expr {$right + 0.8}]
+    set out_x [expr {$right + 1.6}]
+    set xz [expr {$right + 3.0}]
+    set xr [expr {$xz + 3.0}]
+    set count [expr {$rl_strips + 2}]
+    device xrl rhigh $xr 0 w 0.5 l $rl_length nx $count bar 0 guard 1 vias 0
+    lassign [bbox xrl] rx1 ry1 rx2 ry2
+    delete_unit xrl
+    set yr [expr {[dict get $gates4 en] - 1.0 - $ry2}]
+    device xrl rhigh $xr $yr w 0.5 l $rl_length nx $count bar 0 guard 1 vias 0
+    lassign [bbox xrl] rx1 ry1 rx2 ry2
+
+    # the generator's ring runs on the middle of its 0.92 um wide tap
+    set ring_left [expr {$rx1 + 0.46}]
+    set ring_right [expr {$rx2 - 0.46}]
+    foreach {strip ring_x} [list 0 $ring_left [expr {$count - 1}] $ring_right] {
+        foreach end {R1 R2} {
+            lassign [pin xrl ${end}_$strip] x y
+            hwire m1 $y $x $ring_x 0.26
         }
     }
-    delete_unit pair_unit
-    set pair_right [expr {$px + [llength $pattern] * $unit_width + 0.4}]
-    nwell_ring [expr {$xb + 1.8}] $ring_pn $pair_right $ring_pn_top
-    ptap_ring $xb $ring_pp [expr {$pair_right + 1.8}] $ring_pp_top
-    tap tail [expr {$xb + 2.3}] $ring_pn_top [dict get $tracks5 tail]
-    tap vss [expr {$xb + 0.5}] $ring_pp_top [dict get $tracks5 vss]
+    for {set i 1} {$i < $rl_strips} {incr i} {
+        set end [expr {$i % 2 == 1 ? "R2" : "R1"}]
+        lassign [pin xrl ${end}_$i] xa1 ya
+        lassign [pin xrl ${end}_[expr {$i + 1}]] xa2
+        hwire m1 $ya $xa1 $xa2 0.26
+    }
+    lassign [pin xrl R1_1] x head_y
+    tap out $x $head_y $head_y
+    lassign [pin xrl R1_$rl_strips] x y
+    tap vcp $x $y [dict get $gates4 vcp]
+    tap vss $ring_left [expr {[dict get $fold_low vss] - 0.8}] [dict get $fold_low vss]
 
-    # XRZ upright beside the NMOS and PMOS rows, CC above it
-    set xr [expr {max($n3_right, $p_right, $pair_right + 1.8) + 3.0}]
-    device xrz rhigh $xr [expr {$ring3 + 0.6}] w 0.5 l 24.6 nx 1 bar 0 guard 0 vias 0
-    lassign [pin xrz R2] x y
-    tap out $x $y [dict get $tracks1 out]
-    lassign [pin xrz R1] xz yz
-    device xcc cap_cmim [expr {$xz - 0.25}] [expr {$yz + 3.6}] w 20 l 20 guard 0
+    # XRZ between the column and XRL, its out end level with that of XRL
+    device xrz rhigh $xz [expr {$head_y - $rz_length - 0.71}] w 0.5 l $rz_length nx 1 bar 0 guard 0 vias 0
+    lassign [pin xrz R1] x y
+    tap out $x $y $head_y
+    lassign [pin xrz R2] xz yz
+
+    # XCC in the top right corner, free to grow left and down into its room
+    set cx [expr {$rx2 + 3.0 + $cc_room - $cc_size}]
+    device xcc cap_cmim $cx [expr {$top_edge - 1.5 - $cc_size - 1.2}] w $cc_size l $cc_size guard 0
     lassign [bbox xcc] cx1 cy1 cx2 cy2
 
-    # cz: resistor head up to the top plate through an island on Metal5
-    rect m1 [expr {$xz - 0.2}] [expr {$yz - 0.2}] [expr {$xz + 0.2}] [expr {$yz + 0.2}]
-    rect m2 [expr {$xz - 0.2}] [expr {$yz - 0.2}] [expr {$xz + 0.2}] [expr {$yz + 0.2}]
-    rect m3 [expr {$xz - 0.2}] [expr {$yz - 0.2}] [expr {$xz + 0.2}] [expr {$yz + 0.2}]
-    via 1 $xz $yz
-    via 2 $xz $yz
-    via 3 $xz $yz
-    set island [expr {$cy1 - 2.4}]
-    vwire m4 $xz $yz [expr {$island + 0.3}]
-    rect m5 [expr {$xz - 0.5}] [expr {$island - 0.5}] [expr {$xz + 2.0}] [expr {$island + 0.5}]
-    via 4 $xz $island
-    via 5 [expr {$xz + 1.2}] $island 0.62
-    rect m6 [expr {$xz + 0.3}] [expr {$island - 0.9}] [expr {$xz + 2.1}] [expr {$cy1 + 3.0}]
-
-    # avdd to the bottom plate through a Metal5 tab on the right
-    set tab_y [expr {($cy1 + $cy2) / 2.0}]
-    rect m5 [expr {$cx2 - 0.5}] [expr {$tab_y - 0.6}] [expr {$cx2 + 2.0}] [expr {$tab_y + 0.6}]
-    via 4 [expr {$cx2 + 1.4}] $tab_y
-    trunk avdd [expr {$cx2 + 1.4}] $tab_y
-
-    # trunks, ports at their top ends
-    set top_edge [expr {max([dict get $tracks5 vss], $cy2, $left_top) + 0.5}]
-    set x [expr {$gutter + 0.5}]
-    foreach net [concat $shared $own] {
-        if {$net in {avdd vss vp vn out ib en}} {
-            trunk $net $x $top_edge
-        } else {
-            trunk $net $x
-        }
-        set x [expr {$x + ($net eq [lindex $shared end] ? 1.7 : 0.7)}]
+    # cz: XRZ foot up to Metal5, then over XRL on TopMetal1 into the top plate
+    foreach layer {m1 m2 m3 m4} {
+        rect $layer [expr {$xz - 0.2}] [expr {$yz - 0.2}] [expr {$xz + 0.2}] [expr {$yz + 0.2}]
     }
+    foreach level {1 2 3 4} {
+        via $level $xz $yz
+    }
+    rect m5 [expr {$xz - 0.5}] [expr {$yz - 0.5}] [expr {$xz + 2.0}] [expr {$yz + 0.5}]
+    via 5 [expr {$xz + 1.2}] $yz 0.62
+    rect m6 [expr {$xz + 0.3}] [expr {$yz - 0.9}] [expr {$cx1 + 3.0}] [expr {$yz + 0.9}]
+    set middle [expr {($cy1 + $cy2) / 2.0}]
+    rect m6 [expr {$cx1 + 1.2}] [expr {min($yz, $middle) - 0.9}] [expr {$cx1 + 3.0}] \
+        [expr {max($yz, $middle) + 0.9}]
+
+    # avdd to the bottom plate on a Metal5 rail along the top edge
+    set rail_y [expr {$top_edge - 0.6}]
+    rect m5 [expr {$rail_x - 0.3}] [expr {$rail_y - 0.4}] [expr {$cx2 - 1.0}] [expr {$rail_y + 0.4}]
+    rect m5 $cx1 [expr {$cy2 - 0.5}] [expr {$cx2 - 1.0}] $rail_y
+    via 4 $rail_x $rail_y
+
+    # trunks: ports on the left, fa and fb at the column ends, avdd and out on the right
+    set x 0.5
+    foreach net {vss vp vn ib en enb} {
+        switch $net {
+            vss {trunk $net $x $top_edge}
+            vp - vn {trunk $net $x [expr {[dict get $pair_gates $net] + 1.0}]}
+            default {trunk $net $x}
+        }
+        set x [expr {$x + 0.7}]
+    }
+    trunk fa [expr {$x0 + 2.0}]
+    trunk fb [expr {$right - 2.0}]
+    trunk avdd $rail_x $top_edge
+    trunk out $out_x $top_edge
     set index 1
     foreach net {avdd vss vp vn out ib en} {
         trunk_port $net $index
