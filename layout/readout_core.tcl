@@ -473,12 +473,15 @@ proc readout::gate_vias {inst nf} {
     }
 }
 
-# one track per net, stacked upwards from base
+# one track per net, stacked upwards from base; nets grouped in braces share a track
+# height and must keep clear of each other along it
 proc readout::channel {base nets} {
     set result [dict create]
     set y $base
-    foreach net $nets {
-        dict set result $net $y
+    foreach row $nets {
+        foreach net $row {
+            dict set result $net $y
+        }
         set y [expr {$y + 0.6}]
     }
     return $result
@@ -487,7 +490,7 @@ proc readout::channel {base nets} {
 proc readout::we_amp {} {
     start we_amp
 
-    # compensation sizes, with room kept right of XCC for a larger capacitor
+    # compensation sizes, and the square that XCC may grow to
     set cc_size 20
     set cc_room 40
     set rz_length 24.6
@@ -511,9 +514,8 @@ proc readout::we_amp {} {
     set pair_width [expr {$px2 - $px1}]
     set pair_height [expr {$py2 - $py1}]
     set pattern {dummy a b b a a b b a dummy}
-    set pair_outer [expr {[llength $pattern] * $pair_width + 4.4}]
     set xb [expr {$x0 + 2.0}]
-    set ring_pp 2.4
+    set ring_pp 1.5
     set ring_pn [expr {$ring_pp + 1.8}]
     set ring_pn_top [expr {$ring_pn + 0.8 + $pair_height}]
     set ring_pp_top [expr {$ring_pn_top + 1.8}]
@@ -595,7 +597,7 @@ proc readout::we_amp {} {
     }
 
     # cascodes XMN2A/B right above the sinks, NMOS bias and enable on their left
-    set ring3 [expr {[dict get $fold_high fb] + 1.2}]
+    set ring3 [expr {[dict get $fold_high fb] + 1.0}]
     set cascodes {
         {xmn2a 4 2 1 da vcn fa}
         {xmn2b 4 2 1 out vcn fb}
@@ -614,8 +616,8 @@ proc readout::we_amp {} {
         {xmnc 2 16 1 vcp ib vss}
     } {viagate 0}] bias_devices x top
     set ring3_top [expr {max($top, $top3) + 0.7}]
-    set gates3 [channel [expr {$ring3_top + 1.0}] {ib vcn enb en}]
-    set loads [channel [expr {[dict get $gates3 en] + 0.8}] {enb vbp vcp da out vcn pa pb}]
+    set gates3 [channel [expr {$ring3_top + 1.0}] {ib {vcn en} enb}]
+    set loads [channel [expr {[dict get $gates3 enb] + 0.8}] {{enb vcn} vbp vcp da out {pa pb}}]
     set nmos_tracks [dict merge $loads [dict remove $fold_high vss] [dict remove $gates3 en]]
     foreach device [concat $bias_devices $cascode_devices] {
         gate_vias {*}[lrange $device 0 1]
@@ -658,7 +660,8 @@ proc readout::we_amp {} {
     }
     riser vbp $vbp_x [dict get $fold_low vbp] [dict get $gates4 vbp]
 
-    # XRL in its own guard ring left of XCC, its top below the PMOS gate tracks
+    # XRL in its own guard ring, its top below the PMOS gate tracks. It is generated once
+    # off its place to learn its height, then again where it belongs.
     set rail_x [expr {$right + 0.8}]
     set out_x [expr {$right + 1.6}]
     set xz [expr {$right + 3.0}]
@@ -692,7 +695,7 @@ proc readout::we_amp {} {
     tap vcp $x $y [dict get $gates4 vcp]
     tap vss $ring_left [expr {[dict get $fold_low vss] - 0.8}] [dict get $fold_low vss]
 
-    # XRZ between the column and XRL, its out end level with that of XRL
+    # XRZ between the column and XRL, its out end about level with that of XRL
     device xrz rhigh $xz [expr {$head_y - $rz_length - 0.71}] w 0.5 l $rz_length nx 1 bar 0 guard 0 vias 0
     lassign [pin xrz R1] x y
     tap out $x $y $head_y
@@ -746,7 +749,8 @@ proc readout::we_amp {} {
 }
 
 # ---------------------------------------------------------------------------
-# readout_core: trim_mirror along the bottom, we_amp, pass_mirror and out_res above it
+# readout_core: trim_mirror along the bottom with out_res in its free corner, we_amp and
+# pass_mirror above it
 
 proc readout::put {cell inst x y} {
     box values [um $x] [um $y] [um $x] [um $y]
@@ -766,20 +770,27 @@ proc readout::readout_core {} {
     start readout_core
     set gap 4.0
 
+    # out_res fills the free corner right of the trim array's rows
     lassign [put trim_mirror trim 0 0] tx1 ty1 tx2 ty2
     set low [expr {$ty2 + 1.2}]
-    set row_y [expr {$low + 3.0}]
+    set row_y [expr {$low + 2.2}]
     lassign [put we_amp amp 0 $row_y] ax1 ay1 ax2 ay2
     lassign [put pass_mirror pass [expr {$ax2 + $gap}] $row_y] px1 py1 px2 py2
-    lassign [put out_res res [expr {$px2 + $gap}] $row_y] rx1 ry1 rx2 ry2
-    set row_top [expr {max($ay2, $py2, $ry2)}]
+    lassign [put out_res res 0 [expr {$ty1 + 3.0}]] rx1 ry1 rx2 ry2
+    select cell res
+    move e [um [expr {$tx2 - 2.0 - $rx2}]]
+    select clear
+    lassign [bbox res] rx1 ry1 rx2 ry2
+    set row_top [expr {max($ay2, $py2)}]
     set high [expr {$row_top + 1.2}]
     set bottom [expr {$ty1 - 1.2}]
-    set right [expr {max($tx2, $rx2) + 1.5}]
+    set right [expr {$tx2 + 1.5}]
 
-    # tracks: lower channel, top channel and one under trim_mirror
+    # tracks: lower channel, top channel, one under trim_mirror and one over out_res
     set lower [dict create copy $low vss [expr {$low + 0.6}]]
-    set upper [channel $high {gate copy avdd vss out}]
+    # the pass-gate track keeps a free track height between it and copy
+    set upper [channel $high {gate {} copy avdd vss}]
+    set corner [expr {$ry2 + 1.0}]
     dict for {net y} $lower { reach $net $y [expr {$ax2 + $gap / 2.0}] }
     dict for {net y} $upper { reach $net $y [expr {$ax2 + $gap / 2.0}] }
     reach vss $bottom $right
@@ -796,23 +807,24 @@ proc readout::readout_core {} {
     set x [expr {$ax2 + $gap / 2.0}]
     riser copy $x [dict get $lower copy] [dict get $upper copy]
 
-    # out_res: vss down to the lower channel, out up, vtop up to its port
+    # out_res: vss down to the track under trim_mirror, out and vtop up
     lassign [pin res vss] x y
-    drop vss $x $y [dict get $lower vss]
+    drop vss $x $y $bottom
     lassign [pin res out] x y
-    drop out $x $y [dict get $upper out]
+    drop out $x $y $corner
     lassign [pin res vtop] x y
-    vwire m2 $x $y [expr {$row_top + 0.6}] 0.3
+    vwire m2 $x $y [expr {$ry2 + 0.6}] 0.3
 
     # trim_mirror: vss from its bottom edge, the rest from its right edge
     lassign [pin trim vss] x y
     drop vss $x $y $bottom
     set riser_x [dict create avdd $right out [expr {$right + 0.7}] vss [expr {$right + 1.4}]]
-    foreach net {avdd out} {
-        lassign [pin trim $net] x y
-        side_exit $net $x $y [dict get $riser_x $net] $y $y
-        riser $net [dict get $riser_x $net] $y [dict get $upper $net]
-    }
+    lassign [pin trim avdd] x y
+    side_exit avdd $x $y [dict get $riser_x avdd] $y $y
+    riser avdd [dict get $riser_x avdd] $y [dict get $upper avdd]
+    lassign [pin trim out] x y
+    side_exit out $x $y [dict get $riser_x out] $y $y
+    riser out [dict get $riser_x out] $corner $y
     riser vss [dict get $riser_x vss] $bottom [dict get $upper vss]
     set label_x [expr {$right + 3.0}]
     foreach label {ib code0 code1 code2 code3 code4 code5 half} {
@@ -829,7 +841,7 @@ proc readout::readout_core {} {
         sense leaf {amp vp}
         force leaf {pass force}
         vtop res vtop
-        out track out
+        out corner out
         ib_we leaf {amp ib}
         ib_trim trim ib
         en leaf {amp en}
@@ -847,12 +859,16 @@ proc readout::readout_core {} {
                 lassign [dict get $readout::tracks [list $where [format %.3f $y]]] a b
                 port_label $name m3 [expr {$b - 0.5}] [expr {$y - 0.1}] [expr {$b - 0.3}] [expr {$y + 0.1}] $index
             }
+            corner {
+                lassign [dict get $readout::tracks [list $where [format %.3f $corner]]] a b
+                port_label $name m3 [expr {$b - 0.5}] [expr {$corner - 0.1}] [expr {$b - 0.3}] [expr {$corner + 0.1}] $index
+            }
             leaf {
                 patch_port $name {*}$where m4 $index
             }
             res {
                 lassign [pin res $where] x y
-                port_label $name m2 [expr {$x - 0.1}] [expr {$row_top + 0.3}] [expr {$x + 0.1}] [expr {$row_top + 0.5}] $index
+                port_label $name m2 [expr {$x - 0.1}] [expr {$ry2 + 0.3}] [expr {$x + 0.1}] [expr {$ry2 + 0.5}] $index
             }
             trim {
                 lassign [pin trim $where] x y

@@ -136,14 +136,20 @@ its slack and floorplan.
 ![readout core](doc/readout_core_layout.png)
 
 The readout core is drawn by `layout/readout_core.tcl` in Magic from the kit's own device
-generators, 427.7 um by 242.4 um (103,670 um2). The NMOS trim array (bottom) is one
+generators, 427.7 um by 243.4 um (104,110 um2). The NMOS trim array (bottom) is one
 common-centroid array of 1 um by 30 um units, 28 rows of seven with a dummy at each end of
-every row, and its half-unit leg is one 1 um by 60 um device. Above it are `we_amp`
-(interleaved input pair and fold sinks with end dummies, the 4.3 mm load resistor in 125
-straight segments), `pass_mirror` (MP2 and MP3 interleaved over two rows, MP0 and MP1 in
-four well islands tied to their own sources) and `out_res` (six 47.1 um strips between two
-dummies, and the 5 pF MIM). `signoff/readout_core.toml` passes the kit's KLayout DRC, the
-LVS match and `core_linearity` at every corner (SIGNOFF PASS in the CI run).
+every row, and its half-unit leg is one 1 um by 60 um device. `out_res` (six 47.1 um strips
+between two dummies, and the 5 pF MIM) sits in the free corner right of the array's rows.
+Above the array are `pass_mirror` (MP2 and MP3 interleaved over two rows, MP0 and MP1 in
+four well islands tied to their own sources) and `we_amp`, drawn as one column: the
+interleaved input pair with end dummies at the bottom, the interleaved fold sinks above it,
+the cascodes and NMOS bias above those, and the PMOS loads on top. The fold nodes `fa` and
+`fb` are two short tracks each with a vss track between them, the out devices sit at the
+right end of the column next to XRZ and the out end of XRL, and the enable switches keep
+to the left end. XRL (80 strips of 53.75 um) has its own guard ring and a tied dummy strip
+at each end, and XCC keeps room to grow to 40 um square. `signoff/readout_core.toml`
+passes the kit's KLayout DRC, the LVS match and `core_linearity` at every corner (SIGNOFF
+PASS in the CI run).
 
 On the extracted core the WE loop first lost about 11 degrees at every corner, from 51.3,
 50.1 and 48.3 degrees on the schematic with the old wire estimates (tt, slow_cold,
