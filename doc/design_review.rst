@@ -382,3 +382,101 @@ Logic bench
        as before.
      - ``logic`` bench, rule "ready came back after a pd that the synchroniser took up"
        (95 failures on the logic before the fix, none after).
+
+Review of the drawn core
+------------------------
+
+A review held the signed-off design with its drawn core against the specification, by
+reading its netlists, layout script, GDS, model and documents and by runs of its own on the
+extracted core. V1, V2 and V5 are closed here. The others stay open for the work that
+follows, with the case that fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The loop benches broke the loop with one series voltage probe between the sense bus
+       and the WE amplifier's gate, which is not a high impedance against the switch and Rs
+       near the crossing, so they read the margin high. By double injection the WE loop had
+       41.8 degrees at slow_cold and 38.6 at fast_cold (Rs 10 kOhm, 8 uA), against 48.0 and
+       43.7 from the probe.
+     - serious
+     - Both loop benches take the loop gain by double injection, a series voltage and then
+       a shunt current at the same point. ``phase_margin`` fails when the gain is still
+       above 0 dB at the top of the sweep or crosses 0 dB upwards. The corner
+       ``fast_cold`` runs every row.
+     - Rows ``we_loop_margin`` and ``ce_loop_margin`` at four corners.
+       ``tests/test_measure.py`` runs ``tests/cases/loaded_loop.sp``, whose true margin
+       of 47.27 degrees the single probe reads as 81.75 and double injection as 47.27.
+       The planted fault ``tests/faults/we_amp_zero_resistor.patch`` is caught by
+       ``we_loop_margin``.
+   * - V2
+     - The WE amplifier's fold nodes ran side by side for about 350 um (117 fF each,
+       61 fF between them), ``enb`` ran beside ``out``, and the load resistor lay on bare
+       substrate with no guard ring or end dummies.
+     - serious
+     - SEE_V2_FIX
+     - SEE_V2_COVER
+   * - V3
+     - The core wakes one edge before ``ical`` joins the buses, so the first strobe is
+       taken while ``ical`` still recovers. At slow_cold with the ideal code near the MSB
+       boundary the search drops the MSB and ends three steps short (3.5 % of gain).
+     - serious
+     - Open. ``ical`` is to join no later than the amplifier wakes, with the pass gate
+       clamped until it does and every node of the sleeping core defined.
+     - Open.
+   * - V4
+     - The CE output has no current limit. With the RE lead open, CE goes to a rail and
+       both WEs sit 1.58 V above the solution for 1.25 ms, and WE1 carries -1.6 mA when the
+       lead reconnects.
+     - serious
+     - Open. A current limit near 100 uA and a safe span on CE.
+     - Open.
+   * - V5
+     - On Rs 10 kOhm with Rct 100 kOhm the transfer's lead current reached only 7.27 uA,
+       because Rct returns Rs/(Rs + Rct) of the sensor current, so the WE potential and
+       linearity rows were not judged at the top of the range.
+     - serious
+     - The bench cell scales each sensor source by 1 + Rs/Rct, and ``transfer`` sweeps
+       the control from 0.05 to 8.1 uA.
+     - ``transfer`` prints ``lead_min_ua`` and ``lead_max_ua``, held by the rows
+       ``transfer_reach_low`` (at most 0.1 uA) and ``transfer_reach_high`` (at least
+       8 uA) at four corners with 16 samples.
+   * - V6
+     - Successive wake-ups at fast_hot pick code 58 or 59, because the ideal gain sits
+       0.69 mV from a threshold against about 1.2 mV rms of search noise, so the gain steps
+       by about 1.1 % between readings.
+     - serious
+     - Open. The kept code must stay steady between wake-ups.
+     - Open.
+   * - V7
+     - ``model_gain`` compares the model with the core's own reference case, so it agrees by
+       construction, and the replay's figure is one draw with a new WE offset at every
+       sample.
+     - serious
+     - Open. The model's rows are in ``signoff/pending``.
+     - Open.
+   * - V8
+     - The datasheet's labels and ranges are written into its table script and leave out
+       the mismatch samples.
+     - minor
+     - Open.
+     - Open.
+   * - V9
+     - There is no single top with the logic, no symbol and no abstract of the drawn core,
+       and the datasheet lacks the reference tolerances and trim range.
+     - serious
+     - Open.
+     - Open.
+   * - V10
+     - ``trim_mirror`` holds 70 % of the core's area at 11 % gate fill, and the layout
+       script has two sets of helpers for the same things.
+     - minor
+     - Open, for the next redraw of ``trim_mirror``.
+     - Open.

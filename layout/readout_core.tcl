@@ -491,13 +491,13 @@ proc readout::we_amp {} {
     start we_amp
 
     # compensation sizes, and the square that XCC may grow to
-    set cc_size 20
+    set cc_size 25
     set cc_room 40
-    set rz_length 24.6
+    set rz_length 17
 
-    # XRL, 80 strips of 53.75 um in series between two dummies
-    set rl_strips 80
-    set rl_length 53.75
+    # XRL, 36 strips of 43 um in series between two dummies
+    set rl_strips 36
+    set rl_length 43
 
     # column from the input pair at the bottom to the PMOS loads on top, port trunks on the left
     set x0 5.5
