@@ -208,7 +208,8 @@ proc readout::finish {} {
         lassign [lindex $stubs $i] net1 x1 low1 high1
         for {set j [expr {$i + 1}]} {$j < [llength $stubs]} {incr j} {
             lassign [lindex $stubs $j] net2 x2 low2 high2
-            if {$net1 ne $net2 && abs($x1 - $x2) < 0.45 && $low1 < $high2 + 0.4 && $low2 < $high1 + 0.4} {
+            # 0.2 um stubs need 0.41 um between centres for Metal2's 0.21 um space
+            if {$net1 ne $net2 && abs($x1 - $x2) < 0.41 && $low1 < $high2 + 0.4 && $low2 < $high1 + 0.4} {
                 puts stderr "stub clash: $net1 and $net2 at x $x1 / $x2"
             }
         }
