@@ -148,8 +148,7 @@ the cascodes and NMOS bias above those, and the PMOS loads on top. The fold node
 right end of the column next to XRZ and the out end of XRL, and the enable switches keep
 to the left end. XRL (80 strips of 53.75 um) has its own guard ring and a tied dummy strip
 at each end, and XCC keeps room to grow to 40 um square. `signoff/readout_core.toml`
-passes the kit's KLayout DRC, the LVS match and `core_linearity` at every corner (SIGNOFF
-PASS in the CI run).
+passes the kit's KLayout DRC, the LVS match and `core_linearity` at every corner.
 
 On the extracted core the WE loop first lost about 11 degrees at every corner, from 51.3,
 50.1 and 48.3 degrees on the schematic with the old wire estimates (tt, slow_cold,
