@@ -421,8 +421,19 @@ follows, with the case that fails.
        61 fF between them), ``enb`` ran beside ``out``, and the load resistor lay on bare
        substrate with no guard ring or end dummies.
      - serious
-     - SEE_V2_FIX
-     - SEE_V2_COVER
+     - ``we_amp`` is drawn as one column, the input pair, the fold sinks and right above
+       them the cascodes, so ``fa`` and ``fb`` are two short tracks each with a vss track
+       between them. ``out`` stays at the end of the column next to XRZ and the out end of
+       XRL, and the enable switches at the other end. XRL has a guard ring and an end dummy
+       on each side. In our extraction ``fa`` went from 116.8 to 65.9 fF, ``fb`` from
+       117.1 to 64.7 fF, the coupling between them from 60.6 to 4.1 fF, and the wiring on
+       the pass-gate node from 108.8 to 41.2 fF. The compensation was then sized for
+       margin: XRL shorter (1548 um, about 4.6 MOhm, DC gain near 50 dB at tt), so its pole
+       moves up to about 25 kHz for the Rs 100 Ohm, 10 nF sites, and XCC larger (25 um
+       square) with a shorter XRZ (17 um) for the same zero and less gain at the pin pole
+       of the 10 kOhm site.
+     - Row ``we_loop_margin`` and the goal of 55 degrees at four corners on the extracted
+       core, ``signoff/readout_core.toml`` (DRC, LVS).
    * - V3
      - The core wakes one edge before ``ical`` joins the buses, so the first strobe is
        taken while ``ical`` still recovers. At slow_cold with the ideal code near the MSB
