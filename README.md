@@ -146,21 +146,54 @@ interleaved input pair with end dummies at the bottom, the interleaved fold sink
 the cascodes and NMOS bias above those, and the PMOS loads on top. The fold nodes `fa` and
 `fb` are two short tracks each with a vss track between them, the out devices sit at the
 right end of the column next to XRZ and the out end of XRL, and the enable switches keep
-to the left end. XRL (80 strips of 53.75 um) has its own guard ring and a tied dummy strip
-at each end, and XCC keeps room to grow to 40 um square. `signoff/readout_core.toml`
-passes the kit's KLayout DRC, the LVS match and `core_linearity` at every corner.
+to the left end. XRL (36 strips of 43 um) has its own guard ring and a tied dummy strip
+at each end, and XCC (25 um square) keeps room to grow to 40 um square.
+`signoff/readout_core.toml` passes the kit's KLayout DRC, the LVS match and
+`core_linearity` at every corner.
 
-On the extracted core the WE loop first lost about 11 degrees at every corner, from 51.3,
-50.1 and 48.3 degrees on the schematic with the old wire estimates (tt, slow_cold,
-fast_hot) to 40.5, 39.1 and 37.0 degrees on the extracted core, in its Rs 10 kOhm, 8 uA
-case (`we_loop` runs of private copies of `signoff/potentiostat.toml`, one with the four
-leaves as schematics and one as committed, before the capacitor change). The folding nodes `fa` and `fb` of the WE
-amplifier carry 117 fF each in the extraction, 61 fF of it between the two, and `da`
-80 fF, none of which the schematic estimated. Added to the schematic as capacitors, these
-three nets alone lowered the fast_hot margin from 48.3 to 38.7 degrees (`we_loop`,
-schematic with those capacitors), while the extracted core with every capacitor taken out
-gave 50.6 degrees (`we_loop`, extracted netlist without its capacitors). The WE amplifier's compensation
-capacitor therefore grew from 16.3 to 20 um square, which gives the margins in the table.
+The earlier drawing put the fold sinks in one column and the pair and cascodes in the
+other, so `fa` and `fb` ran side by side across the amplifier. The table gives the
+capacitance on the amplifier's sensitive nets in our Magic extraction
+(`build/layout/extract/readout_core_flat.spice`, every capacitor that touches the net
+summed), before the redraw (commit "README and datasheet figures and curves from the CI
+run of the fixed-order netlist") and as committed now. The pass-gate node is the WE
+amplifier's `out`, which drives the gates of MP0 and MP1. Its figure holds wiring only. XRL's
+own body capacitance comes from the rhigh model, and is about a third of what it was, because
+XRL is now 1548 um long instead of 4300 um.
+
+| net | before | now |
+|---|---|---|
+| `fa`, total | 116.8 fF | 65.9 fF |
+| `fb`, total | 117.1 fF | 64.7 fF |
+| between `fa` and `fb` | 60.6 fF | 4.1 fF |
+| pass-gate node, total | 108.8 fF | 41.2 fF |
+
+The loop benches take the loop gain by double injection (a series voltage and then a shunt
+current at the amplifier input, combined as T = (Tv·Ti − 1)/(Tv + Ti + 2)), because a
+series probe alone reads the margin high where the sense bus behind its switch and Rs is
+not a low impedance against the amplifier's gate. On the core before this work the WE loop
+had 48.8, 41.8, 47.1 and 38.6 degrees at tt, slow_cold, fast_hot and fast_cold by double
+injection (Rs 10 kOhm, Cdl 1 uF, Rct 1 MOhm, 8 uA), against 53.8, 48.0, 51.2 and 43.7 by
+the single probe. The redraw alone gave back about 2 to 3 degrees (single probe, tt and
+slow_cold). The rest came from the compensation. XRL is shorter, so the amplifier's gain is
+near 50 dB at tt instead of 58 dB and its pole moves up to about 25 kHz, which lifts the
+Rs 100 Ohm, 10 nF sites that cross near 60 kHz. XCC is larger (25 um square instead of
+20 um) with a shorter XRZ (17 um instead of 24.6 um), which keeps the zero near 3.3 MHz and
+lowers the gain above it, so the 10 kOhm sites cross below their pin pole (10 kOhm with
+5 pF, about 3.2 MHz). `we_loop` runs while working (`signoff sim`, extracted core, one
+corner each, commit "we_amp layout follows the new load and compensation sizes") gave
+67.9, 61.9, 65.0 and 61.4 degrees at tt, slow_cold, fast_hot and fast_cold, now in the
+Rs 100 Ohm, 10 nF, Rct 1 MOhm cases at 1 or 8 uA.
+
+Every case with Cdl 1 uF has a gain shelf at about A0·Gm·Rs between 1 and 10 kHz, where
+the control loop stops holding RE. A shelf that falls through 0 dB, rises back through it
+and falls again would fail the margin's check for an upward crossing, even though its phase
+there is harmless. With the gain near 50 dB the closest shelf (Rs 100 Ohm, 1 uF, 8 uA) stays
+about 1.5 dB clear of 0 dB, above it at tt and below it at fast_hot. In our sweeps of the DC
+gain from 12 dB below to 12 dB above this one, no value cleared every shelf at all four
+corners by more than that, because each shelf moves about 9 dB across the corners. These
+shelf figures come from `we_loop` runs with the new sizes on the earlier drawing's
+extraction.
 
 The whole-circuit benches and the model simulate the core from
 `build/layout/readout_core_sim.spice`: Magic's flat extraction of the drawn core, in which
