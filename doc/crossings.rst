@@ -2,7 +2,8 @@ Corner crossings
 ================
 
 CI judges the design at tt, slow_cold and fast_hot, where process, supply, temperature and
-the passives all move the same way. The specification's ranges (3.0 to 3.6 V, 0 to 70 C)
+the passives all move the same way, and at fast_cold (fast devices, 3.0 V and 0 C against
+the highest rhigh and MIM). The specification's ranges (3.0 to 3.6 V, 0 to 70 C)
 also let them cross, so before the corners count as closed we run every leaf cell's block
 testbench once at the crossings below, with tt for comparison. The ``wake`` bench runs at
 the four corners that span the trim range, because the trim code follows rhigh against the
@@ -252,11 +253,41 @@ Control loop phase margin, thin in the block testbench only.
 After these runs
 ----------------
 
-These runs were made before the drawn core showed that the WE loop needs a larger
-compensation capacitor in ``we_amp`` (16.3 um square then, 20 um now, see the design
-failures). The block testbenches of ``we_amp`` and ``loops`` and the ``wake`` runs above
-are of the old value and have not been run again at the crossings. The three CI corners
-judge the new value on the extracted core.
+The block runs above were made before the drawn core, the double-injection loop benches and
+the new sizes of ``we_amp`` (XRL 1548 um instead of 4300 um, XCC 25 um square instead of
+16.3 um, XRZ 17 um instead of 24.6 um, see the README's Layout section). The block
+testbenches of ``we_amp`` and ``loops`` and the ``wake`` runs above are of the old circuit
+and have not been run again at the crossings, so the DC gain and WE loop notes above
+describe that circuit. In those runs the corner ``fast_cold`` was called ``ff_wcs_low``
+(ff, 3.0 V, 0 C, wcs, the same corner). It is now a corner of CI.
+
+Loops on the extracted core
+---------------------------
+
+``we_loop`` and ``ce_loop`` ran once at every crossing on the extracted core with the new
+``we_amp``, through ``benches/blocks/crossings.sh we_loop ce_loop`` on the block
+configuration, which now lists the drawn core (commit "README layout section: fold and
+pass-gate capacitance before and after, loop margins by double injection, the gain
+shelves"). Both benches take the loop gain by double injection over their 55 cell cases.
+The table gives the lowest margin in degrees and its case, and in brackets the single
+series probe's lowest margin, which judges nothing.
+
+============  =============  =====================================  =============  ===================================
+corner        ``we_loop``    its worst case                         ``ce_loop``    its worst case
+============  =============  =====================================  =============  ===================================
+tt            67.9 (67.9)    Rs 100, 10 nF, 1 MOhm, 8 uA, 63 kHz     70.3 (70.7)    Rs 10k, 10 nF, 1 MOhm, 8 uA, 1.5 MHz
+slow_cold     61.9 (61.9)    Rs 100, 10 nF, 1 MOhm, 1 uA, 30 kHz     72.1 (72.7)    Rs 10k, 10 nF, 1 MOhm, 8 uA, 1.8 MHz
+fast_cold     61.4 (61.4)    Rs 100, 10 nF, 1 MOhm, 1 uA, 31 kHz     67.8 (68.5)    Rs 10k, 10 nF, 1 MOhm, 8 uA, 1.9 MHz
+fast_hot_low  64.4 (70.0)    Rs 10k, 10 nF, 1 MOhm, 8 uA, 2.9 MHz    66.1 (66.4)    Rs 10k, 10 nF, 1 MOhm, 8 uA, 1.3 MHz
+ss_bcs_low    65.4 (71.5)    Rs 10k, 10 nF, 1 MOhm, 8 uA, 2.7 MHz    68.6 (68.9)    Rs 10k, 10 nF, 1 MOhm, 8 uA, 1.2 MHz
+ss_bcs_high   66.5 (71.6)    Rs 10k, 10 nF, 1 MOhm, 8 uA, 2.8 MHz    67.4 (67.4)    Rs 100, 100 nF, 1 MOhm, 0.1 uA, 2.7 kHz
+ff_wcs_high   61.4 (61.4)    Rs 100, 10 nF, 1 MOhm, 1 uA, 32 kHz     67.7 (68.4)    Rs 10k, 10 nF, 1 MOhm, 8 uA, 2.0 MHz
+============  =============  =====================================  =============  ===================================
+
+Every case of both loops falls through 0 dB once and never rises through it, so both rows
+and the goal of 55 degrees hold at every crossing. The WE loop is thinnest at the cold
+corners, on the low-Rs sites where the amplifier's pole and the site's Cdl act as two
+integrators.
 
 What was not run
 ----------------
