@@ -253,8 +253,8 @@ characteristics, at tt, drawn by the scripts that ``make plots`` runs
 .. figure:: loops.png
 
    Loop gain and phase of the case with the lowest phase margin of each loop (``we_loop``
-   and ``ce_loop`` benches, tt, extracted core, 55 cell cases each, loop broken at the
-   amplifier input with the other loop closed).
+   and ``ce_loop`` benches, tt, extracted core, 55 cell cases each, loop gain taken by
+   double injection at the amplifier input with the other loop closed).
 
 .. figure:: wake_tt.png
 

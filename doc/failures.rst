@@ -199,3 +199,14 @@ drawn and extracted after that.
        change anywhere in the circuit moves ngspice onto a step that it cannot take.
      - The ``wake`` deck runs with ``reltol=1e-4``, which steps through it (tt and fast_hot run through),
        at about 1.6 times the run time.
+   * - By double injection the WE loop kept only 48.8, 41.8, 47.1 and 38.6 degrees at tt,
+       slow_cold, fast_hot and fast_cold on the extracted core (Rs 10 kOhm, Cdl 1 uF, Rct
+       1 MOhm, 8 uA, crossing at 4 to 5.5 MHz).
+     - The crossing sat above the pin pole of the 10 kOhm site (about 3.2 MHz with 5 pF),
+       where the WE amplifier is already flat at its high-frequency gain past the
+       compensation zero, and the drawn fold nodes coupled to each other (61 fF). A larger
+       capacitor alone would have slowed the low-Rs sites, which cross near 60 kHz with the
+       amplifier's pole and Cdl as two integrators.
+     - ``we_amp`` is drawn as one column with shielded fold nodes, and its load and
+       compensation are resized (XRL 1548 um, XCC 25 um square, XRZ 17 um). ``we_loop``
+       gives 61.4 to 67.9 degrees at the four corners.
