@@ -492,13 +492,13 @@ proc readout::we_amp {} {
     start we_amp
 
     # compensation sizes, and the square that XCC may grow to
-    set cc_size 25
+    set cc_size 22
     set cc_room 40
-    set rz_length 17
+    set rz_length 16
 
-    # XRL, 36 strips of 43 um in series between two dummies
-    set rl_strips 36
-    set rl_length 43
+    # XRL, 48 strips of 53.75 um in series between two dummies
+    set rl_strips 48
+    set rl_length 53.75
 
     # column from the input pair at the bottom to the PMOS loads on top, port trunks on the left
     set x0 5.5

@@ -300,7 +300,7 @@ C {lab_pin.sym} 1220 870 0 0 {name=l91 lab=avdd}
 C {lab_pin.sym} 1220 900 0 0 {name=l92 lab=avdd}
 C {sg13g2_pr/rhigh.sym} 1500 900 0 0 {name=RL
 w=0.5e-6
-l=1548e-6
+l=2580e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -309,19 +309,19 @@ m=1
 }
 C {lab_pin.sym} 1500 870 0 0 {name=l93 lab=out}
 C {lab_pin.sym} 1500 930 0 0 {name=l94 lab=vcp}
-T {4.6M to vcp, about 50 dB with its pole near 25 kHz, which holds the phase at Rs 100 and 10 nF. Longer puts a gain shelf on 0 dB at Rs 100, 1 uF and 8 uA} 1540 950 0 0 0.2 0.2 {}
+T {7.7M to vcp, about 54 dB. The loop then recharges a 10 nF site at 0.1 uA within the shortest settle, and the 1 uF shelves stay above 0 dB at fast_hot (near 2 mm one rises back through it)} 1540 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CC
 model=cap_cmim
-w=25e-6
-l=25e-6
+w=22e-6
+l=22e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 0 {name=l95 lab=cz}
 C {lab_pin.sym} 0 1230 0 0 {name=l96 lab=avdd}
-T {0.94 pF, larger with a smaller RZ for the same zero, so less gain near the pin pole at Rs 10k} 40 1250 0 0 0.2 0.2 {}
+T {0.73 pF, trades the Rs 100, 10 nF sites at the cold corners against the Rs 10k sites at fast_hot} 40 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 1200 0 0 {name=RZ
 w=0.5e-6
-l=17e-6
+l=16e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -330,4 +330,4 @@ m=1
 }
 C {lab_pin.sym} 300 1170 0 0 {name=l97 lab=out}
 C {lab_pin.sym} 300 1230 0 0 {name=l98 lab=cz}
-T {51k, zero still near 3.3 MHz, sets the gain at the 3 to 5 MHz crossing at Rs 10k} 340 1250 0 0 0.2 0.2 {}
+T {48k, zero near 4.5 MHz, sets the gain at the 3 to 5 MHz crossing at Rs 10k} 340 1250 0 0 0.2 0.2 {}
