@@ -254,8 +254,7 @@ After these runs
 ----------------
 
 The block runs above were made before the drawn core, the double-injection loop benches and
-the new sizes of ``we_amp`` (XRL 1548 um instead of 4300 um, XCC 25 um square instead of
-16.3 um, XRZ 17 um instead of 24.6 um, see the README's Layout section). The block
+the new sizes of ``we_amp`` (see the README's Layout section). The block
 testbenches of ``we_amp`` and ``loops`` and the ``wake`` runs above are of the old circuit
 and have not been run again at the crossings, so the DC gain and WE loop notes above
 describe that circuit. In those runs the corner ``fast_cold`` was called ``ff_wcs_low``
@@ -264,8 +263,8 @@ describe that circuit. In those runs the corner ``fast_cold`` was called ``ff_wc
 Loops on the extracted core
 ---------------------------
 
-``we_loop`` and ``ce_loop`` ran once at every crossing on the extracted core with the new
-``we_amp``, through ``benches/blocks/crossings.sh we_loop ce_loop`` on the block
+``we_loop`` and ``ce_loop`` ran once at every crossing on the extracted core with the first
+new sizes of ``we_amp`` (XRL 1548 um, XCC 25 um square, XRZ 17 um), through ``benches/blocks/crossings.sh we_loop ce_loop`` on the block
 configuration, which now lists the drawn core (commit "README layout section: fold and
 pass-gate capacitance before and after, loop margins by double injection, the gain
 shelves"). Both benches take the loop gain by double injection over their 55 cell cases.
@@ -287,7 +286,10 @@ ff_wcs_high   61.4 (61.4)    Rs 100, 10 nF, 1 MOhm, 1 uA, 32 kHz     67.7 (68.4)
 Every case of both loops falls through 0 dB once and never rises through it, so both rows
 and the goal of 55 degrees hold at every crossing. The WE loop is thinnest at the cold
 corners, on the low-Rs sites where the amplifier's pole and the site's Cdl act as two
-integrators.
+integrators. The committed sizes (XRL 2580 um, XCC 22 um square, XRZ 16 um) came after
+this run, when the first sizes missed the ``settle_ready`` row at fast_hot. They have not
+been run at the crossings. The four CI corners judge them, and at those corners they keep
+55.3 to 61.2 degrees against 61.4 to 67.9 with the first sizes.
 
 What was not run
 ----------------

@@ -427,11 +427,9 @@ follows, with the case that fails.
        XRL, and the enable switches at the other end. XRL has a guard ring and an end dummy
        on each side. In our extraction ``fa`` went from 116.8 to 65.9 fF, ``fb`` from
        117.1 to 64.7 fF, the coupling between them from 60.6 to 4.1 fF, and the wiring on
-       the pass-gate node from 108.8 to 41.2 fF. The compensation was then sized for
-       margin: XRL shorter (1548 um, about 4.6 MOhm, DC gain near 50 dB at tt), so its pole
-       moves up to about 25 kHz for the Rs 100 Ohm, 10 nF sites, and XCC larger (25 um
-       square) with a shorter XRZ (17 um) for the same zero and less gain at the pin pole
-       of the 10 kOhm site.
+       the pass-gate node from 108.8 to 42.0 fF. The compensation was then sized for
+       margin and settle: XRL 2580 um (about 54 dB at tt), XCC 22 um square and XRZ
+       16 um.
      - Row ``we_loop_margin`` and the goal of 55 degrees at four corners on the extracted
        core, ``signoff/readout_core.toml`` (DRC, LVS).
    * - V3

@@ -208,5 +208,15 @@ drawn and extracted after that.
        capacitor alone would have slowed the low-Rs sites, which cross near 60 kHz with the
        amplifier's pole and Cdl as two integrators.
      - ``we_amp`` is drawn as one column with shielded fold nodes, and its load and
-       compensation are resized (XRL 1548 um, XCC 25 um square, XRZ 17 um). ``we_loop``
-       gives 61.4 to 67.9 degrees at the four corners.
+       compensation are resized (now XRL 2580 um, XCC 22 um square, XRZ 16 um).
+       ``we_loop`` gives 55.3 to 61.2 degrees at the four corners.
+   * - With the first new sizes (XRL 1548 um, XCC 25 um square, XRZ 17 um) the first CI run
+       of this work failed ``settle_ready`` at fast_hot, 1.15 % FS on the 10 nF, 100 Ohm
+       site at 0.1 uA with setting 0, and 1.12 % on the setting 2 case with a +7 mV step.
+     - The WE amplifier's DC gain had fallen to about 46 dB at fast_hot. When the sink stops,
+       the set point moves by the pass gate's step over that gain, and the double layer
+       follows with a time constant of Cdl over the gain times the pass pair's gm, about
+       35 us on 10 nF at 0.1 uA, so the recharge was still 1 % FS at ``ready``.
+     - XRL back up to 2580 um, with XCC 22 um square and XRZ 16 um for the margin. ``settle``
+       gives 0.65 % FS at fast_hot. Between about 2.0 and 2.3 mm a gain shelf of the
+       1 uF sites rises back through 0 dB at fast_hot, so that range was left out.

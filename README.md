@@ -146,8 +146,8 @@ interleaved input pair with end dummies at the bottom, the interleaved fold sink
 the cascodes and NMOS bias above those, and the PMOS loads on top. The fold nodes `fa` and
 `fb` are two short tracks each with a vss track between them, the out devices sit at the
 right end of the column next to XRZ and the out end of XRL, and the enable switches keep
-to the left end. XRL (36 strips of 43 um) has its own guard ring and a tied dummy strip
-at each end, and XCC (25 um square) keeps room to grow to 40 um square.
+to the left end. XRL (48 strips of 53.75 um) has its own guard ring and a tied dummy strip
+at each end, and XCC (22 um square) keeps room to grow to 40 um square.
 `signoff/readout_core.toml` passes the kit's KLayout DRC, the LVS match and
 `core_linearity` at every corner.
 
@@ -158,15 +158,15 @@ capacitance on the amplifier's sensitive nets in our Magic extraction
 summed), before the redraw (commit "README and datasheet figures and curves from the CI
 run of the fixed-order netlist") and as committed now. The pass-gate node is the WE
 amplifier's `out`, which drives the gates of MP0 and MP1. Its figure holds wiring only. XRL's
-own body capacitance comes from the rhigh model, and is about a third of what it was, because
-XRL is now 1548 um long instead of 4300 um.
+own body capacitance comes from the rhigh model, and is about 60 % of what it was, because
+XRL is now 2580 um long instead of 4300 um.
 
 | net | before | now |
 |---|---|---|
 | `fa`, total | 116.8 fF | 65.9 fF |
 | `fb`, total | 117.1 fF | 64.7 fF |
 | between `fa` and `fb` | 60.6 fF | 4.1 fF |
-| pass-gate node, total | 108.8 fF | 41.2 fF |
+| pass-gate node, total | 108.8 fF | 42.0 fF |
 
 The loop benches take the loop gain by double injection (a series voltage and then a shunt
 current at the amplifier input, combined as T = (Tv·Ti − 1)/(Tv + Ti + 2)), because a
@@ -175,25 +175,30 @@ not a low impedance against the amplifier's gate. On the core before this work t
 had 48.8, 41.8, 47.1 and 38.6 degrees at tt, slow_cold, fast_hot and fast_cold by double
 injection (Rs 10 kOhm, Cdl 1 uF, Rct 1 MOhm, 8 uA), against 53.8, 48.0, 51.2 and 43.7 by
 the single probe. The redraw alone gave back about 2 to 3 degrees (single probe, tt and
-slow_cold). The rest came from the compensation. XRL is shorter, so the amplifier's gain is
-near 50 dB at tt instead of 58 dB and its pole moves up to about 25 kHz, which lifts the
-Rs 100 Ohm, 10 nF sites that cross near 60 kHz. XCC is larger (25 um square instead of
-20 um) with a shorter XRZ (17 um instead of 24.6 um), which keeps the zero near 3.3 MHz and
-lowers the gain above it, so the 10 kOhm sites cross below their pin pole (10 kOhm with
-5 pF, about 3.2 MHz). `we_loop` runs while working (`signoff sim`, extracted core, one
-corner each, commit "we_amp layout follows the new load and compensation sizes") gave
-67.9, 61.9, 65.0 and 61.4 degrees at tt, slow_cold, fast_hot and fast_cold, now in the
-Rs 100 Ohm, 10 nF, Rct 1 MOhm cases at 1 or 8 uA.
+slow_cold). The rest came from the compensation, whose sizes pull against each other in
+three places. The 10 kOhm sites at 8 uA cross at 3 to 5 MHz, near their pin pole (10 kOhm
+with 5 pF, about 3.2 MHz), where the amplifier is already flat at its gain above the
+XCC-XRZ zero, so a shorter XRZ helps them and a smaller XCC hurts them. The 100 Ohm, 10 nF
+sites cross at 30 to 60 kHz with the amplifier's pole and Cdl as two integrators, so they
+want the amplifier's pole high, which a smaller XCC and a shorter XRL give. The shortest
+settle wants the loop to recharge a 10 nF site at 0.1 uA within 40 us of the sink's end, and
+the recharge time constant is Cdl over the amplifier's DC gain times the pass pair's gm, so
+it wants XRL long. A first sizing (XRL 1548 um, near 50 dB at tt) gave 61.4 to 67.9 degrees
+but missed the `settle_ready` row at fast_hot (1.15 % FS, on the 10 nF, 100 Ohm site at
+0.1 uA) in the first CI run of this work. The committed sizes are XRL 2580 um (about 54 dB
+at tt), XCC 22 um square instead of 20 um, and XRZ 16 um instead of 24.6 um. `we_loop` runs
+while working (`signoff sim`, extracted core, one corner each) gave 61.2, 55.9, 55.3 and
+55.7 degrees at tt, slow_cold, fast_hot and fast_cold, the cold corners on the Rs 100 Ohm,
+10 nF, 1 uA case and fast_hot on Rs 10 kOhm, 10 nF, 8 uA. `settle` gave 0.65 % FS at
+fast_hot.
 
 Every case with Cdl 1 uF has a gain shelf at about A0·Gm·Rs between 1 and 10 kHz, where
 the control loop stops holding RE. A shelf that falls through 0 dB, rises back through it
 and falls again would fail the margin's check for an upward crossing, even though its phase
-there is harmless. With the gain near 50 dB the closest shelf (Rs 100 Ohm, 1 uF, 8 uA) stays
-about 1.5 dB clear of 0 dB, above it at tt and below it at fast_hot. In our sweeps of the DC
-gain from 12 dB below to 12 dB above this one, no value cleared every shelf at all four
-corners by more than that, because each shelf moves about 9 dB across the corners. These
-shelf figures come from `we_loop` runs with the new sizes on the earlier drawing's
-extraction.
+there is harmless. The shelves move with the DC gain and about 9 dB across the corners. With
+XRL between about 2.0 and 2.3 mm the Rs 100 Ohm, 1 uF, 8 uA shelf at fast_hot dips to
+-0.6 dB and rises back through 0 dB near 3.5 kHz (XRL 2064 um). At 2580 um it stays above
+0 dB, and at 1548 um it stayed below after one fall.
 
 The whole-circuit benches and the model simulate the core from
 `build/layout/readout_core_sim.spice`: Magic's flat extraction of the drawn core, in which
