@@ -35,8 +35,9 @@ Xdut avdd 0 dvdd we1 we2 we3 we4 ce re vre vwe vpark vtop vcal ical ibias out cm
 Cout out 0 5p
 
 * Five trim bits switch at once at the first trial code. With the default tolerance ngspice
-* cannot step past that instant in some netlist orders and corners.
-.option reltol=1e-4
+* cannot step past that instant in some netlist orders and corners, and at 1e-4 one sample
+* rejected a step behind an event that the Icarus bridge had already taken (time reversal).
+.option reltol=3e-4
 
 .control
 set num_threads=1

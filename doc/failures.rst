@@ -197,8 +197,12 @@ drawn and extracted after that.
        small (every mismatch sample still ran).
      - The same instant as before: five trim bits switch at the first trial code, and a small
        change anywhere in the circuit moves ngspice onto a step that it cannot take.
-     - The ``wake`` deck runs with ``reltol=1e-4``, which steps through it (tt and fast_hot run through),
-       at about 1.6 times the run time.
+     - The ``wake`` deck runs with a tighter ``reltol``. At 1e-4 a later CI run stopped one
+       mismatch sample (tt, sample 1) 35 us after the release with a time reversal in the
+       Icarus bridge, where ngspice rejected a step behind an event that the logic had
+       already taken. At 3e-4 that sample, tt, fast_hot and two other samples ran through
+       (runs of the CI run's decks, outside CI), and so did every run of the CI run named
+       in the README.
    * - By double injection the WE loop kept only 48.8, 41.8, 47.1 and 38.6 degrees at tt,
        slow_cold, fast_hot and fast_cold on the extracted core (Rs 10 kOhm, Cdl 1 uF, Rct
        1 MOhm, 8 uA, crossing at 4 to 5.5 MHz).
