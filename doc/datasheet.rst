@@ -271,13 +271,13 @@ characteristics, at tt, drawn by the scripts that ``make plots`` runs
 
 .. figure:: readout_core_layout.png
 
-   The drawn readout core, 427.7 um by 242.4 um (``make layout``).
+   The drawn readout core, 427.7 um by 243.4 um (``make layout``).
 
 Noise budget
 ------------
 
 The plan budgeted 84 pA/rtHz at 1 Hz against the limit of 100, on a 1 uF site at 4 uA.
-In the CI run named under Electrical characteristics, the model split the input-referred
+In the CI run of commit eb9e611, before the WE amplifier's redraw, the model split the input-referred
 noise into the same parts from its own ``.noise`` runs of the blocks (``model`` bench,
 extracted core), and the whole-circuit ``noise`` bench gave the total on transistors
 (extracted core).
@@ -336,7 +336,7 @@ Power-up on slow sites
 ----------------------
 
 The ``powerup`` bench ramps the supplies in 100 us with ``pd`` high on 10 nF sites, and
-RE settles within 8 mV of its set point after 302 to 305 us over the three corners (the CI
+RE settles within 8 mV of its set point after 300 to 305 us over the four corners (the CI
 run named under Electrical characteristics, extracted core). On four 1 uF, 1 kOhm sites,
 ``make powerup_slow`` (schematic, tt, the run recorded in the README) settles RE within
 8 mV after 339 us and every double layer within 8 mV of 650 mV after 3.4 ms, because the
@@ -407,9 +407,10 @@ Area
 Open items
 ----------
 
-Every row of the specification is met in the CI run named above, on the extracted core
-where it is drawn, and signoff ends SIGNOFF PASS on both configurations. These items stay
-open:
+Every row of the specification except the model's two is met in the CI run named above,
+on the extracted core where it is drawn. ``signoff/readout_core.toml`` ends SIGNOFF PASS
+and ``signoff/potentiostat.toml`` SIGNOFF OPEN, with the model's rows and the fault that
+rides on ``model_replay`` in ``signoff/pending``. These items stay open:
 
 .. list-table::
    :header-rows: 1
@@ -425,6 +426,11 @@ open:
        against 0.1 mV. Three attempts are recorded there. The ``settle`` and
        ``settle_slowest`` benches carry the slow sites in CI with controls that need no
        ``d_cosim``.
+   * - ``model_gain``, ``model_replay`` and the fault ``strongarm_pair_width``
+     - Under 16 mismatch samples at four corners the model's comparator deck stops in 7 of
+       the 64 chips, the gain differs from the whole chain by up to 1.39 % and the worst
+       step error reaches 2.46 % (fast_hot). The model is still to be compared with the
+       whole-chain run of the same chip.
    * - Noise stretch goal
      - 69.5 pA/rtHz at worst against the stretch goal of 40 (the binding limit of 100 is
        met).

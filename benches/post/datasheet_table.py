@@ -55,7 +55,7 @@ def main(values_path, run):
     print("   below. Do not edit by hand.")
     print()
     print(f"Figures from {run}. Typical is tt without mismatch, or the mean of the tt samples")
-    print("for a row run with mismatch. Min and max cover tt, slow_cold and fast_hot with the")
+    print("for a row run with mismatch. Min and max cover tt, slow_cold, fast_hot and fast_cold with the")
     print("rows' mismatch samples.")
     print()
     print(".. list-table::")

@@ -36,48 +36,54 @@ layer has taken up the step between the park line and the set point.
 ## Results
 
 Every figure below comes from one run of the CI job (`bash .ci/run` on a clean clone with
-an empty HOME, commit "Simulation netlist of the core in a fixed order, so every clone
-runs the same matrix", 15.5 minutes on 8 cores), which ended
-SIGNOFF PASS on both configurations. The readout core is simulated from its extracted
-layout (Magic, capacitance only, see Layout). The other blocks are simulated from their
-xschem netlists, whose levels above carry estimated wire loads, and the start-up logic
-runs in `d_cosim` where the bench needs it. The tt column is the typical corner without
-mismatch. The last column covers tt, slow_cold and fast_hot, with 16 fixed-seed mismatch
-samples at each corner for the `transfer` rows and 8 for the `wake` rows. The datasheet
-(`doc/datasheet.rst`) gives every row as min, typ and max.
+an empty HOME, commit "Wake deck at reltol 3e-4: 1e-4 met a time reversal in the Icarus
+bridge on one sample", 20.3 minutes on 8 cores), which ended SIGNOFF PASS on
+`signoff/readout_core.toml` and SIGNOFF OPEN on `signoff/potentiostat.toml`, where only
+the model's two rows and the fault that rides on one of them are open (see Model). The
+readout core is simulated from its extracted layout (Magic, capacitance only, see Layout).
+The other blocks are simulated from their xschem netlists, whose levels above carry
+estimated wire loads, and the start-up logic runs in `d_cosim` where the bench needs it.
+The tt column is the typical corner without mismatch. The last column covers tt,
+slow_cold, fast_hot and fast_cold, with 16 fixed-seed mismatch samples at each corner for
+the `transfer` rows and 8 for the `wake` rows. Both loop margins are taken by double
+injection.
 
 | figure | limit | tt | every corner and sample | bench |
 |---|---|---|---|---|
-| WE-to-RE potential, lowest, every WE selected, parked and in hold | at least 642 mV | 646.5 mV (tt samples' mean) | 643.9 mV | `transfer` |
-| WE-to-RE potential, highest | at most 658 mV | 650.2 mV (tt samples' mean) | 652.9 mV | `transfer` |
-| linearity, 0.1 to 8 uA | at most 0.5 % FS | 0.002 % | 0.014 % | `transfer` |
+| WE-to-RE potential, lowest, every WE selected, parked and in hold | at least 642 mV | 646.0 mV | 643.5 mV | `transfer` |
+| WE-to-RE potential, highest | at most 658 mV | 650.0 mV | 651.7 mV | `transfer` |
+| WE lead current reached by the sweep, lowest and highest | at most 0.1 and at least 8 uA | 0.050 and 8.087 uA | 0.037 to 0.065 and 8.071 to 8.102 uA | `transfer` |
+| linearity, 0.1 to 8 uA | at most 0.5 % FS | 0.002 % | 0.170 % (slow_cold, no samples) | `transfer` |
 | input-referred noise at 1 Hz, 4 uA (.noise estimate) | at most 100 pA/rtHz | 69.3 | 69.5 | `noise` |
-| gain error before the search (code 23, `ical`) | printed | +0.6 % | -32.3 to +39.2 % (no samples) | `wake` |
-| gain error after the search, 4 uA on WE1 | within 2 % | -0.32 % | -0.76 to +0.66 % | `wake` |
-| release to a reading within 1 % | at most 300 us | 250 us | 253 us (no samples) | `wake` |
-| reading at `ready` against its final value | within 1 % | +0.02 % | +0.07 % | `wake` |
-| final trim code | | 22 | 3 (slow_cold) to 58 (fast_hot) | `wake` |
-| WE loop phase margin, whole cell grid | at least 45 deg | 51.2 deg | 48.0 deg | `we_loop` |
-| control loop phase margin, whole cell grid | at least 45 deg | 72.2 deg | 67.5 deg | `ce_loop` |
+| gain error before the search (code 23, `ical`) | printed | +0.5 % | -32.2 to +38.7 % (no samples) | `wake` |
+| gain error after the search, 4 uA on WE1 | within 2 % | -0.32 % | -0.65 to +0.66 % | `wake` |
+| release to a reading within 1 % | at most 300 us | 253 us | 259 us (fast_hot, no samples) | `wake` |
+| reading at `ready` against its final value | within 1 % | +0.07 % | +0.19 % | `wake` |
+| final trim code | | 22 | 3 (slow_cold, fast_cold) to 59 (fast_hot sample) | `wake` |
+| WE loop phase margin, whole cell grid | at least 45 deg, goal 55 deg | 61.2 deg | 55.3 deg (fast_hot) | `we_loop` |
+| control loop phase margin, whole cell grid | at least 45 deg | 71.3 deg | 66.7 deg (fast_hot) | `ce_loop` |
 | RE within 8 mV after a 100 us supply ramp | at most 1000 us | 305 us | 305 us | `powerup` |
 | power, reading, zero sensor current | at most 150 uW | 88.5 uW | tt only | `power` |
 | power in hold | at most 60 uW | 40.8 uW | tt only | `power` |
 | largest reading error, WE1 to WE4 at 1, 2, 4, 8 uA | at most 2.5 % FS | 0.32 % | 0.45 % | `scan` |
-| model gain against the whole-chain transistor run, 4 uA | at most 1 % | 0.001 % | 0.002 % | `model` |
-| largest error of a recovered lactate step | at most 2 % | 0.52 % | 1.39 % (fast_hot) | `model` |
+| model gain against the whole-chain transistor run, 4 uA | at most 1 % | open | 1.39 % (57 of 64 chips ran) | `model` |
+| largest error of a recovered lactate step | at most 2 % | open | 2.46 % (fast_hot, 57 of 64 chips ran) | `model` |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | once | `logic` |
 | route and antenna violations of `trim_sar` | 0 | 0 | once | `flow` |
 | setup and hold slack with a 5 % derate, slow and fast corners | at least 0 | | 0.131 ns (hold, fast) | `flow` |
-| reading at `ready` against the faradaic current, 1 uF and 10 kOhm at setting 3 | at most 1 % FS | 0.49 % | 0.58 % | `settle_slowest` |
-| the same, slowest cells of settings 0 to 2 and setting 3 at 8 uA | at most 1 % FS | 0.44 % | 0.46 % | `settle` |
-| step that a change-over gives a 10 nF double layer | at most 1 mV | 0.29 mV | 0.29 mV | `settle` |
+| reading at `ready` against the faradaic current, 1 uF and 10 kOhm at setting 3 | at most 1 % FS | 0.54 % | 0.67 % | `settle_slowest` |
+| the same, slowest cells of settings 0 to 2 and setting 3 at 8 uA | at most 1 % FS | 0.42 % | 0.65 % | `settle` |
+| step that a change-over gives a 10 nF double layer | at most 1 mV | 0.27 mV | 0.28 mV | `settle` |
 | core alone, linearity (`signoff/readout_core.toml`) | at most 0.5 % FS | 0.001 % | 0.144 % (slow_cold) | `core` |
 
-The row of the reading at `ready` and the three `settle` rows are the project's own,
-beside the specification's. The stretch goal of
-40 pA/rtHz is missed (69.5 pA/rtHz). The gain error before the search depends on the hold
-state of leakage-defined nodes (see Layout). `signoff/pending` lists only the
-`slow_site` run below, with its three attempts.
+The rows of the reading at `ready`, the transfer's reach, the three `settle` rows and the
+margin goal are the project's own, beside the specification's. The stretch goal of
+40 pA/rtHz is missed (69.5 pA/rtHz). The linearity row is judged at code 23 at every corner,
+so at slow_cold and fast_cold, where rhigh is at its highest, `out` falls to about 0.45 V at
+8.1 uA and the trim legs begin to compress, which no trimmed part sees. The gain error before
+the search depends on the hold state of leakage-defined nodes (see Layout). `signoff/pending`
+lists the model's rows, the fault on `model_replay` and the `slow_site` run below, with
+its three attempts.
 
 The `noise` bench prints its leading contributions at 1 Hz. The flicker noise of the mirror
 pair MP2 and MP3 leads, 62 % of the output noise power at tt (7.7 uV/rtHz at `out` from
@@ -89,8 +95,8 @@ follows, and then the control amplifier's input pair (about 3.5 % each).
 The wake at tt (`benches/post/plot_wake.py` on the CI run's `wake` folder). The release of
 `pd` is at 0 us, just after a rising edge, the slowest phase. The core wakes on `ical` at
 code 23, the six strobes decide the code from the MSB down (`out - vcal` at the strobes:
--98.6, +69.7, -13.5, +28.2, +7.4 and -3.1 mV, so the code ends at 22), and WE1 takes the
-buses near 200 us with the sink on. The reading is within 1 % of its final value 250 us
+-98.3, +69.7, -13.5, +28.2, +7.4 and -3.1 mV, so the code ends at 22), and WE1 takes the
+buses near 200 us with the sink on. The reading is within 1 % of its final value 253 us
 after the release, and `ready` rises at 280 us.
 
 ### Runs outside CI
@@ -114,14 +120,16 @@ resistor, the bend of the gain, the WE error, the comparator's offset and noise,
 drop and every noise density from those runs, and then replays a chronoamperometry record
 of lactate steps (`tests/cases/lactate_steps.csv`, 0.2 mM steps to 1 mM on a 5 uA/mM
 sensor, one sample every 10 s, each sample a full wake-up with search, settle and a 20 ms
-reading). In the CI run named under Results the model's gain at 4 uA matched the
-transistors within 0.002 % at every corner, every lactate step was recovered within
-1.39 %, and its noise at 1 Hz came to 69.2 to 69.4 pA/rtHz against 69.3 to
-69.5 pA/rtHz from the `noise` bench. The step spread at a change-over is -3.8 to +6.7 mV
-over the corners, and setting 3 settles falling steps up to 9.5 mV and rising steps up to
-13.8 mV on 1 uF, 10 kOhm at 0.1 uA (both at fast_hot), so at least 5.7 mV of margin is
-left at every corner. The we_amp offset in that spread is
-the plan's 3 sigma figure of 3 mV, because one run at one seed cannot give a spread.
+reading).
+
+The model's two rows now run on 16 mismatch samples at each of the four corners, and both
+stand open in `signoff/pending`. In the CI run named under Results the model's comparator
+deck stopped with "timestep too small" in 7 of the 64 chips, the model's gain differed from
+the whole chain by up to 1.39 % (14 of the 57 chips that ran over 1 %), and the largest step error reached
+2.46 % (5 chips over 2 %, all at fast_hot). The comparison itself is still the core's own reference case rebuilt
+from its legs, and the replay draws a new WE offset at every sample, so neither figure is
+yet the prediction that the rows ask for. The planted comparator fault rides on
+`model_replay`, so it stays open with it.
 
 ## Start-up logic
 
