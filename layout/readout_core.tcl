@@ -384,21 +384,39 @@ proc readout::pass_mirror {} {
     }
     delete_unit pc_unit
 
+    # hold pull-ups in an avdd island of their own, drains down to n2, n3 and copy
+    set hx [expr {$ix0 + 3 * $island_step + $island_width + 3.0}]
+    set en_track [expr {$cas_gate + 0.6}]
+    set avdd_track [expr {$ring_top + 3.6}]
+    lassign [device_row sg13_hv_pmos [expr {$hx + 0.4}] [expr {$island_y - 0.2}] 0 {
+        {xmphn2 1 0.5 1 n2 en avdd}
+        {xmphn3 1 0.5 1 n3 en avdd}
+        {xmphcopy 1 0.5 1 copy en avdd}
+    }] hold_devices x top
+    set hold_tracks [dict create n2 $high_n2 n3 $high_n3 copy $copy_track]
+    foreach device $hold_devices {
+        hookup {*}$device $hold_tracks [dict create en $en_track] avdd [expr {$island_y - 0.6}]
+    }
+    nwell_ring $hx [expr {$island_y - 0.6}] [expr {$x + 0.4}] [expr {$top + 0.4}]
+    tap avdd [expr {$x + 0.4}] [expr {$island_y - 0.6}] $avdd_track
+
     # trunks at the sides, ring tap for avdd
     set left [expr {$x0 - 3.0}]
     set right [expr {$array_x2 + 3.0}]
     tap avdd [expr {$x0 + 1.0}] $ring_bottom [expr {$ring_bottom - 2.2}]
     trunk n2 $left
     trunk n3 [expr {$left - 0.7}]
-    set top_edge [expr {$cas_gate + 0.5}]
+    set top_edge [expr {$en_track + 0.5}]
     trunk avdd $right $top_edge
     trunk gate [expr {$right + 0.7}] $top_edge
     trunk force [expr {$right + 1.4}] $top_edge
     trunk copy [expr {$right + 2.1}] $top_edge
+    trunk en [expr {$right + 2.8}] $top_edge
     trunk_port avdd 1
     trunk_port gate 2
     trunk_port force 3
     trunk_port copy 4
+    trunk_port en 5
     finish
 }
 
@@ -615,10 +633,15 @@ proc readout::we_amp {} {
         {xmnb 4 16 1 ib ib vss}
         {xmnp 2 16 1 vbp ib vss}
         {xmnc 2 16 1 vcp ib vss}
+        {xmnhtail 1 0.5 1 tail enb vss}
+        {xmnhfa 1 0.5 1 fa enb vss}
+        {xmnhfb 1 0.5 1 fb enb vss}
+        {xmnhda 1 0.5 1 da enb vss}
+        {xmnhvcn 1 0.5 1 vcn enb vss}
     } {viagate 0}] bias_devices x top
     set ring3_top [expr {max($top, $top3) + 0.7}]
     set gates3 [channel [expr {$ring3_top + 1.0}] {ib {vcn en} enb}]
-    set loads [channel [expr {[dict get $gates3 enb] + 0.8}] {{enb vcn} vbp vcp da out {pa pb}}]
+    set loads [channel [expr {[dict get $gates3 enb] + 0.8}] {{enb vcn} vbp vcp da out {pa pb} tail}]
     set nmos_tracks [dict merge $loads [dict remove $fold_high vss] [dict remove $gates3 en]]
     foreach device [concat $bias_devices $cascode_devices] {
         gate_vias {*}[lrange $device 0 1]
@@ -640,7 +663,7 @@ proc readout::we_amp {} {
         {xmp3b 4 4 2 pb da avdd}
         {xmpsw1 2 0.5 1 out en avdd}
     }
-    set ring_p [expr {[dict get $loads pb] + 1.0}]
+    set ring_p [expr {[dict get $loads tail] + 1.0}]
     set p_left [expr {$right - 0.8 - [row_width sg13_hv_pmos 0 $pmos]}]
     lassign [device_row sg13_hv_pmos [expr {$p_left + 0.4}] [expr {$ring_p + 0.4}] 0 $pmos] \
         pmos_devices x top
@@ -660,6 +683,8 @@ proc readout::we_amp {} {
         riser $net [expr {($a + $c) / 2.0}] [dict get $low $net] [dict get $high $net]
     }
     riser vbp $vbp_x [dict get $fold_low vbp] [dict get $gates4 vbp]
+    lassign [bbox xmnhda] a b c d
+    riser tail [expr {$c + 3.0}] [dict get $fold_low tail] [dict get $loads tail]
 
     # XRL in its own guard ring, its top below the PMOS gate tracks. It is generated once
     # off its place to learn its height, then again where it belongs.
@@ -790,14 +815,14 @@ proc readout::readout_core {} {
     # tracks: lower channel, top channel, one under trim_mirror and one over out_res
     set lower [dict create copy $low vss [expr {$low + 0.6}]]
     # the pass-gate track keeps a free track height between it and copy
-    set upper [channel $high {gate {} copy avdd vss}]
+    set upper [channel $high {gate {} copy avdd vss en}]
     set corner [expr {$ry2 + 1.0}]
     dict for {net y} $lower { reach $net $y [expr {$ax2 + $gap / 2.0}] }
     dict for {net y} $upper { reach $net $y [expr {$ax2 + $gap / 2.0}] }
     reach vss $bottom $right
 
     # our leaves: port trunks end at their top edges
-    foreach {inst label net} {amp out gate amp avdd avdd amp vss vss pass gate gate pass avdd avdd pass copy copy} {
+    foreach {inst label net} {amp out gate amp avdd avdd amp vss vss amp en en pass gate gate pass avdd avdd pass copy copy pass en en} {
         lassign [pin $inst $label] x y
         riser $net $x $y [dict get $upper $net]
     }

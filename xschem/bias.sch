@@ -12,7 +12,7 @@ T {one unit per 1 uA leg} 340 -20 0 0 0.2 0.2 {}
 T {cuts the leg when idle} 640 -170 0 0 0.2 0.2 {}
 T {long, for output resistance over 0.4 to 1.6 V} 340 -470 0 0 0.2 0.2 {}
 T {holds the gate at avdd when idle} 640 -620 0 0 0.2 0.2 {}
-T {en_b, cmp_b and sink_b are not used} -300 160 0 0 0.2 0.2 {}
+T {cmp_b and sink_b are not used} -300 160 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -460 0 0 {name=p1 lab=avdd}
 C {iopin.sym} -300 -420 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 -380 0 0 {name=p3 lab=ibias}
@@ -261,3 +261,16 @@ C {lab_pin.sym} 2420 -480 0 0 {name=l73 lab=avdd}
 C {lab_pin.sym} 2420 -450 0 0 {name=l74 lab=avdd}
 C {lab_pin.sym} 2380 -450 0 0 {name=l75 lab=cmp_ref}
 C {lab_pin.sym} 2420 -420 0 0 {name=l76 lab=ib_cmp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -150 0 0 {name=MN9
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 -180 0 0 {name=l300 lab=ib_trim}
+C {lab_pin.sym} 2080 -150 0 0 {name=l301 lab=en_b}
+C {lab_pin.sym} 2120 -120 0 0 {name=l302 lab=vss}
+C {lab_pin.sym} 2120 -150 0 0 {name=l303 lab=vss}
+T {trim mirror bias to vss in hold} 2140 -100 0 0 0.2 0.2 {}

@@ -60,3 +60,41 @@ C {lab_pin.sym} 260 -150 0 0 {name=l13 lab=n3}
 C {lab_pin.sym} 260 -120 0 0 {name=l14 lab=n3}
 C {lab_pin.sym} 220 -120 0 0 {name=l15 lab=gate}
 C {lab_pin.sym} 260 -90 0 0 {name=l16 lab=copy}
+C {ipin.sym} -300 -200 0 0 {name=p5 lab=en}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 -120 0 0 {name=MPHN2
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 500 -150 0 0 {name=l100 lab=avdd}
+C {lab_pin.sym} 460 -120 0 0 {name=l101 lab=en}
+C {lab_pin.sym} 500 -90 0 0 {name=l102 lab=n2}
+C {lab_pin.sym} 500 -120 0 0 {name=l103 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 -120 0 0 {name=MPHN3
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 700 -150 0 0 {name=l104 lab=avdd}
+C {lab_pin.sym} 660 -120 0 0 {name=l105 lab=en}
+C {lab_pin.sym} 700 -90 0 0 {name=l106 lab=n3}
+C {lab_pin.sym} 700 -120 0 0 {name=l107 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 -120 0 0 {name=MPHCOPY
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 900 -150 0 0 {name=l108 lab=avdd}
+C {lab_pin.sym} 860 -120 0 0 {name=l109 lab=en}
+C {lab_pin.sym} 900 -90 0 0 {name=l110 lab=copy}
+C {lab_pin.sym} 900 -120 0 0 {name=l111 lab=avdd}
+T {hold pull-ups: mirror sources and the trim mirror input to avdd} 480 -60 0 0 0.2 0.2 {}

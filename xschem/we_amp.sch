@@ -331,3 +331,64 @@ m=1
 C {lab_pin.sym} 300 1170 0 0 {name=l97 lab=out}
 C {lab_pin.sym} 300 1230 0 0 {name=l98 lab=cz}
 T {48k, zero near 4.5 MHz, sets the gain at the 3 to 5 MHz crossing at Rs 10k} 340 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1400 0 0 {name=MNHTAIL
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 1370 0 0 {name=l200 lab=tail}
+C {lab_pin.sym} 280 1400 0 0 {name=l201 lab=enb}
+C {lab_pin.sym} 320 1430 0 0 {name=l202 lab=vss}
+C {lab_pin.sym} 320 1400 0 0 {name=l203 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1400 0 0 {name=MNHFA
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 1370 0 0 {name=l204 lab=fa}
+C {lab_pin.sym} 580 1400 0 0 {name=l205 lab=enb}
+C {lab_pin.sym} 620 1430 0 0 {name=l206 lab=vss}
+C {lab_pin.sym} 620 1400 0 0 {name=l207 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1400 0 0 {name=MNHFB
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 1370 0 0 {name=l208 lab=fb}
+C {lab_pin.sym} 880 1400 0 0 {name=l209 lab=enb}
+C {lab_pin.sym} 920 1430 0 0 {name=l210 lab=vss}
+C {lab_pin.sym} 920 1400 0 0 {name=l211 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1400 0 0 {name=MNHDA
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 1370 0 0 {name=l212 lab=da}
+C {lab_pin.sym} 1180 1400 0 0 {name=l213 lab=enb}
+C {lab_pin.sym} 1220 1430 0 0 {name=l214 lab=vss}
+C {lab_pin.sym} 1220 1400 0 0 {name=l215 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1400 0 0 {name=MNHVCN
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 1370 0 0 {name=l216 lab=vcn}
+C {lab_pin.sym} 1480 1400 0 0 {name=l217 lab=enb}
+C {lab_pin.sym} 1520 1430 0 0 {name=l218 lab=vss}
+C {lab_pin.sym} 1520 1400 0 0 {name=l219 lab=vss}
+T {hold clamps: tail, fold, mirror and cascode nodes to vss, so no node is left to leakage} 300 1460 0 0 0.2 0.2 {}
