@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/potentiostat.toml
 
-.PHONY: wake build netlists cosim lvs layout test plots block slow_site powerup_slow crossings clean
+.PHONY: wake build netlists cosim lvs layout test plots block slow_site powerup_slow crossings wake_bare clean
 
 # the main job: one wake-up at typical
 wake: build
@@ -99,3 +99,9 @@ plots:
 	python3 benches/post/plot_datasheet.py $(SPEC) tt doc
 	python3 benches/post/datasheet_table.py $(SPEC)/values.csv "$(RUN)" > doc/characteristics.rst
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/readout_core.gds doc/readout_core_layout.png 900
+
+# the wake with the simulator's rshunt taken out, to show that no node of the sleeping core
+# is defined by it: make wake_bare CORNER=slow_cold
+wake_bare: build
+	sed 's/ rshunt=1e12//' $(CONFIG) > build/potentiostat_bare.toml
+	signoff sim build/potentiostat_bare.toml wake --corner $(CORNER) --samples 0

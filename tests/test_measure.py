@@ -353,12 +353,25 @@ def test_scan_reports_the_largest_error_of_any_site(tmp_path, errors):
         assert values[f"we{site + 1}_error_pct"] == pytest.approx(100 * errors[site], abs=1e-3)
 
 
-def wake_table(folder, gain, settle_tau):
-    """Release at 10 us, six strobes, ready at 250 us, out settling to the given gain."""
+# strobe edges halfway between two samples, so each is read at exactly its time
+STROBE_TIMES = [65.05e-6 + 20e-6 * number for number in range(7)]
+
+
+def ical_relaxing(time):
+    """ical lead current 5 % high at 50 us, relaxing with 10 us."""
+    return 4e-6 * (1 + (0.05 * math.exp(-(time - 50e-6) / 10e-6) if time >= 50e-6 else 0.0))
+
+
+def ical_bump(time):
+    """ical lead current 0.3 % high only around the fourth strobe."""
+    return 4e-6 * (1.003 if abs(time - STROBE_TIMES[3]) < 3e-6 else 1.0)
+
+
+def wake_table(folder, gain, settle_tau, ical=ical_relaxing, vcal=1.8):
+    """Release at 10 us, seven strobes, ready at 250 us, out settling to the given gain."""
     names = ["time", "out", "vtop", "vcal", "ical", "pd", "half", "strobe", "ready"]
     names += [f"code{bit}" for bit in (5, 4, 3, 2, 1, 0)] + ["we1_i", "ical_i"]
     lines = [" " + " ".join(names)]
-    strobe_times = [10e-6 + 55e-6 + 20e-6 * number for number in range(6)]
     for step in range(4001):
         time = step * 0.1e-6
         if time < 40e-6:
@@ -366,10 +379,10 @@ def wake_table(folder, gain, settle_tau):
         elif time < 200e-6:
             drop = 0.8 * 1.05
         else:
-            drop = 0.8 * gain * (1 - 0.5 * math.exp(-(time - 200e-6) / settle_tau))
-        strobe = 1.2 if any(start <= time < start + 10e-6 for start in strobe_times) else 0.0
-        row = [time, 2.6 - drop, 2.6, 1.8, 1.65, 1.2 if time < 10e-6 else 0.0, 0.0, strobe,
-               1.2 if time >= 250e-6 else 0.0, 0, 1.2, 0, 1.2, 1.2, 1.2, 4e-6, 4e-6]
+            drop = (2.6 - vcal) * gain * (1 - 0.5 * math.exp(-(time - 200e-6) / settle_tau))
+        strobe = 1.2 if any(start <= time < start + 5e-6 for start in STROBE_TIMES) else 0.0
+        row = [time, 2.6 - drop, 2.6, vcal, 1.65, 1.2 if time < 10e-6 else 0.0, 1.2, strobe,
+               1.2 if time >= 250e-6 else 0.0, 0, 1.2, 0, 1.2, 1.2, 1.2, 4e-6, ical(time)]
         lines.append(" " + " ".join(f"{value:.9e}" for value in row))
     (folder / "wake.dat").write_text("\n".join(lines) + "\n")
 
@@ -382,8 +395,37 @@ def test_wake_figures(tmp_path):
     assert values["gain_error_untrimmed_pct"] == pytest.approx(5.0, abs=0.01)
     # the drop starts half low and must come within 1 % of final: 5 us * ln(50) after 200 us
     assert values["settle_us"] == pytest.approx(190 + 5 * math.log(50), abs=0.5)
-    assert values["final_code"] == 23
+    assert values["final_code"] == 23.5
+    # 1 % high at 23.5 steps: the true code lies 77.5 * 1 / 101 steps lower
+    assert values["code_offset_steps"] == pytest.approx(77.5 / 101, abs=0.01)
     assert values["ready_us"] == pytest.approx(240, abs=0.2)
+
+
+@pytest.mark.parametrize("ical, strobe, error", [
+    (ical_relaxing, 1, 5 * math.exp(-1.505)),
+    (ical_bump, 4, 0.3),
+])
+def test_wake_ical_error_is_the_largest_of_every_strobe(tmp_path, ical, strobe, error):
+    wake_table(tmp_path, 1.0, 5e-6, ical)
+    code, values = figures("wake", tmp_path)
+    assert code == 0
+    assert values["ical_error_pct"] == pytest.approx(error, rel=1e-3)
+    assert values[f"strobe{strobe}_ical_error_pct"] == pytest.approx(error, rel=1e-3)
+    others = [values[f"strobe{number}_ical_error_pct"] for number in range(1, 8) if number != strobe]
+    assert max(abs(value) for value in others) < error
+
+
+def test_wake_against_its_references(tmp_path):
+    # vcal 1.7 V trims to 225 kOhm, so a drop 1 % above 0.9 V is 1 % high there and 13.6 % high
+    # against 200 kOhm
+    wake_table(tmp_path, 1.01, 5e-6, vcal=1.7)
+    code, values = figures("wake_msb", tmp_path)
+    assert code == 0
+    assert values["target_kohm"] == pytest.approx(225, rel=1e-4)
+    assert values["gain_error_pct"] == pytest.approx(1.0, abs=0.01)
+    code, values = figures("wake", tmp_path)
+    assert code == 0
+    assert values["gain_error_pct"] == pytest.approx(13.625, abs=0.01)
 
 
 def test_wake_reading_at_ready(tmp_path):

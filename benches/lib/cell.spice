@@ -42,7 +42,7 @@ Cpcal ical 0 5p
 .ends sensor_cell
 
 * references: vwe and vpark share one source on their own wires, 100 Ohm each
-.subckt bench_refs vwe vpark vre vtop vcal
+.subckt bench_refs vwe vpark vre vtop vcal vcal_level=1.8
 Vwe_src nwe 0 1.65
 Rwe nwe vwe 100
 Rpark nwe vpark 100
@@ -50,6 +50,6 @@ Vre_src nre 0 1.0
 Rre nre vre 100
 Vtop_src ntop 0 2.6
 Rtop ntop vtop 100
-Vcal_src ncal 0 1.8
+Vcal_src ncal 0 {vcal_level}
 Rcal ncal vcal 100
 .ends bench_refs

@@ -24,6 +24,9 @@ START_DRIFT = 0.1e-3
 NOISE_LEADERS = 6
 HALF_CYCLE = 5e-6
 CELL_POTENTIAL = 0.65
+ICAL = 4e-6
+DECISIONS = 7
+LEG_BASE = 54
 
 
 def show(name, value):
@@ -196,8 +199,12 @@ def powerup_slow(folder):
     show("layer_settle_ms", 1e9 if math.isinf(worst_layer) else worst_layer * 1e3)
 
 
-def wake(folder):
-    """Release, search on ical, then the WE1 reading against its ammeter."""
+def wake(folder, references=False):
+    """Release, search on ical, then the WE1 reading against its ammeter.
+
+    With references, the gain is held to the one that the search trims to, the drop
+    between vtop and vcal over 4 uA, and not to 200 kOhm.
+    """
     table = read_table(folder / "wake.dat")
     time = column(table, "time")
     logic_high = 0.5 * np.max(column(table, "pd"))
@@ -205,10 +212,11 @@ def wake(folder):
     show("vical_release_v", value_at(time, column(table, "ical"), release))
 
     drop = column(table, "vtop") - column(table, "out")
+    ical_error = 100 * (column(table, "ical_i") / ICAL - 1)
 
     strobes = crossings(time, column(table, "strobe"), logic_high)
-    if len(strobes) != 6:
-        raise MeasureError(f"{len(strobes)} strobes, six expected")
+    if len(strobes) != DECISIONS:
+        raise MeasureError(f"{len(strobes)} strobes, {DECISIONS} expected")
 
     # untrimmed: the kept code on ical, just before the MSB trial, which is set 15 us
     # (one and a half cycles) ahead of the first strobe
@@ -216,23 +224,43 @@ def wake(folder):
     untrimmed = value_at(time, drop, before) / (value_at(time, column(table, "ical_i"), before)
                                                * TRANSIMPEDANCE)
     show("gain_error_untrimmed_pct", 100 * (untrimmed - 1))
+    show("ical_error_untrimmed_pct", value_at(time, ical_error, before))
 
     margin = column(table, "out") - column(table, "vcal")
+    worst = 0.0
     for number, moment in enumerate(strobes, 1):
         show(f"strobe{number}_mv", 1000 * value_at(time, margin, moment))
+        error = value_at(time, ical_error, moment)
+        show(f"strobe{number}_ical_error_pct", error)
+        worst = max(worst, abs(error))
+    show("ical_error_pct", worst)
 
     ready = crossing(time, column(table, "ready"), logic_high, after=release)
     show("ready_us", 1e6 * (ready - release))
     end = time[-1]
     final = window_mean(time, drop, end - 20e-6, end)
     current = window_mean(time, column(table, "we1_i"), end - 20e-6, end)
-    show("gain_error_pct", 100 * (final / (current * TRANSIMPEDANCE) - 1))
+    target = TRANSIMPEDANCE
+    if references:
+        level = column(table, "vtop") - column(table, "vcal")
+        target = window_mean(time, level, end - 20e-6, end) / ICAL
+        show("target_kohm", target / 1e3)
+    error = 100 * (final / (current * target) - 1)
+    show("gain_error_pct", error)
     show("ready_error_pct", 100 * (value_at(time, drop, ready) / final - 1))
     settled = settle_time(time, drop, final, 0.01 * abs(final), release)
     show("settle_us", 1e9 if math.isinf(settled) else 1e6 * settled)
 
-    bits = [value_at(time, column(table, f"code{bit}"), end) > logic_high for bit in range(6)]
-    show("final_code", sum(1 << bit for bit, high in enumerate(bits) if high))
+    # the kept value in half steps: the six code bits and the half leg below them
+    bits = [value_at(time, column(table, name), end) > logic_high
+            for name in ("half", "code0", "code1", "code2", "code3", "code4", "code5")]
+    kept = sum(1 << bit for bit, high in enumerate(bits) if high)
+    show("final_code", kept / 2)
+
+    # A step is one code of the six bits. The code whose gain would read true lies the
+    # gain error away, in steps of the nominal legs.
+    steps = kept / 2
+    show("code_offset_steps", (LEG_BASE + steps) * error / (100 + error))
 
 
 def scan(folder):
@@ -351,7 +379,8 @@ def settle(folder, charge=True):
 BENCHES = {"loop": loop, "transfer": transfer, "noise": noise, "powerup": powerup,
            "wake": wake, "scan": scan, "slow_site": slow_site, "settle": settle, "core": core,
            "settle_slowest": lambda folder: settle(folder, charge=False),
-           "powerup_slow": powerup_slow}
+           "powerup_slow": powerup_slow,
+           "wake_msb": lambda folder: wake(folder, references=True)}
 
 
 def main(arguments):
