@@ -14,7 +14,7 @@ Iibc 0 ibc 1u
 
 * WE loop: series and shunt injection between the sense switch and vp
 Xwe avdd 0 vp vwe gate ibw en we_amp
-Xpass avdd gate force copy pass_mirror
+Xpass avdd gate force copy en pass_mirror
 Vinjw vp sense dc 0 ac 0
 Iinjw 0 vp dc 0 ac 0
 Rsense1 we1 sense 1k

@@ -8,13 +8,13 @@ Vn vn 0 1.65
 Vp vp vn 0
 Iib 0 ib 1u
 Xamp supply 0 vp vn out ib en we_amp
-Xpass avdd out force copy pass_mirror
+Xpass avdd out force copy en pass_mirror
 Vforce force 0 1.65
 Vcopy copy 0 0.8
 
 * pass pair alone, for the gate range over 0.1 to 12 uA
 Vgate gate 0 2
-Xpass2 avdd gate force2 copy2 pass_mirror
+Xpass2 avdd gate force2 copy2 en pass_mirror
 Vforce2 force2 0 1.65
 Vcopy2 copy2 0 0.8
 
