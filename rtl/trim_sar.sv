@@ -1,13 +1,10 @@
 // Start-up and electrode sequencer of the potentiostat.
-// Each release of power-down wakes the readout core on the calibration site, searches the
-// 6-bit trim code by successive approximation against the comparator (one bit every two
-// cycles, strobe on the falling edge of the second), then hands the buses from the
-// calibration site to the selected electrode. Each site moves break before make: the new
-// site leaves the park line half a cycle before the buses change over, and the old one
-// rejoins it half a cycle after, so the WE loop is never open. The force-bus sink runs
-// from a cycle ahead of the change-over through the first half of a settle time chosen on
-// `settle`, and `ready` rises at its end. `ready` falls at once when `pd` or `sel` changes.
-// The kept code survives hold and is only replaced when a search completes.
+// In hold the calibration site sits on its park line and on the buses, so the sleeping core's
+// buses rest at the park potential. A release of pd takes ical off the park line, wakes the
+// core a cycle later and searches the gain by successive approximation in seven decisions
+// (the six trim bits, then the half leg), after which the buses pass break before make to the
+// selected electrode. The kept value moves only when a search lands outside a one-step band
+// around it, so search noise does not make the gain dither from one wake-up to the next.
 
 `timescale 1ns / 1ps
 
@@ -44,6 +41,7 @@ module trim_sar #(
         SLEEP
     } state_t;
 
+    // edges from the one that takes up the release to the first trial
     localparam int unsigned WAKE_CYCLES = 4;
 
     // settle from the change-over to ready, in cycles; the cells that each setting serves
@@ -100,8 +98,9 @@ module trim_sar #(
     logic [11:0] settle_end;
     logic [2:0]  bit_index;
     logic        phase;
-    logic [5:0]  trial;
-    logic [5:0]  kept;
+    logic [6:0]  trial;
+    logic [6:0]  kept;
+    logic        kept_valid;
     logic [1:0]  connected;
     logic [1:0]  target;
     logic        ready_q;
@@ -127,7 +126,20 @@ module trim_sar #(
         onehot = 4'b0001 << index;
     endfunction
 
-    // a change-over or a make already requested finishes before a power-down is taken up
+    // Kept value and search result in half steps. A result at the kept value or one below it
+    // puts the ideal within half a step of the reading, so the kept value stays. Outside that
+    // band it moves to the edge where the ideal left it.
+    function automatic logic [6:0] next_kept(input logic [6:0] result, input logic [6:0] current,
+                                             input logic valid);
+        if (!valid || result > current)
+            next_kept = result;
+        else if ({1'b0, result} + 8'd1 < {1'b0, current})
+            next_kept = result + 7'd1;
+        else
+            next_kept = current;
+    endfunction
+
+    // a change-over, or a wake whose park mask is out, finishes before a power-down is taken up
     assign change_over = (state == SWITCH && settle_count == 0) || (state == WAKE && count == 0);
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -139,17 +151,17 @@ module trim_sar #(
             bit_index     <= '0;
             phase         <= 1'b0;
             trial         <= '0;
-            kept          <= RESET_CODE;
+            kept          <= {RESET_CODE, 1'b0};
+            kept_valid    <= 1'b0;
             connected     <= 2'd0;
             target        <= 2'd0;
             ready_q       <= 1'b0;
-            half          <= 1'b0;
             en_core       <= 1'b0;
             en_cmp        <= 1'b0;
             sink          <= 1'b0;
             con_q         <= 4'b0000;
             park_q        <= 4'b1111;
-            con_cal_q     <= 1'b0;
+            con_cal_q     <= 1'b1;
             park_cal_q    <= 1'b1;
             hold_con      <= 4'b0000;
             hold_park     <= 4'b0000;
@@ -170,28 +182,31 @@ module trim_sar #(
                 hold_con_cal <= 1'b1;
             end else begin
                 case (state)
+                    // ical rejoins the buses a cycle after the core sleeps, never on that
+                    // edge, because the buses would otherwise tie the park line to a core
+                    // that is still awake
                     HOLD: begin
+                        con_cal_q <= 1'b1;
                         if (!pd_s) begin
                             state         <= WAKE;
                             count         <= '0;
-                            en_core       <= 1'b1;
                             en_cmp        <= 1'b1;
                             hold_park_cal <= 1'b1;
                         end
                     end
 
-                    // core settles on the calibration site at the kept code, half leg off
+                    // the core wakes with ical alone on the buses and settles at the kept value
                     WAKE: begin
                         count <= count + 1'b1;
                         if (count == 0) begin
+                            en_core    <= 1'b1;
                             park_cal_q <= 1'b0;
-                            con_cal_q  <= 1'b1;
                         end
                         if (count == WAKE_CYCLES - 1) begin
                             state     <= SEARCH;
-                            bit_index <= 3'd5;
+                            bit_index <= 3'd6;
                             phase     <= 1'b0;
-                            trial     <= 6'b100000;
+                            trial     <= 7'b1000000;
                         end
                     end
 
@@ -203,7 +218,8 @@ module trim_sar #(
                             if (bit_index == 3'd0) begin
                                 // an unsettled sel keeps the last electrode for now, and
                                 // the read state follows once sel is stable
-                                kept          <= {trial[5:1], cmp};
+                                kept          <= next_kept({trial[6:1], cmp}, kept, kept_valid);
+                                kept_valid    <= 1'b1;
                                 state         <= SWITCH;
                                 settle_count  <= '0;
                                 target        <= sel_stable ? sel_s : connected;
@@ -230,7 +246,6 @@ module trim_sar #(
                             con_cal_q  <= 1'b0;
                             park_cal_q <= 1'b1;
                             connected  <= target;
-                            half       <= 1'b1;
                             settle_end <= settle_cycles(settle_stable ? settle_s : 2'd3);
                         end
                         // the loop takes up the sink's 1 uA only slowly on a low-Rs site at
@@ -261,7 +276,6 @@ module trim_sar #(
                         park_q     <= 4'b1111;
                         park_cal_q <= 1'b1;
                         en_core    <= 1'b0;
-                        half       <= 1'b0;
                     end
 
                     default: state <= HOLD;
@@ -295,8 +309,9 @@ module trim_sar #(
         else        strobe <= (state == SEARCH) && phase;
     end
 
-    assign code  = kept;
-    assign trim  = (state == SEARCH) ? trial : kept;
+    // the trim outputs carry the half leg as their least significant bit
+    assign code         = kept[6:1];
+    assign {trim, half} = (state == SEARCH) ? trial : kept;
 
     // ready drops without waiting for the synchronisers, and stays low while a pd pulse is
     // in them, so a pulse shorter than the synchroniser does not let ready back before SLEEP.

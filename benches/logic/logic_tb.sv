@@ -8,6 +8,11 @@ module logic_tb;
     localparam realtime HALF_PERIOD = PERIOD / 2;
     localparam int      SHOWN_FAILURES = 12;
 
+    // cycles from a release just after an edge to the change-over, and from the edge that
+    // takes the release up to the first strobe
+    localparam int      MAKE_CYCLES = 22;
+    localparam real     FIRST_STROBE_CYCLES = 5.5;
+
     logic       clk = 1'b0;
     logic       rst_n;
     logic       pd = 1'b1;
@@ -54,6 +59,21 @@ module logic_tb;
         return 4'b0001 << index;
     endfunction
 
+    // the kept value in half steps, with the hysteresis of the sequencer
+    logic [6:0] expected_kept;
+    bit         kept_valid = 0;
+
+    function automatic logic [6:0] kept_after(input logic [6:0] result);
+        if (!kept_valid || result > expected_kept) return result;
+        if (int'(result) + 1 < int'(expected_kept)) return result + 7'd1;
+        return expected_kept;
+    endfunction
+
+    always @(negedge rst_n) begin
+        expected_kept = {dut.RESET_CODE, 1'b0};
+        kept_valid = 0;
+    end
+
     function automatic string site_name(input int site);
         if (site == 4) return "ical";
         return $sformatf("WE%0d", site + 1);
@@ -98,11 +118,15 @@ module logic_tb;
     logic [4:0] parked_before = 5'b11111;
     logic       sink_before = 1'b0;
     logic       ready_before = 1'b0;
+    bit         core_before = 0;
     realtime    float_start [5] = '{-1, -1, -1, -1, -1};
     realtime    event_time;
     logic [4:0] made;
     realtime    last_we_make = -1;
-    realtime    last_cal_make = -1;
+    realtime    last_wake = -1;
+    realtime    last_sleep = -1;
+    realtime    last_park_cal_fall = -1;
+    realtime    last_en_cmp_rise = -1;
     realtime    sink_rise = -1;
     realtime    last_ready_rise = -1;
     realtime    expected;
@@ -123,7 +147,8 @@ module logic_tb;
     endtask
 
     task automatic check_reading();
-        if (half !== 1'b1) fail("half leg off while ready");
+        if (half !== expected_kept[0])
+            fail($sformatf("half leg %b while ready, kept value %0d", half, expected_kept));
         if (trim !== code) fail($sformatf("trim %0d is not the kept code %0d while ready", trim, code));
         if (park !== ~onehot(sel) || park_cal !== 1'b1)
             fail($sformatf("park lines %b, park_cal %b while WE%0d is read", park, park_cal, sel + 1));
@@ -143,9 +168,10 @@ module logic_tb;
             if (^{ready, code, trim, half, en_core, en_cmp, strobe, con, park, con_cal, park_cal, sink} === 1'bx)
                 fail($sformatf("unknown output (con %b, park %b, code %b)", on_bus, parked, code));
 
-            // break before make
+            // break before make; in hold ical alone may sit on both lines, so the sleeping
+            // core's buses take the park potential
             for (int site = 0; site < 5; site++)
-                if (on_bus[site] && parked[site])
+                if (on_bus[site] && parked[site] && !(site == 4 && en_core === 1'b0))
                     fail($sformatf("%s on the buses and the park line together", site_name(site)));
             if (on_bus[0] + on_bus[1] + on_bus[2] + on_bus[3] + on_bus[4] > 1)
                 fail($sformatf("more than one site on the buses (con %b, con_cal %b)", con, con_cal));
@@ -153,7 +179,8 @@ module logic_tb;
             // each move floats the site for exactly half a cycle
             for (int site = 0; site < 5; site++) begin
                 if (on_bus[site] || parked[site]) begin
-                    if (rst_n && ((on_bus[site] && !on_bus_before[site] && parked_before[site])
+                    if (rst_n && ((on_bus[site] && !on_bus_before[site] && parked_before[site]
+                                   && !(site == 4 && parked[site]))
                                   || (parked[site] && !parked_before[site] && on_bus_before[site])))
                         fail($sformatf("%s moved between the park line and the buses at once", site_name(site)));
                     else if (rst_n && float_start[site] >= 0
@@ -174,15 +201,37 @@ module logic_tb;
             if (loop_closed && on_bus == 5'b00000 && !pd_recent())
                 fail("buses left without a site while the core is awake");
 
-            // makes
-            if (made[4]) begin
-                if (event_time != last_rise) fail("ical made off a rising edge");
-                if (sink) fail("sink on when ical joined the buses");
-                last_cal_make = event_time;
+            // the core wakes a cycle after the park mask, with ical alone on the buses
+            if (rst_n && en_core === 1'b1 && !core_before) begin
+                if (event_time != last_rise) fail("en_core rose off a rising edge");
+                if (on_bus !== 5'b10000 || park_cal !== 1'b0)
+                    fail($sformatf("core woke without ical alone on the buses (con %b, con_cal %b, park_cal %b)",
+                                   con, con_cal, park_cal));
+                if (event_time - last_park_cal_fall != HALF_PERIOD
+                    || event_time - last_en_cmp_rise != PERIOD)
+                    fail($sformatf("en_core rose %0.1f cycles after the park mask, not one",
+                                   (event_time - last_en_cmp_rise) / PERIOD));
+                last_wake = event_time;
                 loop_closed = 1;
             end
+            if (rst_n && en_core === 1'b0 && core_before) begin
+                if (con_cal !== 1'b0) fail("ical on the buses when the core went to sleep");
+                last_sleep = event_time;
+                fork
+                    check_rejoin(event_time);
+                join_none
+            end
+
+            // makes
+            if (rst_n && made[4]) begin
+                if (event_time != last_rise) fail("ical made off a rising edge");
+                if (sink) fail("sink on when ical joined the buses");
+                if (en_core !== 1'b0 || park_cal !== 1'b1 || event_time - last_sleep != PERIOD)
+                    fail($sformatf("ical joined the buses %0.1f cycles after the core slept (en_core %b, park_cal %b)",
+                                   (event_time - last_sleep) / PERIOD, en_core, park_cal));
+            end
             for (int site = 0; site < 4; site++) begin
-                if (made[site]) begin
+                if (rst_n && made[site]) begin
                     if (event_time != last_rise)
                         fail($sformatf("WE%0d made off a rising edge", site + 1));
                     if (!sink || !sink_pending || event_time - sink_rise != PERIOD)
@@ -223,7 +272,7 @@ module logic_tb;
             if (ready && !ready_before) begin
                 last_ready_rise = event_time;
                 expected = settle_table[make_setting] * PERIOD;
-                if (last_we_make < 0 || last_cal_make > last_we_make)
+                if (last_we_make < 0 || last_wake > last_we_make)
                     fail("ready rose with no change-over to a WE since the wake");
                 else if (last_pd_taken > last_we_make)
                     fail("ready came back after a pd that the synchroniser took up");
@@ -243,13 +292,25 @@ module logic_tb;
         parked_before = parked;
         sink_before = sink;
         ready_before = ready;
+        core_before = en_core === 1'b1;
     end
 
-    // search: six strobes per wake, each decision read on the rising edge before the strobe falls
+    always @(negedge park_cal) last_park_cal_fall = $realtime;
+    always @(posedge en_cmp) last_en_cmp_rise = $realtime;
+
+    // ical is back on the buses, beside its park line, one cycle after the core sleeps
+    task automatic check_rejoin(input realtime sleep_time);
+        #(PERIOD + 0.002);
+        if (rst_n && last_sleep == sleep_time && (con_cal !== 1'b1 || park_cal !== 1'b1))
+            fail($sformatf("ical not on the buses and its park line a cycle after the core slept (con_cal %b, park_cal %b)",
+                           con_cal, park_cal));
+    endtask
+
+    // search: seven strobes per wake, each decision read on the rising edge before the strobe falls
     int         strobes = 0;
     int         decisions = 0;
-    logic [5:0] decided;
-    logic [5:0] code_at_wake;
+    logic [6:0] decided;
+    logic [6:0] kept_at_wake;
     realtime    last_trim_change = 0;
     realtime    completion_time = -1;
     realtime    wake_start = -1;
@@ -263,18 +324,23 @@ module logic_tb;
         strobes = 0;
         decisions = 0;
         decided = '0;
-        code_at_wake = code;
+        kept_at_wake = {code, half};
         model.clear();
     end
 
     always @(posedge strobe) begin
         if (checking) begin
             strobes++;
-            if (strobes > 6) fail("more than six strobes in one wake");
+            if (strobes > 7) fail("more than seven strobes in one wake");
+            if (strobes == 1 && $realtime - last_en_cmp_rise != FIRST_STROBE_CYCLES * PERIOD)
+                fail($sformatf("first strobe %0.1f cycles after the release was taken up",
+                               ($realtime - last_en_cmp_rise) / PERIOD));
             if (en_cmp !== 1'b1) fail("strobe with the comparator off");
             if (con_cal !== 1'b1 || con !== 4'b0000 || park_cal !== 1'b0 || en_core !== 1'b1)
                 fail($sformatf("strobe with ical off the buses (con %b, con_cal %b)", con, con_cal));
-            if (half !== 1'b0) fail("strobe with the half leg on");
+            // the half leg is the seventh decision
+            if (half !== (strobes == 7))
+                fail($sformatf("strobe %0d with the half leg %b", strobes, half));
             // out settles to 0.6 % of its step in 15 us, so no strobe may come sooner
             if ($realtime - last_trim_change < 1.5 * PERIOD - 1.0)
                 fail($sformatf("strobe %0.2f us after the trial changed",
@@ -285,21 +351,22 @@ module logic_tb;
     always @(negedge strobe) begin
         if (checking) begin
             decisions++;
-            decided = {decided[4:0], cmp};
-            if (decisions == 6 && sink && sink_rise == $realtime - HALF_PERIOD) begin
+            decided = {decided[5:0], cmp};
+            if (decisions == 7 && sink && sink_rise == $realtime - HALF_PERIOD) begin
                 completion_time = sink_rise;
                 check_code();
             end
         end
     end
 
-    // a wake whose search was cut by pd keeps the code it started with
+    // a wake whose search was cut by pd keeps the value it started with
     always @(negedge en_cmp) begin
         #(PERIOD);
-        if (checking && wake_start >= 0 && completion_time < wake_start) begin
+        if (checking && rst_n && wake_start >= 0 && completion_time < wake_start) begin
             searches_cut++;
-            if (code !== code_at_wake)
-                fail($sformatf("cut search changed the code from %0d to %0d", code_at_wake, code));
+            if ({code, half} !== kept_at_wake || {code, half} !== expected_kept)
+                fail($sformatf("cut search changed the kept value from %0d to %0d", kept_at_wake,
+                               {code, half}));
         end
     end
 
@@ -307,20 +374,25 @@ module logic_tb;
         real needed;
         real bound;
         real error;
+        logic [6:0] expected;
         needed = model.needed_code;
+        expected = kept_after(decided);
+        expected_kept = expected;
+        kept_valid = 1;
         // half a step, widened by the largest shift that offset and noise gave a decision
         bound = 0.5 + model.worst_shift + 1.0e-9;
-        error = real'(code) + 0.5 - needed;
+        error = real'({code, half}) / 2.0 - needed;
         searches_checked++;
-        if (code !== decided)
-            fail($sformatf("code %0d is not the decided %0d", code, decided));
+        if ({code, half} !== expected)
+            fail($sformatf("kept value %0d after the search result %0d, not %0d", {code, half},
+                           decided, expected));
         if (needed < 0.0 && code !== 6'd0)
             fail($sformatf("needed %0.2f below the range gave code %0d", needed, code));
         else if (needed > 64.0 && code !== 6'd63)
             fail($sformatf("needed %0.2f above the range gave code %0d", needed, code));
         else if (needed >= 0.0 && needed <= 64.0 && (error > bound || -error > bound))
-            fail($sformatf("needed %0.2f gave code %0d, %0.3f steps off with %0.3f allowed",
-                           needed, code, error, bound));
+            fail($sformatf("needed %0.2f gave kept value %0d, %0.3f steps off with %0.3f allowed",
+                           needed, {code, half}, error, bound));
     endtask
 
     // the kept code moves only on the edge that completes a search, which the strobe
@@ -346,7 +418,7 @@ module logic_tb;
     // ones fall 1 ns after and 1 ns before every edge from the release through the search
     // and the change-over. The late ones sit either side of the sink release and of ready,
     // and in the reading. Each kind of disturbance takes them in turn.
-    localparam int EARLY = 89;
+    localparam int EARLY = 4 * (MAKE_CYCLES + 2) + 1;
     realtime early_delays [EARLY];
     realtime late_delays [$];
     int      reading_offsets [4] = '{4, 7, 10, 14};
@@ -364,15 +436,17 @@ module logic_tb;
         int length;
         length = settle_table[setting];
         early_delays[0] = 0;
-        for (int step = 1; step < 45; step++) begin
+        for (int step = 1; step <= (EARLY - 1) / 2; step++) begin
             early_delays[2 * step - 1] = step * HALF_PERIOD;
             early_delays[2 * step] = step * HALF_PERIOD - 2.0;
         end
         late_delays.delete();
-        for (int step = -3; step <= 3; step++) late_delays.push_back((2 * (20 + length / 2) + step) * HALF_PERIOD);
-        for (int step = -3; step <= 3; step++) late_delays.push_back((2 * (20 + length) + step) * HALF_PERIOD);
+        for (int step = -3; step <= 3; step++)
+            late_delays.push_back((2 * (MAKE_CYCLES + length / 2) + step) * HALF_PERIOD);
+        for (int step = -3; step <= 3; step++)
+            late_delays.push_back((2 * (MAKE_CYCLES + length) + step) * HALF_PERIOD);
         foreach (reading_offsets[index])
-            late_delays.push_back((2 * (20 + length) + reading_offsets[index]) * HALF_PERIOD);
+            late_delays.push_back((2 * (MAKE_CYCLES + length) + reading_offsets[index]) * HALF_PERIOD);
         foreach (late_delays[index])
             if (index % 2) late_delays[index] -= 2.0;
         late_next = '{0, 0, 0, 0};
@@ -465,7 +539,7 @@ module logic_tb;
         wait_settled(full, full ? 3 * length + 120 : 150,
                      $sformatf("after the release (point %0d, kind %0d, delay %0.3f us)", point, kind,
                                delay / 1000.0), seen);
-        if (seen && full && kind == 0 && last_ready_rise - release_time > (20 + length) * PERIOD)
+        if (seen && full && kind == 0 && last_ready_rise - release_time > (MAKE_CYCLES + length) * PERIOD)
             fail($sformatf("wake took %0.1f cycles to ready at settle %0d",
                            (last_ready_rise - release_time) / PERIOD, setting));
 
@@ -485,7 +559,12 @@ module logic_tb;
         // a pd pulse that the synchroniser caught may still give a short wake here
         cycles(8);
         #1;
-        if (park !== 4'b1111 || park_cal !== 1'b1 || con !== 4'b0000 || con_cal !== 1'b0
+        check_hold();
+    endtask
+
+    // in hold ical sits on its park line and on the buses, every WE on its park line
+    task automatic check_hold();
+        if (park !== 4'b1111 || park_cal !== 1'b1 || con !== 4'b0000 || con_cal !== 1'b1
             || en_core !== 1'b0 || ready !== 1'b0 || sink !== 1'b0)
             fail($sformatf("not parked in hold (park %b, park_cal %b, con %b, con_cal %b)",
                            park, park_cal, con, con_cal));
@@ -508,6 +587,81 @@ module logic_tb;
                  setting, offset_mv, noise_mv, failures);
     endtask
 
+    // Steady code: from reset, 100 wake-ups at each needed gain a tenth of a step apart above
+    // three base codes, with the search noise at 1.2 mV rms.
+    localparam int WAKE_UPS = 100;
+    int  base_codes [3] = '{3, 23, 58};
+    int  most_changes = -1;
+    real most_changes_at = 0.0;
+    real worst_error = -1.0;
+    real worst_error_at = 0.0;
+    int  worst_error_wake = 0;
+
+    task automatic steady_run();
+        real        needed;
+        real        error;
+        int         changes;
+        bit         seen;
+        logic [6:0] reading;
+        logic [6:0] previous;
+
+        settle = 2'd0;
+        model.offset_mv = 0.0;
+        model.noise_mv = 1.2;
+        foreach (base_codes[base]) begin
+            for (int tenth = 0; tenth < 10; tenth++) begin
+                needed = base_codes[base] + tenth / 10.0;
+                model.needed_code = needed;
+                model.seed = 300 + 10 * base + tenth;
+
+                // reset in hold, away from the edges
+                cycles(2);
+                #(PERIOD / 3);
+                rst_n = 1'b0;
+                #(PERIOD);
+                rst_n = 1'b1;
+                cycles(3);
+
+                changes = 0;
+                previous = 'x;
+                for (int wake = 0; wake < WAKE_UPS; wake++) begin
+                    @(posedge clk);
+                    #1;
+                    pd = 1'b0;
+                    disturb_done = 1;
+                    wait_settled(1, 60, $sformatf("in the steady run at %0.1f, wake-up %0d", needed, wake),
+                                 seen);
+                    reading = {code, half};
+                    if (!seen || ^reading === 1'bx) begin
+                        fail($sformatf("no reading at %0.1f, wake-up %0d", needed, wake));
+                        changes = WAKE_UPS;
+                    end else begin
+                        if (wake > 0 && reading !== previous) changes++;
+                        error = 100.0 * (model.gain(real'(reading) / 2.0) / model.gain(needed) - 1.0);
+                        if (error < 0.0) error = -error;
+                        if (error > worst_error) begin
+                            worst_error = error;
+                            worst_error_at = needed;
+                            worst_error_wake = wake;
+                        end
+                    end
+                    previous = reading;
+
+                    cycles(2);
+                    #(1 + PERIOD / 3);
+                    pd = 1'b1;
+                    cycles(8);
+                    #1;
+                    check_hold();
+                end
+                if (changes > most_changes) begin
+                    most_changes = changes;
+                    most_changes_at = needed;
+                end
+            end
+        end
+    endtask
+
     initial begin
         #1 rst_n = 1'b0;
         #1 checking = 1;
@@ -520,6 +674,7 @@ module logic_tb;
         sweep(1, 1, -3.0, 0.5, 14);
         sweep(2, 4, 2.0, 0.8, 15);
         sweep(3, 8, -2.0, 0.8, 16);
+        steady_run();
 
         for (int setting = 0; setting < 4; setting++) begin
             $display("settle %0d: %0d settles and %0d sink pulses counted", setting,
@@ -535,7 +690,12 @@ module logic_tb;
                  early_missed, late_hits, late_used);
         if (early_missed > 0 || late_hits < late_used)
             fail("not every disturbance phase was applied");
-        if (searches_checked < 6 * 645) fail($sformatf("only %0d searches checked", searches_checked));
+        if (searches_checked < 6 * 645 + 30 * WAKE_UPS)
+            fail($sformatf("only %0d searches checked", searches_checked));
+        $display("steady code: most changes %0d at needed code %0.1f, largest gain error %0.3f %% at needed code %0.1f in wake-up %0d",
+                 most_changes, most_changes_at, worst_error, worst_error_at, worst_error_wake + 1);
+        $display("code_changes = %0d", most_changes);
+        $display("gain_error_pct = %0.3f", worst_error);
         $display("failures = %0d", failures);
         $finish;
     end

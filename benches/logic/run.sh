@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Logic bench and reset test of trim_sar in Icarus; prints failures and unknown_outputs
+# Logic bench and reset test of trim_sar in Icarus, with the steady-code run's figures
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 
@@ -25,11 +25,12 @@ simulate() {
     fi
 }
 
-# exactly one figure line, else the run is void
+# exactly one figure line, well formed, else the run is void; counts are integers unless a
+# pattern is given
 figure() {
-    local name=$1 log=$2 lines
-    lines=$(grep -E "^$name = [0-9]+$" "$log" || true)
-    if [ "$(printf '%s' "$lines" | grep -c .)" != 1 ]; then
+    local name=$1 log=$2 value=${3:-[0-9]+} lines
+    lines=$(grep -E "^$name *=" "$log" || true)
+    if [ "$(printf '%s' "$lines" | grep -c .)" != 1 ] || ! printf '%s' "$lines" | grep -qxE "$name = $value"; then
         tail -20 "$log"
         echo "error: no single $name line in $log"
         exit 1
@@ -43,8 +44,10 @@ simulate logic_tb
 simulate reset_check
 
 figure failures "$out/logic_tb.log"
+figure code_changes "$out/logic_tb.log"
+figure gain_error_pct "$out/logic_tb.log" '[0-9]+\.[0-9]+'
 figure unknown_outputs "$out/reset_check.log"
 
 # the first failures in plain words, without figures
-grep -E '^(FAIL|unknown |settle [0-3]:|[0-9]+ completed|disturbances:)' "$out/logic_tb.log" "$out/reset_check.log" \
-    | head -12 | sed -e 's/^[^:]*://' -e 's/=/ is /g' -e 's/^/note: /' || true
+grep -E '^(FAIL|unknown |settle [0-3]:|[0-9]+ completed|disturbances:|steady code:)' \
+    "$out/logic_tb.log" "$out/reset_check.log" | head -13 | sed -e 's/^[^:]*://' -e 's/=/ is /g' -e 's/^/note: /' || true
