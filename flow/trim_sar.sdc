@@ -18,8 +18,9 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # synchronised inputs
-# pd, sel and settle change at any time and go through two-stage synchronisers, so their
-# input delay only bounds the wire to the first stage, and a hold check there means nothing.
+# pd, sel and settle change at any time and go through synchronisers (one flop for pd, two
+# for sel and settle), so their input delay only bounds the wire to the first stage, and a
+# hold check there means nothing.
 set async_inputs [get_ports {pd sel[*] settle[*]}]
 set_input_delay -clock clk -max $io_delay $async_inputs
 set_input_delay -clock clk -min 0 $async_inputs

@@ -1,10 +1,11 @@
 // Start-up and electrode sequencer of the potentiostat.
 // In hold the calibration site sits on its park line and on the buses, so the sleeping core's
-// buses rest at the park potential. A release of pd takes ical off the park line, wakes the
-// core a cycle later and searches the gain by successive approximation in seven decisions
-// (the six trim bits, then the half leg), after which the buses pass break before make to the
-// selected electrode. The kept value moves only when a search lands outside a one-step band
-// around it, so search noise does not make the gain dither from one wake-up to the next.
+// buses rest at the park potential. A release of pd wakes the comparator, then the core, then
+// takes ical off its park line, and searches the gain by successive approximation in seven
+// decisions (the six trim bits, then the half leg) before the buses pass break before make to
+// the selected electrode. The kept value moves only when several searches in a row land
+// outside a one-step band around it on the same side, so search noise does not make the gain
+// dither from one wake-up to the next.
 
 `timescale 1ns / 1ps
 
@@ -41,8 +42,13 @@ module trim_sar #(
         SLEEP
     } state_t;
 
-    // edges from the one that takes up the release to the first trial
-    localparam int unsigned WAKE_CYCLES = 4;
+    // wake, in cycles from the edge that takes up the release
+    localparam int unsigned CORE_DELAY_CYCLES = 1;
+    localparam int unsigned TRIAL_DELAY_CYCLES = 6;
+    localparam int unsigned WAKE_CYCLES = CORE_DELAY_CYCLES + TRIAL_DELAY_CYCLES;
+
+    // successive searches on one side of the band that move the kept value
+    localparam int unsigned CONFIRM_SEARCHES = 3;
 
     // settle from the change-over to ready, in cycles; the cells that each setting serves
     // are set by Rs*Cdl (10 us, 100 us, 1 ms, 10 ms) and by Cdl (10 nF, 100 nF, 1 uF, 1 uF),
@@ -58,7 +64,7 @@ module trim_sar #(
 
     // input synchronisers; sel and settle act only on two equal samples, so a skewed
     // change of their bits never selects a code that was not applied
-    logic [1:0] pd_sync;
+    logic       pd_sync;
     logic [1:0] sel_sync [3];
     logic [1:0] settle_sync [3];
     logic       pd_s;
@@ -69,13 +75,13 @@ module trim_sar #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            pd_sync <= 2'b11;
+            pd_sync <= 1'b1;
             for (int stage = 0; stage < 3; stage++) begin
                 sel_sync[stage]    <= 2'b00;
                 settle_sync[stage] <= 2'b00;
             end
         end else begin
-            pd_sync        <= {pd_sync[0], pd};
+            pd_sync        <= pd;
             sel_sync[0]    <= sel;
             settle_sync[0] <= settle;
             for (int stage = 1; stage < 3; stage++) begin
@@ -85,7 +91,9 @@ module trim_sar #(
         end
     end
 
-    assign pd_s          = pd_sync[1];
+    // One flop is enough for pd, because it has a whole 10 us cycle to resolve before the
+    // state machine reads it.
+    assign pd_s          = pd_sync;
     assign sel_s         = sel_sync[1];
     assign settle_s      = settle_sync[1];
     assign sel_stable    = sel_sync[1] == sel_sync[2];
@@ -93,7 +101,7 @@ module trim_sar #(
 
     // sequencer
     state_t      state;
-    logic [2:0]  count;
+    logic [$clog2(WAKE_CYCLES)-1:0] count;
     logic [11:0] settle_count;
     logic [11:0] settle_end;
     logic [2:0]  bit_index;
@@ -101,6 +109,8 @@ module trim_sar #(
     logic [6:0]  trial;
     logic [6:0]  kept;
     logic        kept_valid;
+    logic [1:0]  run_length;
+    logic        run_above;
     logic [1:0]  connected;
     logic [1:0]  target;
     logic        ready_q;
@@ -127,20 +137,25 @@ module trim_sar #(
     endfunction
 
     // Kept value and search result in half steps. A result at the kept value or one below it
-    // puts the ideal within half a step of the reading, so the kept value stays. Outside that
-    // band it moves to the edge where the ideal left it.
-    function automatic logic [6:0] next_kept(input logic [6:0] result, input logic [6:0] current,
-                                             input logic valid);
-        if (!valid || result > current)
-            next_kept = result;
-        else if ({1'b0, result} + 8'd1 < {1'b0, current})
-            next_kept = result + 7'd1;
-        else
-            next_kept = current;
-    endfunction
+    // puts the ideal within half a step of the reading, so the kept value stays. A result
+    // outside that band starts or extends a run, and only CONFIRM_SEARCHES of them in a row on
+    // the same side move the kept value, to the edge where the last one left it. A result in
+    // the band, or on the other side, clears the run.
+    logic [6:0] result;
+    logic       above;
+    logic       below;
+    logic       same_side;
+    logic       confirmed;
+
+    assign result    = {trial[6:1], cmp};
+    assign above     = result > kept;
+    assign below     = {1'b0, result} + 8'd1 < {1'b0, kept};
+    assign same_side = (above || below) && (run_length == 0 || run_above == above);
+    assign confirmed = same_side && 32'(run_length) == CONFIRM_SEARCHES - 1;
 
     // a change-over, or a wake whose park mask is out, finishes before a power-down is taken up
-    assign change_over = (state == SWITCH && settle_count == 0) || (state == WAKE && count == 0);
+    assign change_over = (state == SWITCH && settle_count == 0)
+                         || (state == WAKE && 32'(count) == CORE_DELAY_CYCLES);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -153,6 +168,8 @@ module trim_sar #(
             trial         <= '0;
             kept          <= {RESET_CODE, 1'b0};
             kept_valid    <= 1'b0;
+            run_length    <= '0;
+            run_above     <= 1'b0;
             connected     <= 2'd0;
             target        <= 2'd0;
             ready_q       <= 1'b0;
@@ -173,7 +190,11 @@ module trim_sar #(
             hold_con_cal  <= 1'b0;
             hold_park_cal <= 1'b0;
 
-            if (pd_s && state != HOLD && state != SLEEP && !change_over) begin
+            // until en_core rises only the comparator is awake, and it alone goes back
+            if (pd_s && state == WAKE && 32'(count) < CORE_DELAY_CYCLES) begin
+                state  <= HOLD;
+                en_cmp <= 1'b0;
+            end else if (pd_s && state != HOLD && state != SLEEP && !change_over) begin
                 state        <= SLEEP;
                 ready_q      <= 1'b0;
                 en_cmp       <= 1'b0;
@@ -184,25 +205,29 @@ module trim_sar #(
                 case (state)
                     // ical rejoins the buses a cycle after the core sleeps, never on that
                     // edge, because the buses would otherwise tie the park line to a core
-                    // that is still awake
+                    // that is still awake. A release waits for the rejoin, so that en_cmp
+                    // moves alone.
                     HOLD: begin
                         con_cal_q <= 1'b1;
-                        if (!pd_s) begin
-                            state         <= WAKE;
-                            count         <= '0;
-                            en_cmp        <= 1'b1;
-                            hold_park_cal <= 1'b1;
+                        if (!pd_s && con_cal_q) begin
+                            state  <= WAKE;
+                            count  <= '0;
+                            en_cmp <= 1'b1;
                         end
                     end
 
-                    // the core wakes with ical alone on the buses and settles at the kept value
+                    // The core wakes with ical on the buses and on its park line, and the park
+                    // switch opens on the falling edge half a cycle later. Opening it sooner
+                    // lets the site droop while the WE amplifier is still starting up.
                     WAKE: begin
                         count <= count + 1'b1;
-                        if (count == 0) begin
-                            en_core    <= 1'b1;
-                            park_cal_q <= 1'b0;
+                        if (32'(count) == CORE_DELAY_CYCLES - 1) begin
+                            en_core       <= 1'b1;
+                            hold_park_cal <= 1'b1;
                         end
-                        if (count == WAKE_CYCLES - 1) begin
+                        if (32'(count) == CORE_DELAY_CYCLES)
+                            park_cal_q <= 1'b0;
+                        if (32'(count) == WAKE_CYCLES - 1) begin
                             state     <= SEARCH;
                             bit_index <= 3'd6;
                             phase     <= 1'b0;
@@ -210,16 +235,27 @@ module trim_sar #(
                         end
                     end
 
-                    // a kept bit means out stayed above vcal, so the gain is still low
+                    // A kept bit means out stayed above vcal, so the gain is still low. The
+                    // half leg moves out by only half a step, so its decision gets one cycle
+                    // where the trim bits get two.
                     SEARCH: begin
-                        phase <= ~phase;
+                        phase <= !phase || bit_index == 3'd1;
                         if (phase) begin
                             trial[bit_index] <= cmp;
                             if (bit_index == 3'd0) begin
+                                if (!kept_valid || confirmed) begin
+                                    kept       <= (above || !kept_valid) ? result : result + 7'd1;
+                                    run_length <= '0;
+                                end else if (same_side) begin
+                                    run_length <= run_length + 1'b1;
+                                    run_above  <= above;
+                                end else begin
+                                    run_length <= '0;
+                                end
+                                kept_valid    <= 1'b1;
+
                                 // an unsettled sel keeps the last electrode for now, and
                                 // the read state follows once sel is stable
-                                kept          <= next_kept({trial[6:1], cmp}, kept, kept_valid);
-                                kept_valid    <= 1'b1;
                                 state         <= SWITCH;
                                 settle_count  <= '0;
                                 target        <= sel_stable ? sel_s : connected;
@@ -303,19 +339,34 @@ module trim_sar #(
     assign con_cal  = con_cal_q & ~mask_con_cal;
     assign park_cal = park_cal_q & ~mask_park_cal;
 
-    // comparator strobe, launched on the falling edge in the second cycle of a bit
+    // Comparator strobe, from the falling edge in the last cycle of a decision to the rising
+    // edge that takes it up. The strobe must fall between the last trim decision and the half
+    // leg, which are one cycle apart, so it is the difference of a toggle on the falling edge
+    // and its copy on the rising edge. The comparator's output latch holds the decision.
+    logic strobe_set;
+    logic strobe_clear;
+
     always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) strobe <= 1'b0;
-        else        strobe <= (state == SEARCH) && phase;
+        if (!rst_n)
+            strobe_set <= 1'b0;
+        else if (state == SEARCH && phase)
+            strobe_set <= !strobe_set;
     end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) strobe_clear <= 1'b0;
+        else        strobe_clear <= strobe_set;
+    end
+
+    assign strobe = strobe_set ^ strobe_clear;
 
     // the trim outputs carry the half leg as their least significant bit
     assign code         = kept[6:1];
     assign {trim, half} = (state == SEARCH) ? trial : kept;
 
-    // ready drops without waiting for the synchronisers, and stays low while a pd pulse is
-    // in them, so a pulse shorter than the synchroniser does not let ready back before SLEEP.
-    // The first stage can be metastable only while pd moves, and then only holds ready low.
-    assign ready = ready_q && !pd && !pd_sync[0] && !pd_sync[1] && (sel == connected);
+    // ready drops without waiting for the synchroniser, and stays low while a pd pulse is in
+    // it, so a pulse shorter than a cycle does not let ready back before SLEEP. The flop can be
+    // metastable only while pd moves, and then only holds ready low.
+    assign ready = ready_q && !pd && !pd_sync && (sel == connected);
 
 endmodule

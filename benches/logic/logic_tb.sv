@@ -10,8 +10,8 @@ module logic_tb;
 
     // cycles from a release just after an edge to the change-over, and from the edge that
     // takes the release up to the first strobe
-    localparam int      MAKE_CYCLES = 22;
-    localparam real     FIRST_STROBE_CYCLES = 5.5;
+    localparam int      MAKE_CYCLES = 23;
+    localparam real     FIRST_STROBE_CYCLES = 8.5;
 
     logic       clk = 1'b0;
     logic       rst_n;
@@ -59,19 +59,41 @@ module logic_tb;
         return 4'b0001 << index;
     endfunction
 
-    // the kept value in half steps, with the hysteresis of the sequencer
+    // The kept value in half steps, with the band and the confirmation of the sequencer. A
+    // search outside the band counts, and the last of a run of CONFIRM_SEARCHES on one side
+    // moves the value. A search in the band or on the other side clears the run.
     logic [6:0] expected_kept;
     bit         kept_valid = 0;
+    int         run_length = 0;
+    bit         run_up = 0;
+    int         moves_held = 0;
+    int         moves_checked = 0;
 
-    function automatic logic [6:0] kept_after(input logic [6:0] result);
-        if (!kept_valid || result > expected_kept) return result;
-        if (int'(result) + 1 < int'(expected_kept)) return result + 7'd1;
-        return expected_kept;
-    endfunction
+    task automatic take_result(input logic [6:0] result);
+        bit up;
+        bit down;
+        up = result > expected_kept;
+        down = int'(result) + 1 < int'(expected_kept);
+        if (!kept_valid) begin
+            expected_kept = result;
+            run_length = 0;
+        end else if ((up || down) && (run_length == 0 || run_up == up)) begin
+            run_length++;
+            run_up = up;
+            if (run_length == dut.CONFIRM_SEARCHES) begin
+                expected_kept = up ? result : result + 7'd1;
+                run_length = 0;
+            end else
+                moves_held++;
+        end else
+            run_length = 0;
+        kept_valid = 1;
+    endtask
 
     always @(negedge rst_n) begin
         expected_kept = {dut.RESET_CODE, 1'b0};
         kept_valid = 0;
+        run_length = 0;
     end
 
     function automatic string site_name(input int site);
@@ -124,8 +146,10 @@ module logic_tb;
     logic [4:0] made;
     realtime    last_we_make = -1;
     realtime    last_wake = -1;
+    realtime    last_en_cmp_rise_seen = -1;
+    logic [26:0] others_before = '0;
+    logic [26:0] others;
     realtime    last_sleep = -1;
-    realtime    last_park_cal_fall = -1;
     realtime    last_en_cmp_rise = -1;
     realtime    sink_rise = -1;
     realtime    last_ready_rise = -1;
@@ -139,6 +163,7 @@ module logic_tb;
 
     assign on_bus = {con_cal, con};
     assign parked = {park_cal, park};
+    assign others = {ready, code, trim, half, en_core, strobe, con, park, con_cal, park_cal, sink};
 
     task automatic check_float(input int site, input realtime start);
         #(HALF_PERIOD + 0.002);
@@ -168,11 +193,30 @@ module logic_tb;
             if (^{ready, code, trim, half, en_core, en_cmp, strobe, con, park, con_cal, park_cal, sink} === 1'bx)
                 fail($sformatf("unknown output (con %b, park %b, code %b)", on_bus, parked, code));
 
-            // break before make; in hold ical alone may sit on both lines, so the sleeping
-            // core's buses take the park potential
+            if (rst_n && en_core === 1'b1 && !core_before) last_wake = event_time;
+
+            // Break before make. In hold ical alone may sit on both lines, so the sleeping core's
+            // buses take the park potential, and it stays there until the falling edge after
+            // the core wakes.
             for (int site = 0; site < 5; site++)
-                if (on_bus[site] && parked[site] && !(site == 4 && en_core === 1'b0))
+                if (on_bus[site] && parked[site]
+                    && !(site == 4 && (en_core === 1'b0 || event_time - last_wake < HALF_PERIOD)))
                     fail($sformatf("%s on the buses and the park line together", site_name(site)));
+
+            // the edge that takes up the release raises en_cmp and moves nothing else
+            if (rst_n && en_cmp === 1'b1 && event_time == last_en_cmp_rise) begin
+                if (others !== others_before)
+                    fail($sformatf("more than en_cmp moved on the edge that took up the release (%b to %b)",
+                                   others_before, others));
+                if (en_core !== 1'b0 || on_bus !== 5'b10000 || parked !== 5'b11111 || sink !== 1'b0)
+                    fail($sformatf("comparator woke outside hold (en_core %b, con %b, con_cal %b, park %b, park_cal %b)",
+                                   en_core, con, con_cal, park, park_cal));
+                last_en_cmp_rise_seen = event_time;
+            end
+
+            // ical stays on the buses from hold to the change-over, unless pd was taken up
+            if (rst_n && !on_bus[4] && on_bus_before[4] && made[3:0] == 4'b0000 && !pd_recent())
+                fail("ical left the buses before the change-over");
             if (on_bus[0] + on_bus[1] + on_bus[2] + on_bus[3] + on_bus[4] > 1)
                 fail($sformatf("more than one site on the buses (con %b, con_cal %b)", con, con_cal));
 
@@ -201,18 +245,27 @@ module logic_tb;
             if (loop_closed && on_bus == 5'b00000 && !pd_recent())
                 fail("buses left without a site while the core is awake");
 
-            // the core wakes a cycle after the park mask, with ical alone on the buses
+            // the core wakes a cycle after the comparator, with ical alone on the buses and
+            // still on its park line, which opens on the next falling edge
             if (rst_n && en_core === 1'b1 && !core_before) begin
                 if (event_time != last_rise) fail("en_core rose off a rising edge");
-                if (on_bus !== 5'b10000 || park_cal !== 1'b0)
-                    fail($sformatf("core woke without ical alone on the buses (con %b, con_cal %b, park_cal %b)",
+                if (on_bus !== 5'b10000 || park_cal !== 1'b1)
+                    fail($sformatf("core woke without ical alone on the buses and its park line (con %b, con_cal %b, park_cal %b)",
                                    con, con_cal, park_cal));
-                if (event_time - last_park_cal_fall != HALF_PERIOD
-                    || event_time - last_en_cmp_rise != PERIOD)
-                    fail($sformatf("en_core rose %0.1f cycles after the park mask, not one",
+                if (event_time - last_en_cmp_rise != PERIOD || last_en_cmp_rise_seen != last_en_cmp_rise)
+                    fail($sformatf("en_core rose %0.1f cycles after en_cmp, not one",
                                    (event_time - last_en_cmp_rise) / PERIOD));
-                last_wake = event_time;
                 loop_closed = 1;
+                fork
+                    check_park_open(event_time);
+                join_none
+            end
+            if (rst_n && !parked[4] && parked_before[4] && en_core === 1'b1) begin
+                if (event_time - last_wake != HALF_PERIOD)
+                    fail($sformatf("ical left its park line %0.2f cycles after en_core rose, not half a cycle",
+                                   (event_time - last_wake) / PERIOD));
+                if (on_bus !== 5'b10000)
+                    fail($sformatf("ical left its park line off the buses (con %b, con_cal %b)", con, con_cal));
             end
             if (rst_n && en_core === 1'b0 && core_before) begin
                 if (con_cal !== 1'b0) fail("ical on the buses when the core went to sleep");
@@ -293,9 +346,16 @@ module logic_tb;
         sink_before = sink;
         ready_before = ready;
         core_before = en_core === 1'b1;
+        others_before = others;
     end
 
-    always @(negedge park_cal) last_park_cal_fall = $realtime;
+    // ical off its park line half a cycle after the core wakes, unless pd cut the wake short
+    task automatic check_park_open(input realtime wake_time);
+        #(HALF_PERIOD + 0.002);
+        if (rst_n && last_wake == wake_time && en_core === 1'b1 && park_cal !== 1'b0 && !pd_recent())
+            fail("ical still on its park line half a cycle after the core woke");
+    endtask
+
     always @(posedge en_cmp) last_en_cmp_rise = $realtime;
 
     // ical is back on the buses, beside its park line, one cycle after the core sleeps
@@ -306,18 +366,23 @@ module logic_tb;
                            con_cal, park_cal));
     endtask
 
-    // search: seven strobes per wake, each decision read on the rising edge before the strobe falls
+    // Search: seven strobes per wake, each from a falling edge to the rising edge that takes
+    // its decision up. The six trim decisions strobe 15 us after their trial and the half leg
+    // 5 us after its own.
     int         strobes = 0;
     int         decisions = 0;
     logic [6:0] decided;
     logic [6:0] kept_at_wake;
     realtime    last_trim_change = 0;
+    realtime    last_half_rise = -1;
+    realtime    last_strobe_rise = -1;
     realtime    completion_time = -1;
     realtime    wake_start = -1;
     int         searches_checked = 0;
     int         searches_cut = 0;
 
     always @(trim or half) last_trim_change = $realtime;
+    always @(posedge half) last_half_rise = $realtime;
 
     always @(posedge en_cmp) begin
         wake_start = $realtime;
@@ -335,24 +400,42 @@ module logic_tb;
             if (strobes == 1 && $realtime - last_en_cmp_rise != FIRST_STROBE_CYCLES * PERIOD)
                 fail($sformatf("first strobe %0.1f cycles after the release was taken up",
                                ($realtime - last_en_cmp_rise) / PERIOD));
+            if (strobes > 1 && $realtime - last_strobe_rise != (strobes == 7 ? PERIOD : 2 * PERIOD))
+                fail($sformatf("strobe %0d came %0.1f cycles after the one before", strobes,
+                               ($realtime - last_strobe_rise) / PERIOD));
+            last_strobe_rise = $realtime;
             if (en_cmp !== 1'b1) fail("strobe with the comparator off");
             if (con_cal !== 1'b1 || con !== 4'b0000 || park_cal !== 1'b0 || en_core !== 1'b1)
                 fail($sformatf("strobe with ical off the buses (con %b, con_cal %b)", con, con_cal));
             // the half leg is the seventh decision
             if (half !== (strobes == 7))
                 fail($sformatf("strobe %0d with the half leg %b", strobes, half));
-            // out settles to 0.6 % of its step in 15 us, so no strobe may come sooner
-            if ($realtime - last_trim_change < 1.5 * PERIOD - 1.0)
+            // Out settles to 0.6 % of a trim step in 15 us, so no trim strobe may come sooner.
+            // The half leg's step is half a code, and it gets half a cycle.
+            if (strobes < 7 && $realtime - last_trim_change < 1.5 * PERIOD - 1.0)
                 fail($sformatf("strobe %0.2f us after the trial changed",
                                ($realtime - last_trim_change) / 1000.0));
+            if (strobes == 7 && ($realtime - last_half_rise != HALF_PERIOD
+                                 || $realtime - last_trim_change != HALF_PERIOD))
+                fail($sformatf("half leg strobed %0.2f us after its trial",
+                               ($realtime - last_half_rise) / 1000.0));
         end
     end
 
     always @(negedge strobe) begin
+        realtime fall_time;
+        logic    decision;
+        fall_time = $realtime;
+        decision = cmp;
         if (checking) begin
+            if (fall_time != last_rise || fall_time - last_strobe_rise != HALF_PERIOD)
+                fail($sformatf("strobe fell %0.2f us after it rose, off the rising edge",
+                               (fall_time - last_strobe_rise) / 1000.0));
             decisions++;
-            decided = {decided[5:0], cmp};
-            if (decisions == 7 && sink && sink_rise == $realtime - HALF_PERIOD) begin
+            decided = {decided[5:0], decision};
+            // the sink starts on the edge that completes the search
+            #0.002;
+            if (decisions == 7 && sink && sink_rise == fall_time) begin
                 completion_time = sink_rise;
                 check_code();
             end
@@ -370,33 +453,52 @@ module logic_tb;
         end
     end
 
+    // The search result sits at most half a step below the needed code, and the kept value
+    // within half a step of it unless a move is being held, both widened by the largest shift
+    // that offset and noise gave a decision.
     task automatic check_code();
-        real needed;
-        real bound;
-        real error;
-        logic [6:0] expected;
+        real        needed;
+        real        shift;
+        real        lowest;
+        real        highest;
+        real        error;
+        logic [6:0] previous;
+        bit         held;
+
         needed = model.needed_code;
-        expected = kept_after(decided);
-        expected_kept = expected;
-        kept_valid = 1;
-        // half a step, widened by the largest shift that offset and noise gave a decision
-        bound = 0.5 + model.worst_shift + 1.0e-9;
-        error = real'({code, half}) / 2.0 - needed;
+        shift = model.worst_shift + 1.0e-9;
+        previous = expected_kept;
+        take_result(decided);
+        held = run_length > 0 || (expected_kept == previous
+                                  && (decided > previous || int'(decided) + 1 < int'(previous)));
         searches_checked++;
-        if ({code, half} !== expected)
+        if ({code, half} !== expected_kept)
             fail($sformatf("kept value %0d after the search result %0d, not %0d", {code, half},
-                           decided, expected));
+                           decided, expected_kept));
+
+        lowest = needed - 0.5 - shift;
+        highest = needed + shift;
+        if (lowest < 0.0) lowest = 0.0;
+        if (lowest > 63.5) lowest = 63.5;
+        if (highest < 0.0) highest = 0.0;
+        if (highest > 63.5) highest = 63.5;
+        if (real'(decided) / 2.0 < lowest || real'(decided) / 2.0 > highest)
+            fail($sformatf("needed %0.2f gave the result %0d, outside %0.0f to %0.0f", needed, decided,
+                           2.0 * lowest, 2.0 * highest));
+
+        if (held) return;
+        moves_checked++;
+        error = real'({code, half}) / 2.0 - needed;
         if (needed < 0.0 && code !== 6'd0)
             fail($sformatf("needed %0.2f below the range gave code %0d", needed, code));
         else if (needed > 64.0 && code !== 6'd63)
             fail($sformatf("needed %0.2f above the range gave code %0d", needed, code));
-        else if (needed >= 0.0 && needed <= 64.0 && (error > bound || -error > bound))
+        else if (needed >= 0.0 && needed <= 64.0 && (error > 0.5 + shift || -error > 0.5 + shift))
             fail($sformatf("needed %0.2f gave kept value %0d, %0.3f steps off with %0.3f allowed",
-                           needed, {code, half}, error, bound));
+                           needed, {code, half}, error, 0.5 + shift));
     endtask
 
-    // the kept code moves only on the edge that completes a search, which the strobe
-    // confirms half a cycle later
+    // the kept code moves only on the edge that completes a search, where the last strobe falls
     task automatic check_code_change(input realtime change_time, input logic [5:0] value);
         #(HALF_PERIOD + 1.0);
         if (change_time != completion_time)
@@ -682,7 +784,8 @@ module logic_tb;
             if (settles_checked[setting] < 40)
                 fail($sformatf("only %0d settles counted at setting %0d", settles_checked[setting], setting));
         end
-        $display("%0d completed and %0d cut searches checked", searches_checked, searches_cut);
+        $display("%0d completed and %0d cut searches checked, %0d kept values checked against the needed code, %0d moves held",
+                 searches_checked, searches_cut, moves_checked, moves_held);
         for (int kind = 1; kind < 4; kind++)
             for (int index = 0; index < EARLY; index++)
                 if (!early_hit[kind][index]) early_missed++;
@@ -690,8 +793,8 @@ module logic_tb;
                  early_missed, late_hits, late_used);
         if (early_missed > 0 || late_hits < late_used)
             fail("not every disturbance phase was applied");
-        if (searches_checked < 6 * 645 + 30 * WAKE_UPS)
-            fail($sformatf("only %0d searches checked", searches_checked));
+        if (searches_checked < 6 * 645 + 30 * WAKE_UPS || moves_checked < searches_checked / 2)
+            fail($sformatf("only %0d searches and %0d kept values checked", searches_checked, moves_checked));
         $display("steady code: most changes %0d at needed code %0.1f, largest gain error %0.3f %% at needed code %0.1f in wake-up %0d",
                  most_changes, most_changes_at, worst_error, worst_error_at, worst_error_wake + 1);
         $display("code_changes = %0d", most_changes);

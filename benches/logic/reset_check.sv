@@ -123,6 +123,24 @@ module reset_check;
         cycles(6);
     endtask
 
+    // a run that misses its reset point prints no figure, so it is void
+    task automatic give_up(input string what);
+        $display("error: %s", what);
+        $finish;
+    endtask
+
+    task automatic reset_again(input logic [1:0] site);
+        unknown_inputs();
+        rst_n = 1'b0;
+        cycles(4);
+        #(PERIOD / 4);
+        known_inputs(site);
+        #(PERIOD / 4);
+        rst_n = 1'b1;
+        cycles(3);
+        read_once(60);
+    endtask
+
     initial begin
         model.needed_code = 40.3;
 
@@ -146,15 +164,19 @@ module reset_check;
         pd = 1'b0;
         cycles(12);
         #(PERIOD / 3);
-        unknown_inputs();
-        rst_n = 1'b0;
-        cycles(4);
-        #(PERIOD / 4);
-        known_inputs(2'd1);
-        #(PERIOD / 4);
-        rst_n = 1'b1;
-        cycles(3);
-        read_once(60);
+        reset_again(2'd1);
+
+        // and while a strobe is high, and while the park mask holds ical's park switch open
+        pd = 1'b0;
+        for (int count = 0; count < 200 && strobe !== 1'b1; count++) #(PERIOD / 10);
+        if (strobe !== 1'b1) give_up("no strobe within 20 cycles of a release");
+        #(PERIOD / 10);
+        reset_again(2'd3);
+        pd = 1'b0;
+        for (int count = 0; count < 10 && en_core !== 1'b1; count++) @(posedge clk);
+        if (en_core !== 1'b1) give_up("no en_core within 10 cycles of a release");
+        #(PERIOD / 2 + PERIOD / 10);
+        reset_again(2'd0);
 
         $display("%0d samples after reset", samples);
         $display("unknown_outputs = %0d", $countones(flagged));

@@ -37,24 +37,61 @@ module trim_sar_tb;
     // or a scripted one that returns the bits of a search result from the MSB down.
     bit         scripted = 0;
     logic [6:0] script = '0;
+    logic [6:0] result = '0;
     int         strobes = 0;
     int         searches = 0;
     realtime    en_cmp_rise = -1;
+    realtime    strobe_rise = -1;
+    realtime    half_rise = -1;
+    realtime    clk_rise = -1;
+
+    always @(posedge clk) clk_rise = $realtime;
+    always @(posedge half) half_rise = $realtime;
 
     always @(posedge strobe) begin
+        logic decision;
         strobes++;
-        if (scripted) cmp <= (strobes <= 7) ? script[7 - strobes] : 1'b0;
-        else          cmp <= (real'(trim) + 0.5 * half < ideal);
+        if (scripted) decision = (strobes <= 7) ? script[7 - strobes] : 1'b0;
+        else          decision = real'(trim) + 0.5 * half < ideal;
+        cmp <= decision;
+        if (strobes <= 7) result[7 - strobes] = decision;
 
-        // the first trial comes four cycles after the edge that takes up the release
-        if (rst_n && strobes == 1 && $realtime - en_cmp_rise != 5.5 * PERIOD)
+        // The first trial comes six cycles after en_core, which rises a cycle after en_cmp.
+        // The trim bits take two cycles each and the half leg one, strobed 5 us after its trial.
+        if (rst_n && strobes == 1 && $realtime - en_cmp_rise != 8.5 * PERIOD)
             fail($sformatf("first strobe %0.1f cycles after the release was taken up",
                            ($realtime - en_cmp_rise) / PERIOD));
+        if (rst_n && strobes > 1 && strobes < 7 && $realtime - strobe_rise != 2 * PERIOD)
+            fail($sformatf("strobe %0d came %0.1f cycles after the one before", strobes,
+                           ($realtime - strobe_rise) / PERIOD));
+        if (rst_n && strobes == 7 && ($realtime - strobe_rise != PERIOD || $realtime - half_rise != PERIOD / 2))
+            fail($sformatf("half leg strobed %0.1f us after its trial and %0.1f cycles after the last trim bit",
+                           ($realtime - half_rise) / 1000.0, ($realtime - strobe_rise) / PERIOD));
+        if (rst_n && (half !== (strobes == 7)))
+            fail($sformatf("strobe %0d with the half leg %b", strobes, half));
+        strobe_rise = $realtime;
     end
+
+    // the strobe falls on the rising edge that takes its decision up
+    always @(negedge strobe) begin
+        if (rst_n && ($realtime != clk_rise || $realtime - strobe_rise != PERIOD / 2))
+            fail($sformatf("strobe fell %0.1f us after it rose", ($realtime - strobe_rise) / 1000.0));
+    end
+
+    // en_cmp rises alone, so a release that meets ical's rejoin waits a cycle
+    realtime rejoin_time = -1;
+    int      late_wakes = 0;
+
+    always @(posedge con_cal) rejoin_time = $realtime;
 
     always @(posedge en_cmp) begin
         strobes = 0;
         en_cmp_rise = $realtime;
+        #1;
+        if (rst_n && rejoin_time == en_cmp_rise) fail("en_cmp rose on the edge that ical rejoined the buses");
+        if (rst_n && en_cmp_rise - rejoin_time == PERIOD) late_wakes++;
+        if (rst_n && (en_core || !con_cal || !park_cal || con != 4'b0000 || park != 4'b1111 || sink))
+            fail("en_cmp rose outside hold");
     end
 
     // seven strobes complete a search, which ends with the sink on
@@ -73,12 +110,16 @@ module trim_sar_tb;
     endtask
 
     // switch rules, checked on every change; ical may sit on both lines while the core sleeps
+    // and until the falling edge after it wakes
+    realtime core_on = -1;
+
     always @(con or park or con_cal or park_cal or en_core) begin
         #1;
         if (rst_n) begin
             for (int site = 0; site < 4; site++)
                 if (con[site] && park[site]) fail($sformatf("WE%0d on bus and park line", site + 1));
-            if (con_cal && park_cal && en_core) fail("ical on bus and park line with the core awake");
+            if (con_cal && park_cal && en_core && $realtime - core_on >= PERIOD / 2)
+                fail("ical on bus and park line with the core awake");
             if (con[0] + con[1] + con[2] + con[3] + con_cal > 1)
                 fail($sformatf("two sites on the buses (%b, %b)", con, con_cal));
         end
@@ -112,6 +153,13 @@ module trim_sar_tb;
         if (rst_n && (dut.state == dut.SEARCH || dut.state == dut.SWITCH || dut.state == dut.READ)
             && on_bus == 5'b00000)
             fail("buses left without a site");
+    end
+
+    // ical leaves the buses only at the change-over or when the core goes to sleep
+    always @(negedge con_cal) begin
+        #1;
+        if (rst_n && con == 4'b0000 && dut.state != dut.SLEEP)
+            fail($sformatf("ical left the buses in state %s", dut.state.name()));
     end
 
     // settle: the sink runs from a cycle ahead of the make through half the settle,
@@ -164,24 +212,31 @@ module trim_sar_tb;
     end
 
     // wake and sleep of the core against the calibration site's switches
-    realtime park_cal_fall = -1;
     realtime core_off = -1;
     int      wakes = 0;
     int      rejoins = 0;
 
-    always @(negedge park_cal) park_cal_fall = $realtime;
-
-    // the park mask is requested on the edge that raises en_cmp and opens half a cycle later
+    // en_core rises a cycle after en_cmp, and ical leaves its park line half a cycle later
     always @(posedge en_core) begin
+        core_on = $realtime;
         #1;
         if (rst_n) begin
             wakes++;
-            if ($realtime - 1 - en_cmp_rise != PERIOD || $realtime - 1 - park_cal_fall != PERIOD / 2)
-                fail($sformatf("en_core rose %0.1f cycles after the park mask request",
-                               ($realtime - 1 - en_cmp_rise) / PERIOD));
-            if (!con_cal || park_cal || con != 4'b0000)
-                fail("core woke without ical alone on the buses");
+            if ($realtime - 1 - en_cmp_rise != PERIOD)
+                fail($sformatf("en_core rose %0.1f cycles after en_cmp", ($realtime - 1 - en_cmp_rise) / PERIOD));
+            if (!con_cal || !park_cal || con != 4'b0000)
+                fail("core woke without ical alone on the buses and its park line");
         end
+        #(PERIOD / 2);
+        if (rst_n && en_core && park_cal) fail("ical still parked half a cycle after the core woke");
+    end
+
+    always @(negedge park_cal) begin
+        #1;
+        if (rst_n && dut.state == dut.WAKE
+            && ($realtime - 1 - core_on != PERIOD / 2 || !en_core || !con_cal || con != 4'b0000))
+            fail($sformatf("ical left its park line %0.1f us after en_core rose",
+                           ($realtime - 1 - core_on) / 1000.0));
     end
 
     always @(negedge en_core) begin
@@ -212,19 +267,32 @@ module trim_sar_tb;
         repeat (count) @(posedge clk);
     endtask
 
-    // the reading runs at the kept value in half steps, within half a step of the ideal
+    // Each search ends on the largest half step below the ideal. Once CONFIRM_SEARCHES of them
+    // agree, the reading runs at the kept value within half a step of the ideal.
+    int confirm;
+
     task automatic wake_and_check(input real gain_code);
         real reading;
+        int  best;
         ideal = gain_code;
-        pd = 1'b0;
-        cycles(36);
-        reading = code + 0.5 * half;
-        if (!ready) fail($sformatf("no ready after wake (ideal %0.1f)", gain_code));
-        if (reading - gain_code > 0.5 || gain_code - reading > 0.5)
-            fail($sformatf("ideal %0.1f gave a reading at %0.1f", gain_code, reading));
-        if (trim !== code) fail("trim is not the kept code while reading");
-        pd = 1'b1;
-        cycles(4);
+        best = 0;
+        for (int value = 0; value < 128; value++)
+            if (value / 2.0 < gain_code) best = value;
+        for (int wake = 0; wake < confirm; wake++) begin
+            pd = 1'b0;
+            cycles(36);
+            if (!ready) fail($sformatf("no ready after wake (ideal %0.1f)", gain_code));
+            if (result !== best[6:0])
+                fail($sformatf("ideal %0.1f gave the search result %0d, not %0d", gain_code, result, best));
+            if (wake == confirm - 1) begin
+                reading = code + 0.5 * half;
+                if (reading - gain_code > 0.5 || gain_code - reading > 0.5)
+                    fail($sformatf("ideal %0.1f gave a reading at %0.1f", gain_code, reading));
+            end
+            if (trim !== code) fail("trim is not the kept code while reading");
+            pd = 1'b1;
+            cycles(4);
+        end
     endtask
 
     // one wake with a scripted search result, then the kept value while reading
@@ -242,9 +310,28 @@ module trim_sar_tb;
         scripted = 0;
     endtask
 
+    // the results before the last of a run, which leave the kept value where it is
+    task automatic scripted_held(input logic [6:0] result, input logic [6:0] kept, input string rule);
+        for (int wake = 0; wake < confirm - 1; wake++) scripted_wake(result, kept, rule);
+    endtask
+
+    task automatic cut_search(input logic [6:0] result);
+        scripted = 1;
+        script = result;
+        pd = 1'b0;
+        cycles(14);
+        pd = 1'b1;
+        cycles(6);
+        scripted = 0;
+    endtask
+
     logic [6:0] kept_before;
+    realtime    release_time;
+    realtime    moments [4];
 
     initial begin
+        confirm = dut.CONFIRM_SEARCHES;
+
         // reset is taken up on the first clock edge
         #6000;
         if (!con_cal || !park_cal || en_core || code !== 6'd23 || half !== 1'b0)
@@ -252,38 +339,54 @@ module trim_sar_tb;
         #6000 rst_n = 1'b1;
         cycles(3);
 
-        // hysteresis on the kept value, in half steps, from reset
+        // band and confirmation on the kept value, in half steps, from reset
         scripted_wake(7'd45, 7'd45, "no valid value");
         scripted_wake(7'd45, 7'd45, "result at the kept value");
         scripted_wake(7'd44, 7'd45, "result one below");
-        scripted_wake(7'd47, 7'd47, "result above");
-        scripted_wake(7'd44, 7'd45, "result two below");
+        scripted_held(7'd48, 7'd45, "result above, not yet confirmed");
+        scripted_wake(7'd47, 7'd47, "last result above");
+        scripted_held(7'd40, 7'd47, "result below, not yet confirmed");
+        scripted_wake(7'd43, 7'd44, "last result below");
 
-        // a cut search keeps the value and its validity
-        scripted = 1;
-        script = 7'd10;
-        pd = 1'b0;
-        cycles(14);
-        pd = 1'b1;
-        cycles(6);
-        scripted = 0;
-        if ({code, half} !== 7'd45) fail($sformatf("cut search changed the kept value to %0d", {code, half}));
-        scripted_wake(7'd44, 7'd45, "result one below after a cut search");
+        // a result in the band clears the run
+        scripted_held(7'd50, 7'd44, "result above, not yet confirmed");
+        scripted_wake(7'd43, 7'd44, "result one below");
+        scripted_held(7'd50, 7'd44, "result above after a result in the band");
+        scripted_wake(7'd50, 7'd50, "last result above after a result in the band");
+
+        // a result on the other side clears the run and does not count itself
+        scripted_held(7'd60, 7'd50, "result above, not yet confirmed");
+        for (int wake = 0; wake < confirm; wake++)
+            scripted_wake(7'd40, 7'd50, "result below after a run above");
+        scripted_wake(7'd41, 7'd42, "last result below after a run above");
+
+        // a cut search keeps the value, its validity and the run
+        scripted_held(7'd30, 7'd42, "result below, not yet confirmed");
+        cut_search(7'd10);
+        if ({code, half} !== 7'd42) fail($sformatf("cut search changed the kept value to %0d", {code, half}));
+        scripted_wake(7'd31, 7'd32, "last result below after a cut search");
 
         // both ends of the range
-        scripted_wake(7'd0, 7'd1, "result two below");
+        scripted_held(7'd0, 7'd32, "result below, not yet confirmed");
+        scripted_wake(7'd0, 7'd1, "last result below at the bottom");
         scripted_wake(7'd0, 7'd1, "result one below at the bottom");
-        scripted_wake(7'd127, 7'd127, "result above");
-        scripted_wake(7'd125, 7'd126, "result two below at the top");
+        scripted_held(7'd127, 7'd1, "result above, not yet confirmed");
+        scripted_wake(7'd127, 7'd127, "last result at the top");
+        scripted_wake(7'd126, 7'd127, "result one below at the top");
+        scripted_held(7'd125, 7'd127, "result below, not yet confirmed");
+        scripted_wake(7'd125, 7'd126, "last result two below at the top");
 
-        // reset clears the value
+        // reset clears the value, so the first search sets it at once
+        scripted_held(7'd100, 7'd126, "result below, not yet confirmed");
         #(PERIOD / 3);
         rst_n = 1'b0;
         #(PERIOD);
         if (code !== 6'd23 || half !== 1'b0) fail("reset did not restore code 23");
         rst_n = 1'b1;
         cycles(3);
-        scripted_wake(7'd45, 7'd45, "no valid value after reset");
+        scripted_wake(7'd100, 7'd100, "no valid value after reset");
+        scripted_held(7'd45, 7'd100, "result below after reset, not yet confirmed");
+        scripted_wake(7'd45, 7'd46, "last result below after reset");
 
         // search finds the largest code below the ideal, across every code
         for (int tenth = 5; tenth < 635; tenth += 7) begin
@@ -330,8 +433,26 @@ module trim_sar_tb;
         end
         if (settles_checked < 95) fail($sformatf("only %0d settles checked", settles_checked));
 
-        // pd at every phase of a wake, half a cycle apart; the switch checks run throughout
+        // times from a release 0.1 us after a rising edge, at settle setting 0
         settle = 2'd0;
+        cycles(3);
+        #100;
+        release_time = $realtime;
+        pd = 1'b0;
+        fork
+            begin wait (en_cmp); moments[0] = $realtime - release_time; end
+            begin wait (strobe); moments[1] = $realtime - release_time; end
+            begin wait (con != 4'b0000); moments[2] = $realtime - release_time; end
+            begin wait (ready); moments[3] = $realtime - release_time; end
+        join
+        $display("from a release 0.1 us after a rising edge: en_cmp %0.2f, first strobe %0.2f, change-over %0.2f, ready %0.2f cycles",
+                 moments[0] / PERIOD, moments[1] / PERIOD, moments[2] / PERIOD, moments[3] / PERIOD);
+        if (moments[0] != 19900 || moments[1] != 104900 || moments[2] != 229900 || moments[3] != 309900)
+            fail("release times are not 1.99, 10.49, 22.99 and 30.99 cycles");
+        pd = 1'b1;
+        cycles(4);
+
+        // pd at every phase of a wake, half a cycle apart; the switch checks run throughout
         for (int offset = 1; offset < 94; offset++) begin
             cycles(2);
             #2000;
@@ -341,6 +462,23 @@ module trim_sar_tb;
             cycles(8);
             if (!park_cal || !con_cal || con != 4'b0000 || en_core) fail("not parked after an aborted wake");
         end
+
+        // a release while the core goes to sleep waits for ical to rejoin the buses
+        for (int width = 1; width < 6; width++) begin
+            cycles(2);
+            #1000;
+            pd = 1'b0;
+            cycles(16);
+            #1000;
+            pd = 1'b1;
+            #(width * PERIOD / 2);
+            pd = 1'b0;
+            cycles(40);
+            if (!ready) fail($sformatf("no ready after a %0.1f us pd pulse in the search", width * PERIOD / 2000.0));
+            pd = 1'b1;
+            cycles(6);
+        end
+        if (late_wakes < 4) fail($sformatf("only %0d wakes waited for ical to rejoin", late_wakes));
 
         // a skewed change of settle never latches a setting that was not applied
         cycles(3);
