@@ -1,13 +1,11 @@
 // Start-up and electrode sequencer of the potentiostat.
-// Each release of power-down wakes the readout core on the calibration site, searches the
-// 6-bit trim code by successive approximation against the comparator (one bit every two
-// cycles, strobe on the falling edge of the second), then hands the buses from the
-// calibration site to the selected electrode. Each site moves break before make: the new
-// site leaves the park line half a cycle before the buses change over, and the old one
-// rejoins it half a cycle after, so the WE loop is never open. The force-bus sink runs
-// from a cycle ahead of the change-over through the first half of a settle time chosen on
-// `settle`, and `ready` rises at its end. `ready` falls at once when `pd` or `sel` changes.
-// The kept code survives hold and is only replaced when a search completes.
+// In hold the calibration site sits on its park line and on the buses, so the sleeping core's
+// buses rest at the park potential. A release of pd wakes the comparator, then the core, then
+// takes ical off its park line, and searches the gain by successive approximation in seven
+// decisions (the six trim bits, then the half leg) before the buses pass break before make to
+// the selected electrode. The kept value moves only when several searches in a row land
+// outside a one-step band around it on the same side, so search noise does not make the gain
+// dither from one wake-up to the next.
 
 `timescale 1ns / 1ps
 
@@ -44,7 +42,13 @@ module trim_sar #(
         SLEEP
     } state_t;
 
-    localparam int unsigned WAKE_CYCLES = 4;
+    // wake, in cycles from the edge that takes up the release
+    localparam int unsigned CORE_DELAY_CYCLES = 1;
+    localparam int unsigned TRIAL_DELAY_CYCLES = 6;
+    localparam int unsigned WAKE_CYCLES = CORE_DELAY_CYCLES + TRIAL_DELAY_CYCLES;
+
+    // successive searches on one side of the band that move the kept value
+    localparam int unsigned CONFIRM_SEARCHES = 3;
 
     // settle from the change-over to ready, in cycles; the cells that each setting serves
     // are set by Rs*Cdl (10 us, 100 us, 1 ms, 10 ms) and by Cdl (10 nF, 100 nF, 1 uF, 1 uF),
@@ -60,7 +64,7 @@ module trim_sar #(
 
     // input synchronisers; sel and settle act only on two equal samples, so a skewed
     // change of their bits never selects a code that was not applied
-    logic [1:0] pd_sync;
+    logic       pd_sync;
     logic [1:0] sel_sync [3];
     logic [1:0] settle_sync [3];
     logic       pd_s;
@@ -71,13 +75,13 @@ module trim_sar #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            pd_sync <= 2'b11;
+            pd_sync <= 1'b1;
             for (int stage = 0; stage < 3; stage++) begin
                 sel_sync[stage]    <= 2'b00;
                 settle_sync[stage] <= 2'b00;
             end
         end else begin
-            pd_sync        <= {pd_sync[0], pd};
+            pd_sync        <= pd;
             sel_sync[0]    <= sel;
             settle_sync[0] <= settle;
             for (int stage = 1; stage < 3; stage++) begin
@@ -87,7 +91,9 @@ module trim_sar #(
         end
     end
 
-    assign pd_s          = pd_sync[1];
+    // One flop is enough for pd, because it has a whole 10 us cycle to resolve before the
+    // state machine reads it.
+    assign pd_s          = pd_sync;
     assign sel_s         = sel_sync[1];
     assign settle_s      = settle_sync[1];
     assign sel_stable    = sel_sync[1] == sel_sync[2];
@@ -95,13 +101,16 @@ module trim_sar #(
 
     // sequencer
     state_t      state;
-    logic [2:0]  count;
+    logic [$clog2(WAKE_CYCLES)-1:0] count;
     logic [11:0] settle_count;
     logic [11:0] settle_end;
     logic [2:0]  bit_index;
     logic        phase;
-    logic [5:0]  trial;
-    logic [5:0]  kept;
+    logic [6:0]  trial;
+    logic [6:0]  kept;
+    logic        kept_valid;
+    logic [1:0]  run_length;
+    logic        run_above;
     logic [1:0]  connected;
     logic [1:0]  target;
     logic        ready_q;
@@ -127,8 +136,26 @@ module trim_sar #(
         onehot = 4'b0001 << index;
     endfunction
 
-    // a change-over or a make already requested finishes before a power-down is taken up
-    assign change_over = (state == SWITCH && settle_count == 0) || (state == WAKE && count == 0);
+    // Kept value and search result in half steps. A result at the kept value or one below it
+    // puts the ideal within half a step of the reading, so the kept value stays. A result
+    // outside that band starts or extends a run, and only CONFIRM_SEARCHES of them in a row on
+    // the same side move the kept value, to the edge where the last one left it. A result in
+    // the band, or on the other side, clears the run.
+    logic [6:0] result;
+    logic       above;
+    logic       below;
+    logic       same_side;
+    logic       confirmed;
+
+    assign result    = {trial[6:1], cmp};
+    assign above     = result > kept;
+    assign below     = {1'b0, result} + 8'd1 < {1'b0, kept};
+    assign same_side = (above || below) && (run_length == 0 || run_above == above);
+    assign confirmed = same_side && 32'(run_length) == CONFIRM_SEARCHES - 1;
+
+    // a change-over, or a wake whose park mask is out, finishes before a power-down is taken up
+    assign change_over = (state == SWITCH && settle_count == 0)
+                         || (state == WAKE && 32'(count) == CORE_DELAY_CYCLES);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -139,17 +166,19 @@ module trim_sar #(
             bit_index     <= '0;
             phase         <= 1'b0;
             trial         <= '0;
-            kept          <= RESET_CODE;
+            kept          <= {RESET_CODE, 1'b0};
+            kept_valid    <= 1'b0;
+            run_length    <= '0;
+            run_above     <= 1'b0;
             connected     <= 2'd0;
             target        <= 2'd0;
             ready_q       <= 1'b0;
-            half          <= 1'b0;
             en_core       <= 1'b0;
             en_cmp        <= 1'b0;
             sink          <= 1'b0;
             con_q         <= 4'b0000;
             park_q        <= 4'b1111;
-            con_cal_q     <= 1'b0;
+            con_cal_q     <= 1'b1;
             park_cal_q    <= 1'b1;
             hold_con      <= 4'b0000;
             hold_park     <= 4'b0000;
@@ -161,7 +190,11 @@ module trim_sar #(
             hold_con_cal  <= 1'b0;
             hold_park_cal <= 1'b0;
 
-            if (pd_s && state != HOLD && state != SLEEP && !change_over) begin
+            // until en_core rises only the comparator is awake, and it alone goes back
+            if (pd_s && state == WAKE && 32'(count) < CORE_DELAY_CYCLES) begin
+                state  <= HOLD;
+                en_cmp <= 1'b0;
+            end else if (pd_s && state != HOLD && state != SLEEP && !change_over) begin
                 state        <= SLEEP;
                 ready_q      <= 1'b0;
                 en_cmp       <= 1'b0;
@@ -170,40 +203,59 @@ module trim_sar #(
                 hold_con_cal <= 1'b1;
             end else begin
                 case (state)
+                    // ical rejoins the buses a cycle after the core sleeps, never on that
+                    // edge, because the buses would otherwise tie the park line to a core
+                    // that is still awake. A release waits for the rejoin, so that en_cmp
+                    // moves alone.
                     HOLD: begin
-                        if (!pd_s) begin
-                            state         <= WAKE;
-                            count         <= '0;
-                            en_core       <= 1'b1;
-                            en_cmp        <= 1'b1;
-                            hold_park_cal <= 1'b1;
+                        con_cal_q <= 1'b1;
+                        if (!pd_s && con_cal_q) begin
+                            state  <= WAKE;
+                            count  <= '0;
+                            en_cmp <= 1'b1;
                         end
                     end
 
-                    // core settles on the calibration site at the kept code, half leg off
+                    // The core wakes with ical on the buses and on its park line, and the park
+                    // switch opens on the falling edge half a cycle later. Opening it sooner
+                    // lets the site droop while the WE amplifier is still starting up.
                     WAKE: begin
                         count <= count + 1'b1;
-                        if (count == 0) begin
-                            park_cal_q <= 1'b0;
-                            con_cal_q  <= 1'b1;
+                        if (32'(count) == CORE_DELAY_CYCLES - 1) begin
+                            en_core       <= 1'b1;
+                            hold_park_cal <= 1'b1;
                         end
-                        if (count == WAKE_CYCLES - 1) begin
+                        if (32'(count) == CORE_DELAY_CYCLES)
+                            park_cal_q <= 1'b0;
+                        if (32'(count) == WAKE_CYCLES - 1) begin
                             state     <= SEARCH;
-                            bit_index <= 3'd5;
+                            bit_index <= 3'd6;
                             phase     <= 1'b0;
-                            trial     <= 6'b100000;
+                            trial     <= 7'b1000000;
                         end
                     end
 
-                    // a kept bit means out stayed above vcal, so the gain is still low
+                    // A kept bit means out stayed above vcal, so the gain is still low. The
+                    // half leg moves out by only half a step, so its decision gets one cycle
+                    // where the trim bits get two.
                     SEARCH: begin
-                        phase <= ~phase;
+                        phase <= !phase || bit_index == 3'd1;
                         if (phase) begin
                             trial[bit_index] <= cmp;
                             if (bit_index == 3'd0) begin
+                                if (!kept_valid || confirmed) begin
+                                    kept       <= (above || !kept_valid) ? result : result + 7'd1;
+                                    run_length <= '0;
+                                end else if (same_side) begin
+                                    run_length <= run_length + 1'b1;
+                                    run_above  <= above;
+                                end else begin
+                                    run_length <= '0;
+                                end
+                                kept_valid    <= 1'b1;
+
                                 // an unsettled sel keeps the last electrode for now, and
                                 // the read state follows once sel is stable
-                                kept          <= {trial[5:1], cmp};
                                 state         <= SWITCH;
                                 settle_count  <= '0;
                                 target        <= sel_stable ? sel_s : connected;
@@ -230,7 +282,6 @@ module trim_sar #(
                             con_cal_q  <= 1'b0;
                             park_cal_q <= 1'b1;
                             connected  <= target;
-                            half       <= 1'b1;
                             settle_end <= settle_cycles(settle_stable ? settle_s : 2'd3);
                         end
                         // the loop takes up the sink's 1 uA only slowly on a low-Rs site at
@@ -261,7 +312,6 @@ module trim_sar #(
                         park_q     <= 4'b1111;
                         park_cal_q <= 1'b1;
                         en_core    <= 1'b0;
-                        half       <= 1'b0;
                     end
 
                     default: state <= HOLD;
@@ -289,18 +339,34 @@ module trim_sar #(
     assign con_cal  = con_cal_q & ~mask_con_cal;
     assign park_cal = park_cal_q & ~mask_park_cal;
 
-    // comparator strobe, launched on the falling edge in the second cycle of a bit
+    // Comparator strobe, from the falling edge in the last cycle of a decision to the rising
+    // edge that takes it up. The strobe must fall between the last trim decision and the half
+    // leg, which are one cycle apart, so it is the difference of a toggle on the falling edge
+    // and its copy on the rising edge. The comparator's output latch holds the decision.
+    logic strobe_set;
+    logic strobe_clear;
+
     always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) strobe <= 1'b0;
-        else        strobe <= (state == SEARCH) && phase;
+        if (!rst_n)
+            strobe_set <= 1'b0;
+        else if (state == SEARCH && phase)
+            strobe_set <= !strobe_set;
     end
 
-    assign code  = kept;
-    assign trim  = (state == SEARCH) ? trial : kept;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) strobe_clear <= 1'b0;
+        else        strobe_clear <= strobe_set;
+    end
 
-    // ready drops without waiting for the synchronisers, and stays low while a pd pulse is
-    // in them, so a pulse shorter than the synchroniser does not let ready back before SLEEP.
-    // The first stage can be metastable only while pd moves, and then only holds ready low.
-    assign ready = ready_q && !pd && !pd_sync[0] && !pd_sync[1] && (sel == connected);
+    assign strobe = strobe_set ^ strobe_clear;
+
+    // the trim outputs carry the half leg as their least significant bit
+    assign code         = kept[6:1];
+    assign {trim, half} = (state == SEARCH) ? trial : kept;
+
+    // ready drops without waiting for the synchroniser, and stays low while a pd pulse is in
+    // it, so a pulse shorter than a cycle does not let ready back before SLEEP. The flop can be
+    // metastable only while pd moves, and then only holds ready low.
+    assign ready = ready_q && !pd && !pd_sync && (sel == connected);
 
 endmodule
