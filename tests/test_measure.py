@@ -559,3 +559,108 @@ def test_powerup_slow_takes_the_slower_order_and_site(tmp_path):
 
 def test_cases_only_with_loop(tmp_path):
     assert figures("noise", tmp_path, "--cases", "3")[0] != 0
+
+
+def test_time_beyond_a_level():
+    import figures as post
+    # a ramp from 0 to 2 in one step stands above 1.5 for its last quarter
+    assert post.time_beyond([0, 1], [0, 2], 1.5) == pytest.approx(0.25)
+    assert post.time_beyond([0, 1], [2, 0], 1.5) == pytest.approx(0.25)
+    # |sin| stands above 1/2 for two thirds of every half period
+    time = np.linspace(0, 2, 20001)
+    assert post.time_beyond(time, np.abs(np.sin(2 * np.pi * time)), 0.5) == pytest.approx(4 / 3, rel=1e-6)
+    assert post.time_beyond(time, np.abs(np.sin(2 * np.pi * time)), 1.5) == 0
+
+
+def test_time_beyond_refuses_garbled_vectors():
+    import figures as post
+    with pytest.raises(MeasureError):
+        post.time_beyond([0, 1, 1, 2], [0, 1, 2, 3], 0.5)
+    with pytest.raises(MeasureError):
+        post.time_beyond([0, 1], [0], 0.5)
+
+
+def triangle(time, start, stop, peak):
+    """0.65 V outside start to stop, a straight rise to peak at the middle and back."""
+    middle = 0.5 * (start + stop)
+    shape = np.clip(1 - np.abs(time - middle) / (middle - start), 0, None)
+    return 0.65 + (peak - 0.65) * shape
+
+
+def open_lead_tables(folder, excursions=None, currents=None, re_late=0.0):
+    """Every open_lead case at 10 us steps, RE lead open at 0.2 ms and CE lead at 6.2 ms.
+
+    excursions maps a case to (site, peak, shift): that double layer makes a triangle from
+    0.2 to 1.2 ms, moved later by shift. currents maps a case to the CE lead current during
+    the RE opening. re_late is how far RE still is from 1 V when the CE lead opens.
+    """
+    excursions = excursions or {}
+    currents = currents or {}
+    time = np.round(np.arange(0, 9.2e-3 + 1e-9, 10e-6), 9)
+    for cell in ("10n_1k", "1u_10k"):
+        for mode in ("hold", "read"):
+            for rail in ("avdd", "ground"):
+                case = f"{cell}_{mode}_{rail}"
+                layers = [np.full(len(time), 0.65) for _ in range(4)]
+                for site, peak, shift in excursions.get(case, []):
+                    layers[site - 1] = triangle(time, 0.2e-3 + shift, 1.2e-3 + shift, peak)
+                opened = (time > 0.2e-3) & (time < 1.2e-3)
+                current = np.where(opened, currents.get(case, -4e-6), -4e-6)
+                re = np.where(opened, 3.3, 1.0)
+                re = np.where((time > 1.2e-3) & (time < 6.3e-3), 1.0 + re_late, re)
+                re_state = (time >= 0.2e-3).astype(float) * (time < 1.2e-3)
+                ce_state = (time >= 6.2e-3).astype(float) * (time < 7.2e-3)
+                lines = [" time dl1 dl2 dl3 dl4 ice re re_state ce_state"]
+                for row in zip(time, *layers, current, re, re_state, ce_state):
+                    lines.append(" " + " ".join(f"{value:.9e}" for value in row))
+                (folder / f"open_lead_{case}.dat").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("cases", [("10n_1k_read_avdd", "1u_10k_hold_ground"),
+                                   ("1u_10k_hold_ground", "10n_1k_read_avdd")])
+def test_open_lead_takes_the_worst_case_in_either_order(tmp_path, cases):
+    # a 1.4 V peak stands above 1.2 V for 0.2/0.75 of its 1 ms base, and a swing to -1.3 V
+    # for 0.1/1.95 of it; the first case has the larger figures
+    open_lead_tables(tmp_path, excursions={cases[0]: [(2, 1.4, 0.0)], cases[1]: [(4, -1.3, 0.0)]},
+                     currents={cases[0]: 30e-6, cases[1]: -120e-6})
+    code, values = figures("open_lead", tmp_path)
+    assert code == 0, values
+    assert values["we_solution_max_v"] == pytest.approx(1.4, abs=1e-6)
+    assert values["over_1v2_us"] == pytest.approx(1000 * 0.2 / 0.75, rel=1e-4)
+    assert values["ce_peak_ua"] == pytest.approx(120, rel=1e-6)
+    assert values[f"{cases[1]}_we_solution_max_v"] == pytest.approx(1.3, abs=1e-6)
+    assert values[f"{cases[1]}_over_1v2_us"] == pytest.approx(1000 * 0.1 / 1.95, rel=1e-4)
+    assert values[f"{cases[0]}_ce_peak_ua"] == pytest.approx(30, rel=1e-6)
+    assert values["1u_10k_read_avdd_over_1v2_us"] == 0
+
+
+def test_open_lead_counts_overlapping_sites_once(tmp_path):
+    # two sites above 1.2 V for 266.7 us each, the second 100 us later
+    open_lead_tables(tmp_path, excursions={"10n_1k_hold_avdd": [(1, 1.4, 0.0), (3, 1.4, 0.1e-3)]})
+    code, values = figures("open_lead", tmp_path)
+    assert code == 0, values
+    assert values["over_1v2_us"] == pytest.approx(1000 * 0.2 / 0.75 + 100, rel=1e-4)
+
+
+def test_open_lead_fails_on_a_missing_or_garbled_case(tmp_path):
+    assert figures("open_lead", tmp_path)[0] != 0
+    open_lead_tables(tmp_path)
+    assert figures("open_lead", tmp_path)[0] == 0
+    (tmp_path / "open_lead_1u_10k_read_ground.dat").unlink()
+    code, values = figures("open_lead", tmp_path)
+    assert code != 0 and "ce_peak_ua" not in values
+    open_lead_tables(tmp_path)
+    path = tmp_path / "open_lead_10n_1k_hold_ground.dat"
+    lines = path.read_text().splitlines()
+    lines[300] = lines[300].replace(lines[300].split()[5], "nan")
+    path.write_text("\n".join(lines) + "\n")
+    code, values = figures("open_lead", tmp_path)
+    assert code != 0 and "ce_peak_ua" not in values
+
+
+def test_open_lead_needs_a_recovered_cell_before_the_ce_lead_opens(tmp_path):
+    open_lead_tables(tmp_path, re_late=5e-3)
+    assert figures("open_lead", tmp_path)[0] == 0
+    open_lead_tables(tmp_path, re_late=-12e-3)
+    code, values = figures("open_lead", tmp_path)
+    assert code != 0 and "over_1v2_us" not in values

@@ -24,6 +24,10 @@ START_DRIFT = 0.1e-3
 NOISE_LEADERS = 6
 HALF_CYCLE = 5e-6
 CELL_POTENTIAL = 0.65
+WATER_WINDOW = 1.2
+RECOVERY_BAND = 8e-3
+OPEN_LEAD_CASES = [f"{cell}_{mode}_{rail}" for cell in ("10n_1k", "1u_10k")
+                   for mode in ("hold", "read") for rail in ("avdd", "ground")]
 
 
 def show(name, value):
@@ -348,10 +352,72 @@ def settle(folder, charge=True):
     show("switch_step_10n_mv", 1e3 * worst_charge / 10e-9)
 
 
+def time_beyond(time, signal, level):
+    """Total time that a sampled signal spends above a level, crossings interpolated."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if len(time) < 2 or len(time) != len(signal):
+        raise MeasureError("a time above a level needs matching time and signal vectors")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not rise")
+    total = 0.0
+    for index in range(1, len(time)):
+        before, now = signal[index - 1] - level, signal[index] - level
+        step = time[index] - time[index - 1]
+        if before > 0 and now > 0:
+            total += step
+        elif before > 0 or now > 0:
+            total += step * max(before, now) / abs(now - before)
+    return total
+
+
+def open_lead(folder):
+    """Double layers and CE lead current while the RE and then the CE lead are open.
+
+    One table a case. Each starts from the operating point of its mode, and the CE lead
+    must open only once RE is back within 8 mV of where it started.
+    """
+    found = {path.stem[len("open_lead_"):]: path for path in folder.glob("open_lead_*.dat")}
+    missing = [case for case in OPEN_LEAD_CASES if case not in found]
+    if missing:
+        raise MeasureError(f"no open_lead table for {', '.join(missing)}")
+    extra = sorted(set(found) - set(OPEN_LEAD_CASES))
+    if extra:
+        raise MeasureError(f"open_lead tables of unknown cases: {', '.join(extra)}")
+
+    worst = {"we_solution_max_v": 0.0, "over_1v2_us": 0.0, "ce_peak_ua": 0.0}
+    for case in OPEN_LEAD_CASES:
+        table = read_table(found[case])
+        time = column(table, "time")
+        layers = np.abs(np.array([column(table, f"dl{site}") for site in range(1, 5)]))
+        re_open = crossing(time, column(table, "re_state"), 0.5)
+        ce_open = crossing(time, column(table, "ce_state"), 0.5)
+        if not time[0] < re_open < ce_open:
+            raise MeasureError(f"{case}: the RE lead must open first")
+
+        # before the RE lead opens, every double layer must hold its operating point
+        early = time < re_open
+        if np.max(np.abs(layers[:, early] - layers[:, :1])) > START_DRIFT:
+            raise MeasureError(f"{case}: a site was not in steady state before the RE lead opened")
+        re = column(table, "re")
+        if abs(value_at(time, re, ce_open) - re[0]) > RECOVERY_BAND:
+            raise MeasureError(f"{case}: RE had not recovered when the CE lead opened")
+
+        envelope = np.max(layers, axis=0)
+        values = {"we_solution_max_v": float(np.max(envelope)),
+                  "over_1v2_us": 1e6 * time_beyond(time, envelope, WATER_WINDOW),
+                  "ce_peak_ua": 1e6 * float(np.max(np.abs(column(table, "ice"))))}
+        for name, value in values.items():
+            show(f"{case}_{name}", value)
+            worst[name] = max(worst[name], value)
+    for name, value in worst.items():
+        show(name, value)
+
+
 BENCHES = {"loop": loop, "transfer": transfer, "noise": noise, "powerup": powerup,
            "wake": wake, "scan": scan, "slow_site": slow_site, "settle": settle, "core": core,
            "settle_slowest": lambda folder: settle(folder, charge=False),
-           "powerup_slow": powerup_slow}
+           "powerup_slow": powerup_slow, "open_lead": open_lead}
 
 
 def main(arguments):
