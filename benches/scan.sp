@@ -14,16 +14,16 @@ Vctl3 ictl3 0 4
 Vctl4 ictl4 0 8
 Xcell we1 we2 we3 we4 ce re ical ictl1 ictl2 ictl3 ictl4 sensor_cell rs=1k cdl=10n rct=100k
 
-* release at 0.503 ms, then sel steps every 150 us from 0.803 ms
+* release at 0.503 ms, then sel steps every 150 us from 0.843 ms
 Vclk clk_src 0 pulse(0 {dvdd} 0.4m 20n 20n 4.98u 10u)
 Rclk clk_src clk 1k
 Vrst rst_src 0 pwl(0 0 20u 0 20.02u {dvdd})
 Rrst rst_src rst_n 1k
 Vpd pd_src 0 pwl(0 {dvdd} 0.503m {dvdd} 0.50302m 0)
 Rpd pd_src pd 1k
-Vsel0 sel0_src 0 pwl(0 0 0.803m 0 0.80302m {dvdd} 0.953m {dvdd} 0.95302m 0 1.103m 0 1.10302m {dvdd})
+Vsel0 sel0_src 0 pwl(0 0 0.843m 0 0.84302m {dvdd} 0.993m {dvdd} 0.99302m 0 1.143m 0 1.14302m {dvdd})
 Rsel0 sel0_src sel0 1k
-Vsel1 sel1_src 0 pwl(0 0 0.953m 0 0.95302m {dvdd})
+Vsel1 sel1_src 0 pwl(0 0 0.993m 0 0.99302m {dvdd})
 Rsel1 sel1_src sel1 1k
 
 * shortest settle
@@ -44,7 +44,7 @@ set wr_singlescale
 set wr_vecnames
 save out vtop ready pd sel1 sel0 i(v.xcell.xs1.vam) i(v.xcell.xs2.vam) i(v.xcell.xs3.vam)
 + i(v.xcell.xs4.vam)
-tran 1u 1.253m 0.49m 5u
+tran 1u 1.293m 0.49m 5u
 let we1_i = i(v.xcell.xs1.vam)
 let we2_i = i(v.xcell.xs2.vam)
 let we3_i = i(v.xcell.xs3.vam)

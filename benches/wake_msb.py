@@ -14,10 +14,10 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 # strobe's margin). With vcal there, the ideal code of the nominal chip sits exactly on the
 # boundary between 31.5 and 32, and the samples scatter their ideal codes around it.
 BOUNDARY_VCAL = {
-    "tt": None,
-    "slow_cold": None,
-    "fast_hot": None,
-    "fast_cold": None,
+    "tt": 1.8 - 0.097826,
+    "slow_cold": 1.8 - 0.392950,
+    "fast_hot": 1.8 + 0.190010,
+    "fast_cold": 1.8 - 0.392740,
 }
 
 # the wake deck's references give way to the corner's vcal, and the drawn core's schematic to
