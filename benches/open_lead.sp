@@ -38,8 +38,9 @@ Erail rail 0 avdd 0 {leak}
 Rre_leak re rail 10meg
 Rce_leak ce rail 10meg
 
-* the floor clamp takes over from the limit within a few microseconds, which the default
-* tolerance cannot step through
+* The floor clamp takes over from the limit within a few microseconds, which the default
+* tolerance cannot step through. With steps of up to 20 us the takeover still stopped one
+* case at tt, so the step is held to 5 us.
 .option reltol=1e-4
 
 .control
@@ -74,7 +75,7 @@ foreach cellv 1 2
       end
       alterparam leak = $leakv
       reset
-      tran 1u 9.2m 0 20u
+      tran 1u 9.2m 0 5u
 
       let dl1 = v(xcell.xs1.x) - v(sol)
       let dl2 = v(xcell.xs2.x) - v(sol)

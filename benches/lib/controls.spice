@@ -1,5 +1,6 @@
 * static logic-level controls for benches that run without the start-up logic
-* core=1 reads site `site` at trim `code` with the half leg on; core=0 is hold.
+* core=1 reads site `site` at trim `code` with the half leg on; core=0 is hold, with ical on
+* the park line and the buses.
 
 .subckt static_controls en_core en_cmp strobe half trim0 trim1 trim2 trim3 trim4 trim5
 + con1 con2 con3 con4 conc park1 park2 park3 park4 parkc sink core=1 site=1 code=23
@@ -19,7 +20,7 @@ Vc1 con1 0 {hi*core*(site == 1)}
 Vc2 con2 0 {hi*core*(site == 2)}
 Vc3 con3 0 {hi*core*(site == 3)}
 Vc4 con4 0 {hi*core*(site == 4)}
-Vcc conc 0 0
+Vcc conc 0 {hi*(1 - core)}
 Vp1 park1 0 {hi*(1 - core*(site == 1))}
 Vp2 park2 0 {hi*(1 - core*(site == 2))}
 Vp3 park3 0 {hi*(1 - core*(site == 3))}
@@ -56,8 +57,8 @@ Vc3 c3 0 {hi*core*(site == 3)}
 Vc3b c3_b 0 {hi*(1 - core*(site == 3))}
 Vc4 c4 0 {hi*core*(site == 4)}
 Vc4b c4_b 0 {hi*(1 - core*(site == 4))}
-Vcc cc 0 {hi*core*(site == 0)}
-Vccb cc_b 0 {hi*(1 - core*(site == 0))}
+Vcc cc 0 {hi*(core*(site == 0) + 1 - core)}
+Vccb cc_b 0 {hi*core*(site != 0)}
 Vp1 p1 0 {hi*(1 - core*(site == 1))}
 Vp1b p1_b 0 {hi*core*(site == 1)}
 Vp2 p2 0 {hi*(1 - core*(site == 2))}

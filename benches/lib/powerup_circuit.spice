@@ -17,9 +17,10 @@ Rcal ncal vcal 100
 Vctl ictl 0 0
 Xcell we1 we2 we3 we4 ce re ical ictl ictl ictl ictl sensor_cell rs=1k cdl={cdlv} rct=1meg
 
-* hold: the logic parks every site, so park lines follow dvdd and the rest stay low
+* hold: the logic parks every site and keeps ical on the buses, so those lines follow dvdd
+* and the rest stay low
 Xdut avdd 0 dvdd we1 we2 we3 we4 ce re vre vwe vpark vtop vcal ical ibias out cmp
 + 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 dvdd dvdd dvdd dvdd dvdd 0 potentiostat
++ 0 0 0 0 dvdd dvdd dvdd dvdd dvdd dvdd 0 potentiostat
 Cout out 0 5p
 
