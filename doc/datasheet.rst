@@ -111,7 +111,7 @@ Pins
    * - ready, code[5:0]
      - logic
      -
-     - reading valid, kept trim code
+     - reading valid, kept trim code (with the half leg, the kept value's last bit)
 
 Operating conditions
 --------------------
@@ -158,25 +158,43 @@ Operating conditions
      - 1 MOhm
 
 The corners of sign-off are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, resistors,
-capacitors and bipolars at their worst case) and fast_hot (ff, 3.6 V, 70 C, best case),
-with dvdd at 1.2, 1.08 and 1.32 V.
+capacitors and bipolars at their worst case), fast_hot (ff, 3.6 V, 70 C, best case) and
+fast_cold (ff, 3.0 V, 0 C, worst case), with dvdd at 1.2, 1.08, 1.32 and 1.08 V.
 
 Operation
 ---------
 
-When ``pd`` falls, the release passes a two-stage synchroniser and the logic enables the
-core with ``ical`` moved from the park line to the buses, at the kept code with the half
-leg off. After four cycles it searches the trim code from the MSB down, one bit every two
-cycles, strobing the comparator 15 us after each trial. The half leg stays off during the
-search and is on for every reading, so the gain ends within half a step of 200 kOhm. The
-buses then pass from ``ical`` to the selected WE on one rising edge, each site floating for
-half a cycle only, and a 1 uA sink on the force bus runs from a cycle before the
-change-over through the first half of the settle time. ``ready`` rises at its end.
+In hold every WE is parked, ``ical`` sits on its park line and on the buses, and clamps
+hold every node of the sleeping readout core, so each wake starts from the same state.
+When ``pd`` falls, the release passes one synchroniser flop. On the edge that takes it up
+the comparator is enabled, one cycle later the core, and half a cycle after that
+``ical``'s park switch opens. Six cycles after the core wakes, once the calibration
+current is within 0.1 % of 4 uA, the search starts at code 32. It decides the six trim
+bits from the MSB down, one every two cycles with the comparator strobed 15 us after each
+trial, and then the half leg in one cycle, so the kept value has half-step resolution and
+the gain ends within half a step of 200 kOhm. The buses then pass from ``ical`` to the
+selected WE on one rising edge, each site floating for half a cycle only, and a 1 uA sink
+on the force bus runs from a cycle before the change-over through the first half of the
+settle time. ``ready`` rises at its end.
+
+The kept value stays in the logic through hold. The first search after reset sets it. After
+that it moves only when three searches in a row land more than half a step away on the same
+side, so the code does not dither between wake-ups when the ideal gain sits near a
+threshold, and a real change of the gain is followed on the third wake-up.
 
 ``ready`` falls at once when ``pd`` rises or ``sel`` differs from the electrode connected,
 and stays low while a ``pd`` pulse is in the synchroniser. A change of ``sel`` during a
-reading is switched the same way as the first change-over. The kept code stays in the
-logic through hold and is replaced only when a search completes.
+reading is switched the same way as the first change-over.
+
+Open leads
+~~~~~~~~~~
+
+CE sinks at most about 100 uA and sources the class-A 4 uA of the control amplifier, and a
+follower keeps CE at 0.549 V or above. With the WEs at 1.65 V, no double layer can then be
+driven beyond about 1.1 V against the solution, below the 1.2 V where water is electrolysed,
+when the RE or the CE lead opens and its pin drifts to a rail, and a lead that reconnects
+carries at most the limit. The limit makes power-up on large sites slower, since they
+charge at 100 uA. No flag reports a railed control amplifier.
 
 Settle time
 ~~~~~~~~~~~
@@ -210,7 +228,7 @@ Choose ``settle[1:0]`` for the slowest cell in use:
      - 30.7 ms
      - 1 uF at 10 kOhm
 
-A release gives ``ready`` 200 us plus the settle time later. A setting that is still
+A release gives ``ready`` 230 us plus the settle time later. A setting that is still
 changing at the change-over is read as 3.
 
 Electrical characteristics
@@ -225,11 +243,8 @@ RTL, and the flow rows from the routed ``trim_sar``. The noise figures are ``.no
 estimates, because ngspice has no periodic noise analysis.
 
 The gain error before the search (``wake.gain_error_untrimmed_pct``, printed and not
-bound) is read on ``ical`` 40 us after the core wakes, while the WE loop is still
-recovering from the make. It moves with the hold state of nodes that only leakage
-defines, such as the WE amplifier's tail in hold: the same layout gave +3.3 % at tt with
-every unit device extracted on its own and +0.6 % with the units merged, while the gain
-after the search agreed within 0.01 %.
+bound) is read on ``ical`` at the kept code 60 us after the core wakes, just before the
+first trial, when the calibration current is within 0.4 % of 4 uA.
 
 Curves
 ------

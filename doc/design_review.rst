@@ -388,8 +388,8 @@ Review of the drawn core
 
 A review held the signed-off design with its drawn core against the specification, by
 reading its netlists, layout script, GDS, model and documents and by runs of its own on the
-extracted core. V1, V2 and V5 are closed here. The others stay open for the work that
-follows, with the case that fails.
+extracted core. V1 to V6 are closed. The others stay open for the work that follows, with
+the case that fails.
 
 .. list-table::
    :header-rows: 1
@@ -437,16 +437,34 @@ follows, with the case that fails.
        taken while ``ical`` still recovers. At slow_cold with the ideal code near the MSB
        boundary the search drops the MSB and ends three steps short (3.5 % of gain).
      - serious
-     - Open. ``ical`` is to join no later than the amplifier wakes, with the pass gate
-       clamped until it does and every node of the sleeping core defined.
-     - Open.
+     - ``ical`` stays on the buses and its park line through hold, so the buses sit at the
+       park potential. Hold clamps define every node of the sleeping core: the WE
+       amplifier's tail, fold, mirror and cascode nodes to vss, the pass mirror's sources
+       and the trim mirror's input to avdd, the trim bias to vss, the pass gate to avdd.
+       The core wakes one cycle after the release is taken up, ``ical``'s park switch opens
+       half a cycle later, and the first trial comes six cycles after the core wakes, once
+       the site's double layer (10 us) has taken up the wake. A one-flop ``pd`` synchroniser
+       and a half-leg decision of one cycle pay for the time.
+     - Row ``wake_ical_error`` (the ``ical`` error at every strobe, at most 0.2 %, four
+       corners, 8 samples). Rows ``msb_boundary_gain`` and ``msb_boundary_code`` on the
+       command bench ``wake_msb``, with ``vcal`` on the MSB boundary of each corner (four
+       corners, 4 samples). ``make wake_bare`` runs the wake without ``rshunt`` (tt: same
+       code 22.5, every strobe within 0.6 mV). The planted fault
+       ``tests/faults/trim_sar_ical_late.patch`` is caught by ``wake_ical_error``.
    * - V4
      - The CE output has no current limit. With the RE lead open, CE goes to a rail and
        both WEs sit 1.58 V above the solution for 1.25 ms, and WE1 carries -1.6 mA when the
        lead reconnects.
      - serious
-     - Open. A current limit near 100 uA and a safe span on CE.
-     - Open.
+     - A sink limit of about 100 uA (a mirror of a replica below the output device) and a
+       floor of 0.549 V on CE (a follower whose current backs the limit off). The source side
+       stays at 4 uA. No flag reports a railed amplifier.
+     - Rows ``open_lead_potential`` (no time beyond 1.2 V) and ``open_lead_ce_current``
+       (at most 150 uA) on ``open_lead`` at four corners, the RE and then the CE lead open
+       for 1 ms on both cells, in hold and in a reading, with the pin leaking to each rail.
+       The ``ctrl_amp`` block bench prints the limit and the floor. The planted fault
+       ``tests/faults/ctrl_amp_current_limit.patch`` is caught by
+       ``open_lead_ce_current``.
    * - V5
      - On Rs 10 kOhm with Rct 100 kOhm the transfer's lead current reached only 7.27 uA,
        because Rct returns Rs/(Rs + Rct) of the sensor current, so the WE potential and
@@ -462,8 +480,14 @@ follows, with the case that fails.
        0.69 mV from a threshold against about 1.2 mV rms of search noise, so the gain steps
        by about 1.1 % between readings.
      - serious
-     - Open. The kept code must stay steady between wake-ups.
-     - Open.
+     - The search decides the half leg as a seventh bit, and the kept 7-bit value has a
+       band of half a step. It moves only after three searches in a row on one side
+       outside the band, so a real change of the gain is followed on the third wake-up.
+     - Rows ``logic_code_changes`` (at most one change in 100 wake-ups, the needed gain at
+       every tenth of a step above codes 3, 23 and 58, 1.2 mV rms noise) and
+       ``logic_gain_error`` (at most 1.2 %) on the ``logic`` bench.
+       ``tests/cases/trim_sar_tb.sv`` drives every case of the rule. The model's replay
+       follows the rule in the work on the model.
    * - V7
      - ``model_gain`` compares the model with the core's own reference case, so it agrees by
        construction, and the replay's figure is one draw with a new WE offset at every

@@ -224,3 +224,37 @@ drawn and extracted after that.
      - XRL back up to 2580 um, with XCC 22 um square and XRZ 16 um for the margin. ``settle``
        gives 0.65 % FS at fast_hot. Between about 2.0 and 2.3 mm a gain shelf of the
        1 uF sites rises back through 0 dB at fast_hot, so that range was left out.
+   * - With ``ical`` on the buses from hold and the core woken before the first trial as
+       before, the ``ical`` lead current was still 1.9 % (fast_hot) to 2.2 % (slow_cold) off
+       4 uA at the first strobe, no better than with the old wake.
+     - The calibration site's double layer (10 nF behind 1 kOhm) relaxes with 10 us. At
+       every wake it must take up 2 to 4 mV: the park line sits about 2 mV below ``vwe``
+       under the parked sites' currents, and the site droops at 0.4 mV/us while the WE
+       amplifier starts (4 to 10 us, its PMOS bias, tail and pass gate). 45 us after the
+       amplifier woke was too short for 0.2 %.
+     - ``ical``'s park switch opens half a cycle after the core wakes instead of before, which
+       halves the droop, and the first trial comes six cycles after the core wakes. The time
+       is found by a one-flop ``pd`` synchroniser (a whole 10 us period to resolve) and a
+       half-leg decision of one cycle. ``wake`` reads 0.074 to 0.085 % at the first strobe
+       at the four corners and 283 to 289 us to the reading.
+   * - The first cut of the steady code changed the kept value six times in 100 wake-ups
+       with the needed gain at 58.2 steps, against a row of one.
+     - The band of the kept value has half-step edges, so the ideal gain can sit a quarter
+       step (2 mV) from an edge, and 1.2 mV rms of search noise takes it out a few times in
+       a hundred.
+     - The kept value moves only after three successive searches on the same side of its
+       band. The logic bench gives one change at most, with 0.877 % largest gain error.
+   * - A pull-down on the control amplifier's output gate as the CE floor oscillated with
+       the CE lead open (CE between 0.26 and 3.29 V about every 10 us), then the run stopped.
+     - The open CE pin is a high-impedance node inside the clamp's loop.
+     - The floor is a follower that holds CE as its own low-impedance node, and its current
+       is mirrored back to lower the sink limit, so the sink backs off. A limit device in
+       series between CE and the output device was also dropped, because its gate drive
+       depended on how far the output gate could rise (64 uA at CE 0.6 V); it sits below
+       the output device as a plain mirror of its replica.
+   * - ``open_lead`` stopped with "timestep too small" where the floor takes over from the
+       limit, at the default tolerance, and after the hold clamps came in again at tt on the
+       10 nF read case with the RE pin leaking to avdd.
+     - The takeover happens within a few microseconds, and the step control could not
+       follow it from steps of up to 20 us.
+     - The deck runs at ``reltol=1e-4`` with steps of at most 5 us.

@@ -262,20 +262,44 @@ each tool and installs the Python packages.
 | pd | logic | 1 = hold | power-down request |
 | sel[1:0] | logic | | WE read after calibration |
 | settle[1:0] | logic | | settle time before `ready`, for the slowest cell in use |
-| ready, code[5:0] | logic | | reading valid, kept trim code |
+| ready, code[5:0] | logic | | reading valid, kept trim code (the half leg is the kept value's least significant bit) |
 
 ## Wake-up sequence
 
-When `pd` falls, the release passes a two-stage synchroniser. `sel` and `settle` pass
-three stages and act only when the last two samples agree, so a skewed change of their
-bits never selects a code that was not applied. The logic then enables the
-core with `ical` moved from the park line to the buses and waits four cycles, with the
-half-unit leg off, so the untrimmed gain can be read at the kept code. It decides one trim
-bit every two cycles from the MSB down. A trial bit is set on a rising edge and the
-comparator is strobed on the falling edge of the next cycle, 15 us later. During the search
-the half-unit leg stays off, so the search finds the largest code whose gain is still low,
-and every reading afterwards runs with the half leg on, which puts the gain within half a
-step of the ideal. `out` above `vcal` means the gain is low, so the bit is kept.
+In hold every WE is parked, and `ical` sits both on its park line and on the buses, so the
+sleeping core's input and the pass pair's drain are held at the park potential. Clamps in
+the core hold every other node: the WE amplifier's tail, fold, mirror and cascode nodes go
+to vss, the pass mirror's sources and the trim mirror's input go to avdd (which turns every
+trim leg on with no current, so its drains sit at vss), the trim bias goes to vss, and the
+pass gate sits at avdd. No node is left to leakage, and a `wake` run without the
+simulator's `rshunt` (`make wake_bare`) ends at the same code.
+
+When `pd` falls, the release passes one synchroniser flop; at 100 kHz the flop has a whole
+period to resolve. `sel` and `settle` pass three stages and act only when the last two
+samples agree, so a skewed change of their bits never selects a code that was not applied.
+The sequence, in cycles from the edge that takes up the release (20 us after a release just
+after a rising edge):
+
+| edge | what moves |
+|---|---|
+| 0 | comparator enabled, nothing else |
+| 1 | core enabled, `ical` still on the buses and its park line |
+| 1.5 | `ical`'s park switch opens, the site stays on the buses |
+| 7 | first trial, code 32 with the half leg off |
+| 8.5 to 18.5 | six trim decisions from the MSB down, one every two cycles |
+| 19 to 19.5 | the half-leg decision, in one cycle |
+| 20 | search ends, kept value updated, force-bus sink on |
+| 21 | change-over to the selected WE |
+
+The park switch opens after the core wakes because the calibration site's double layer
+(10 nF behind 1 kOhm on the bench) droops at 0.4 mV/us while the WE amplifier starts, and
+every millivolt it must take up afterwards relaxes with 10 us. Six cycles later its current
+is within 0.1 % of 4 uA, and the first trial follows. The untrimmed gain is read at the kept
+code just before that trial. A trial bit is set on a rising edge and the comparator is
+strobed on the falling edge of the next cycle, 15 us later. The half leg moves `out` by
+only half a step, so its trial is strobed on the falling edge of the same cycle. `out`
+above `vcal` means the gain is low, so the bit is kept. The seven decisions give the largest
+value, in half steps, whose gain is still low.
 
 The buses then pass from `ical` to the selected WE without ever being left open, so the WE
 loop stays closed through the change-over. The new site leaves the park line on a falling
@@ -287,8 +311,21 @@ time, and `ready` rises at its end. A change of `sel` is synchronised and switch
 `ready` falls at once, without waiting for the synchroniser, when `pd` rises or `sel`
 differs from the electrode now connected, and it stays low while a `pd` pulse is still in
 the synchroniser, so a short pulse cannot give one more reading before the core sleeps.
-`pd` must be held for two clock cycles to be taken up. The kept code stays in the logic through hold
-and is replaced only when a search completes.
+On the way into hold the core is disabled first, and `ical` rejoins the buses one cycle
+later.
+
+### Steady code
+
+The logic keeps a 7-bit value, the six code bits and the half leg, through hold. The first
+search after reset sets it. After that it stays while each new search lands within half a
+step of it, that is on the kept value or one half step below, and it moves only when three
+searches in a row fall on the same side outside that band. An upward move takes the new
+result and a downward move the half step above it, so the band is centred where the gain
+left it. A reading is then within half a step of the ideal gain plus the search noise, and
+the code does not dither when the ideal gain sits near a threshold: with the comparator's
+1.2 mV rms, the `logic` bench counts at most one change in 100 wake-ups for a needed gain at
+every tenth of a step above codes 3, 23 and 58. The cost is that a real change of the gain
+(a new temperature) is followed on the third wake-up.
 
 ### Settle time
 
@@ -316,13 +353,37 @@ slowest cell, and discharges a -3 mV step within the first half, where the sink 
 0.1 uA and 70 C the WE loop's own resistance adds to Rs, which is why setting 2 is 1024
 cycles and not the 640 that Rs*Cdl alone would ask. The sink stops halfway, because on a
 low-Rs site at low current the WE loop takes its 1 uA back only slowly (about 0.4 ms on
-1 uF, 100 Ohm at 0.1 uA). At a wake-up `ready` rises 200 us plus the settle time after the
-release, at most 280 us at setting 0. The `wake` and `scan` benches run at setting 0. The
+1 uF, 100 Ohm at 0.1 uA). At a wake-up `ready` rises 230 us plus the settle time after the
+release, 310 us at setting 0, when the reading is already within 1 % (283 to 289 us). The `wake` and `scan` benches run at setting 0. The
 `settle` and `settle_slowest` benches join the slowest cell of every setting with steps of
 +7 and -3 mV, set on their park line, and switch the controls at the logic's times without
 a clock (`benches/lib/settle_circuit.spice` holds the circuit and the cases, and each deck
 picks its cases). `tests/cases/trim_sar_tb.sv` and the `logic` bench count the cycles of
 every setting.
+
+## Open leads
+
+The control amplifier's output stage sinks the cells' current through a limit device below
+its output transistor, a 100-finger mirror of a replica fed with 1 uA of the amplifier's own
+bias, so CE sinks at most about 100 uA (96 to 107 uA over CE from 0.6 to 3.0 V and the four
+corners, `ctrl_amp` block bench). The cells need up to 34 uA. The source side is the class-A
+4 uA that it always was. A follower holds CE at no less than 0.549 V, set by a clamp
+amplifier against 0.55 of `vre` from an rhigh divider (0.34 uA from `vre`). Its current is
+mirrored back into the limit's replica, so the sink backs off while the floor holds and the
+stage draws about 9 uA more. The floor is off in normal use, where CE reaches 0.6 V at
+34 uA on 10 kOhm. With 1.65 V on the WEs, the floor keeps every double layer below about
+1.1 V, under the 1.2 V where water is electrolysed at the electrode.
+
+This matters when a lead opens. With the RE lead open, its pin drifts to a rail through
+leakage and the amplifier drives CE to its limit. Without the floor CE fell to 0.02 V, the
+double layers charged to 1.6 V and the reconnection drew 645 uA. The `open_lead` bench opens
+the RE lead for 1 ms and reconnects it, then the CE lead, with the open pin leaking through
+10 MOhm to avdd or to ground, on the 10 nF, 1 kOhm and the 1 uF, 10 kOhm cells, in hold and
+while WE1 is read. Its rows ask for no time beyond 1.2 V on any double layer and at most
+150 uA in the CE lead. The limit makes power-up slower, because the double layers now charge
+at 100 uA: RE settles within 8 mV in 572 to 767 us on the 10 nF cell, and in about 1 to
+1.9 ms on four 1 uF sites (`make powerup_slow`, tt, schematic), where the layers settle in
+3.5 to 4.3 ms. No flag reports a railed control amplifier.
 
 ## Layout of the repository
 
