@@ -9,7 +9,7 @@ out=${CROSSINGS_DIR:-build/crossings}
 jobs=${JOBS:-3}
 corners="tt slow_cold fast_cold fast_hot_low ss_bcs_low ss_bcs_high ff_wcs_high"
 wake_corners="ss_bcs_low ss_bcs_high fast_cold ff_wcs_high"
-benches="bias ctrl_amp we_amp loops level_up we_mux out_res trim_mirror trim_noise strongarm wake we_loop ce_loop"
+benches="bias ctrl_amp we_amp loops level_up we_mux out_res trim_mirror trim_noise strongarm wake we_loop ce_loop clamp_loops"
 
 # one bench, its corners in turn
 # Every signoff sim call empties the bench's run folder, so the corners of one bench never
