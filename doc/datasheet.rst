@@ -167,24 +167,28 @@ Operation
 In hold every WE is parked, ``ical`` sits on its park line and on the buses, and clamps
 hold every node of the sleeping readout core, so each wake starts from the same state.
 When ``pd`` falls, the release passes one synchroniser flop. On the edge that takes it up
-the comparator is enabled, one cycle later the core, and half a cycle after that
-``ical``'s park switch opens. Six cycles after the core wakes, once the calibration
-current is within 0.1 % of 4 uA, the search starts at code 32. It decides the six trim
-bits from the MSB down, one every two cycles with the comparator strobed 15 us after each
-trial, and then the half leg in one cycle, so the kept value has half-step resolution and
+the comparator and the core are enabled together, and half a cycle later ``ical``'s park
+switch opens. A release is taken up only once ``ical`` has been on the buses for a cycle.
+Six cycles after the core wakes, once the calibration current is within 0.1 % of 4 uA, the
+search starts at code 32. It decides the six trim bits from the MSB down, one every two
+cycles with the comparator strobed 15 us after each trial, and then the half leg in one cycle, so the kept value has half-step resolution and
 the gain ends within half a step of 200 kOhm. The buses then pass from ``ical`` to the
 selected WE on one rising edge, each site floating for half a cycle only, and a 1 uA sink
 on the force bus runs from a cycle before the change-over through the first half of the
 settle time. ``ready`` rises at its end.
 
 The kept value stays in the logic through hold. The first search after reset sets it. After
-that it moves only when three searches in a row land more than half a step away on the same
-side, so the code does not dither between wake-ups when the ideal gain sits near a
-threshold, and a real change of the gain is followed on the third wake-up.
+that a search at the kept value or half a step below it leaves it in place. A search a
+whole step or more outside that band moves it at once, so a change of temperature between
+wake-ups is followed on the next reading. A search just half a step outside the band moves
+it only when three in a row fall on the same side, so the code does not dither between
+wake-ups when the ideal gain sits near a threshold. A reading can then be up to one step off
+for two wake-ups after a small change of the gain.
 
 ``ready`` falls at once when ``pd`` rises or ``sel`` differs from the electrode connected,
 and stays low while a ``pd`` pulse is in the synchroniser. A change of ``sel`` during a
-reading is switched the same way as the first change-over.
+reading is switched the same way as the first change-over. Reset parks every site and takes
+``ical`` off the buses, and the first clock edge after reset puts ``ical`` back.
 
 Open leads
 ~~~~~~~~~~
@@ -228,7 +232,7 @@ Choose ``settle[1:0]`` for the slowest cell in use:
      - 30.7 ms
      - 1 uF at 10 kOhm
 
-A release gives ``ready`` 230 us plus the settle time later. A setting that is still
+A release gives ``ready`` at most 220 us plus the settle time later (300 us at setting 0). A setting that is still
 changing at the change-over is read as 3.
 
 Electrical characteristics
@@ -368,7 +372,11 @@ settle setting, with ``pd`` and ``sel`` changes at every phase, and checks the c
 each search, the code kept through hold and through a cut search, that no site is parked
 and connected at once or floats for more than half a cycle, that ``ready`` is low whenever
 ``pd`` is high or the connected site differs from ``sel``, and the settle in exact cycles.
-A reset test starts from unknown inputs and counts unknown outputs after reset.
+It then wakes the logic 100 times at fixed needed gains, steps the needed gain between
+wake-ups and lets it drift, all with 1.2 mV rms of search noise, and reports the code
+changes of the fixed gains and the largest gain error of every reading. A reset test starts
+from unknown inputs, resets during a search and a reading, and counts unknown outputs after
+reset.
 
 .. list-table::
    :header-rows: 1

@@ -481,11 +481,13 @@ the case that fails.
        by about 1.1 % between readings.
      - serious
      - The search decides the half leg as a seventh bit, and the kept 7-bit value has a
-       band of half a step. It moves only after three searches in a row on one side
-       outside the band, so a real change of the gain is followed on the third wake-up.
+       band of half a step. A search exactly half a step outside the band moves it only
+       after three in a row on that side, and one further out moves it at once, since
+       noise does not reach two half steps.
      - Rows ``logic_code_changes`` (at most one change in 100 wake-ups, the needed gain at
        every tenth of a step above codes 3, 23 and 58, 1.2 mV rms noise) and
-       ``logic_gain_error`` (at most 1.2 %) on the ``logic`` bench.
+       ``logic_gain_error`` (at most 1.2 %, also over steps and a slow drift of the needed
+       gain between wake-ups, missed at 1.828 %) on the ``logic`` bench.
        ``tests/cases/trim_sar_tb.sv`` drives every case of the rule. The model's replay
        follows the rule in the work on the model.
    * - V7

@@ -1,11 +1,11 @@
 // Start-up and electrode sequencer of the potentiostat.
 // In hold the calibration site sits on its park line and on the buses, so the sleeping core's
-// buses rest at the park potential. A release of pd wakes the comparator, then the core, then
-// takes ical off its park line, and searches the gain by successive approximation in seven
-// decisions (the six trim bits, then the half leg) before the buses pass break before make to
-// the selected electrode. The kept value moves only when several searches in a row land
-// outside a one-step band around it on the same side, so search noise does not make the gain
-// dither from one wake-up to the next.
+// buses rest at the park potential. A release of pd wakes the comparator and the core together,
+// takes ical off its park line half a cycle later, and searches the gain by successive
+// approximation in seven decisions (the six trim bits, then the half leg) before the buses pass
+// break before make to the selected electrode. A search just outside a one-step band around the
+// kept value moves it only when three in a row land on that side, so search noise does not make
+// the gain dither between wake-ups, while a search further out moves it at once.
 
 `timescale 1ns / 1ps
 
@@ -42,12 +42,10 @@ module trim_sar #(
         SLEEP
     } state_t;
 
-    // wake, in cycles from the edge that takes up the release
-    localparam int unsigned CORE_DELAY_CYCLES = 1;
+    // cycles from the core's wake to the first trial
     localparam int unsigned TRIAL_DELAY_CYCLES = 6;
-    localparam int unsigned WAKE_CYCLES = CORE_DELAY_CYCLES + TRIAL_DELAY_CYCLES;
 
-    // successive searches on one side of the band that move the kept value
+    // successive searches half a step outside the band, on one side, that move the kept value
     localparam int unsigned CONFIRM_SEARCHES = 3;
 
     // settle from the change-over to ready, in cycles; the cells that each setting serves
@@ -101,7 +99,7 @@ module trim_sar #(
 
     // sequencer
     state_t      state;
-    logic [$clog2(WAKE_CYCLES)-1:0] count;
+    logic [$clog2(TRIAL_DELAY_CYCLES)-1:0] count;
     logic [11:0] settle_count;
     logic [11:0] settle_end;
     logic [2:0]  bit_index;
@@ -137,25 +135,29 @@ module trim_sar #(
     endfunction
 
     // Kept value and search result in half steps. A result at the kept value or one below it
-    // puts the ideal within half a step of the reading, so the kept value stays. A result
-    // outside that band starts or extends a run, and only CONFIRM_SEARCHES of them in a row on
-    // the same side move the kept value, to the edge where the last one left it. A result in
-    // the band, or on the other side, clears the run.
+    // puts the ideal within half a step of the reading, so the kept value stays. A result two
+    // or more half steps outside that band is a real change of the gain, because search noise
+    // never reaches that far, and it moves the kept value at once. A result just outside
+    // starts or extends a run, and only CONFIRM_SEARCHES of them in a row on the same side
+    // move the kept value. A move places the result on the band's outer edge. A result in the
+    // band, or on the other side, clears the run.
     logic [6:0] result;
     logic       above;
     logic       below;
+    logic       beyond;
     logic       same_side;
     logic       confirmed;
 
     assign result    = {trial[6:1], cmp};
     assign above     = result > kept;
     assign below     = {1'b0, result} + 8'd1 < {1'b0, kept};
+    assign beyond    = {1'b0, result} > {1'b0, kept} + 8'd1
+                       || {1'b0, result} + 8'd2 < {1'b0, kept};
     assign same_side = (above || below) && (run_length == 0 || run_above == above);
     assign confirmed = same_side && 32'(run_length) == CONFIRM_SEARCHES - 1;
 
     // a change-over, or a wake whose park mask is out, finishes before a power-down is taken up
-    assign change_over = (state == SWITCH && settle_count == 0)
-                         || (state == WAKE && 32'(count) == CORE_DELAY_CYCLES);
+    assign change_over = (state == SWITCH && settle_count == 0) || (state == WAKE && count == 0);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -178,7 +180,7 @@ module trim_sar #(
             sink          <= 1'b0;
             con_q         <= 4'b0000;
             park_q        <= 4'b1111;
-            con_cal_q     <= 1'b1;
+            con_cal_q     <= 1'b0;
             park_cal_q    <= 1'b1;
             hold_con      <= 4'b0000;
             hold_park     <= 4'b0000;
@@ -190,11 +192,7 @@ module trim_sar #(
             hold_con_cal  <= 1'b0;
             hold_park_cal <= 1'b0;
 
-            // until en_core rises only the comparator is awake, and it alone goes back
-            if (pd_s && state == WAKE && 32'(count) < CORE_DELAY_CYCLES) begin
-                state  <= HOLD;
-                en_cmp <= 1'b0;
-            end else if (pd_s && state != HOLD && state != SLEEP && !change_over) begin
+            if (pd_s && state != HOLD && state != SLEEP && !change_over) begin
                 state        <= SLEEP;
                 ready_q      <= 1'b0;
                 en_cmp       <= 1'b0;
@@ -203,31 +201,30 @@ module trim_sar #(
                 hold_con_cal <= 1'b1;
             end else begin
                 case (state)
-                    // ical rejoins the buses a cycle after the core sleeps, never on that
-                    // edge, because the buses would otherwise tie the park line to a core
-                    // that is still awake. A release waits for the rejoin, so that en_cmp
-                    // moves alone.
-                    HOLD: begin
-                        con_cal_q <= 1'b1;
-                        if (!pd_s && con_cal_q) begin
-                            state  <= WAKE;
-                            count  <= '0;
-                            en_cmp <= 1'b1;
-                        end
-                    end
-
+                    // ical rejoins the buses a cycle after the core sleeps, or after reset, and
+                    // never on the edge where the core sleeps, because the buses would then
+                    // tie the park line to a core that is still awake. A release waits for the
+                    // rejoin, so the core always wakes on buses that ical has held for a cycle.
+                    //
                     // The core wakes with ical on the buses and on its park line, and the park
                     // switch opens on the falling edge half a cycle later. Opening it sooner
                     // lets the site droop while the WE amplifier is still starting up.
-                    WAKE: begin
-                        count <= count + 1'b1;
-                        if (32'(count) == CORE_DELAY_CYCLES - 1) begin
+                    HOLD: begin
+                        con_cal_q <= 1'b1;
+                        if (!pd_s && con_cal_q) begin
+                            state         <= WAKE;
+                            count         <= '0;
+                            en_cmp        <= 1'b1;
                             en_core       <= 1'b1;
                             hold_park_cal <= 1'b1;
                         end
-                        if (32'(count) == CORE_DELAY_CYCLES)
+                    end
+
+                    WAKE: begin
+                        count <= count + 1'b1;
+                        if (count == 0)
                             park_cal_q <= 1'b0;
-                        if (32'(count) == WAKE_CYCLES - 1) begin
+                        if (32'(count) == TRIAL_DELAY_CYCLES - 1) begin
                             state     <= SEARCH;
                             bit_index <= 3'd6;
                             phase     <= 1'b0;
@@ -243,7 +240,7 @@ module trim_sar #(
                         if (phase) begin
                             trial[bit_index] <= cmp;
                             if (bit_index == 3'd0) begin
-                                if (!kept_valid || confirmed) begin
+                                if (!kept_valid || beyond || confirmed) begin
                                     kept       <= (above || !kept_valid) ? result : result + 7'd1;
                                     run_length <= '0;
                                 end else if (same_side) begin

@@ -10,8 +10,8 @@ module logic_tb;
 
     // cycles from a release just after an edge to the change-over, and from the edge that
     // takes the release up to the first strobe
-    localparam int      MAKE_CYCLES = 23;
-    localparam real     FIRST_STROBE_CYCLES = 8.5;
+    localparam int      MAKE_CYCLES = 22;
+    localparam real     FIRST_STROBE_CYCLES = 7.5;
 
     logic       clk = 1'b0;
     logic       rst_n;
@@ -60,8 +60,9 @@ module logic_tb;
     endfunction
 
     // The kept value in half steps, with the band and the confirmation of the sequencer. A
-    // search outside the band counts, and the last of a run of CONFIRM_SEARCHES on one side
-    // moves the value. A search in the band or on the other side clears the run.
+    // search two half steps or more outside the band moves the value at once. One just outside
+    // counts, and the last of a run of CONFIRM_SEARCHES on one side moves the value. A search
+    // in the band or on the other side clears the run.
     logic [6:0] expected_kept;
     bit         kept_valid = 0;
     int         run_length = 0;
@@ -76,6 +77,9 @@ module logic_tb;
         down = int'(result) + 1 < int'(expected_kept);
         if (!kept_valid) begin
             expected_kept = result;
+            run_length = 0;
+        end else if (int'(result) > int'(expected_kept) + 1 || int'(result) + 2 < int'(expected_kept)) begin
+            expected_kept = up ? result : result + 7'd1;
             run_length = 0;
         end else if ((up || down) && (run_length == 0 || run_up == up)) begin
             run_length++;
@@ -147,8 +151,11 @@ module logic_tb;
     realtime    last_we_make = -1;
     realtime    last_wake = -1;
     realtime    last_en_cmp_rise_seen = -1;
-    logic [26:0] others_before = '0;
-    logic [26:0] others;
+    realtime    ical_joined = -1;
+    realtime    reset_release = -1;
+    bit         rejoin_after_reset = 0;
+    logic [25:0] others_before = '0;
+    logic [25:0] others;
     realtime    last_sleep = -1;
     realtime    last_en_cmp_rise = -1;
     realtime    sink_rise = -1;
@@ -163,7 +170,7 @@ module logic_tb;
 
     assign on_bus = {con_cal, con};
     assign parked = {park_cal, park};
-    assign others = {ready, code, trim, half, en_core, strobe, con, park, con_cal, park_cal, sink};
+    assign others = {ready, code, trim, half, strobe, con, park, con_cal, park_cal, sink};
 
     task automatic check_float(input int site, input realtime start);
         #(HALF_PERIOD + 0.002);
@@ -203,13 +210,13 @@ module logic_tb;
                     && !(site == 4 && (en_core === 1'b0 || event_time - last_wake < HALF_PERIOD)))
                     fail($sformatf("%s on the buses and the park line together", site_name(site)));
 
-            // the edge that takes up the release raises en_cmp and moves nothing else
+            // the edge that takes up the release raises en_cmp and en_core and moves nothing else
             if (rst_n && en_cmp === 1'b1 && event_time == last_en_cmp_rise) begin
                 if (others !== others_before)
-                    fail($sformatf("more than en_cmp moved on the edge that took up the release (%b to %b)",
+                    fail($sformatf("more than en_cmp and en_core moved on the edge that took up the release (%b to %b)",
                                    others_before, others));
-                if (en_core !== 1'b0 || on_bus !== 5'b10000 || parked !== 5'b11111 || sink !== 1'b0)
-                    fail($sformatf("comparator woke outside hold (en_core %b, con %b, con_cal %b, park %b, park_cal %b)",
+                if (en_core !== 1'b1 || on_bus !== 5'b10000 || parked !== 5'b11111 || sink !== 1'b0)
+                    fail($sformatf("comparator woke outside hold or alone (en_core %b, con %b, con_cal %b, park %b, park_cal %b)",
                                    en_core, con, con_cal, park, park_cal));
                 last_en_cmp_rise_seen = event_time;
             end
@@ -245,15 +252,18 @@ module logic_tb;
             if (loop_closed && on_bus == 5'b00000 && !pd_recent())
                 fail("buses left without a site while the core is awake");
 
-            // the core wakes a cycle after the comparator, with ical alone on the buses and
-            // still on its park line, which opens on the next falling edge
+            // The core wakes with the comparator, with ical alone on the buses for a cycle
+            // already and still on its park line, which opens on the next falling edge.
             if (rst_n && en_core === 1'b1 && !core_before) begin
                 if (event_time != last_rise) fail("en_core rose off a rising edge");
                 if (on_bus !== 5'b10000 || park_cal !== 1'b1)
                     fail($sformatf("core woke without ical alone on the buses and its park line (con %b, con_cal %b, park_cal %b)",
                                    con, con_cal, park_cal));
-                if (event_time - last_en_cmp_rise != PERIOD || last_en_cmp_rise_seen != last_en_cmp_rise)
-                    fail($sformatf("en_core rose %0.1f cycles after en_cmp, not one",
+                else if (event_time - ical_joined < PERIOD)
+                    fail($sformatf("core woke %0.1f cycles after ical joined the buses",
+                                   (event_time - ical_joined) / PERIOD));
+                if (event_time != last_en_cmp_rise || last_en_cmp_rise_seen != last_en_cmp_rise)
+                    fail($sformatf("en_core rose %0.1f cycles after en_cmp, not with it",
                                    (event_time - last_en_cmp_rise) / PERIOD));
                 loop_closed = 1;
                 fork
@@ -275,11 +285,17 @@ module logic_tb;
                 join_none
             end
 
-            // makes
+            // makes; reset takes ical off the buses, and the first edge after it puts it back
+            if (made[4]) ical_joined = event_time;
             if (rst_n && made[4]) begin
                 if (event_time != last_rise) fail("ical made off a rising edge");
                 if (sink) fail("sink on when ical joined the buses");
-                if (en_core !== 1'b0 || park_cal !== 1'b1 || event_time - last_sleep != PERIOD)
+                if (rejoin_after_reset) begin
+                    if (en_core !== 1'b0 || park_cal !== 1'b1 || event_time - reset_release > PERIOD)
+                        fail($sformatf("ical joined the buses %0.1f cycles after reset (en_core %b, park_cal %b)",
+                                       (event_time - reset_release) / PERIOD, en_core, park_cal));
+                    rejoin_after_reset = 0;
+                end else if (en_core !== 1'b0 || park_cal !== 1'b1 || event_time - last_sleep != PERIOD)
                     fail($sformatf("ical joined the buses %0.1f cycles after the core slept (en_core %b, park_cal %b)",
                                    (event_time - last_sleep) / PERIOD, en_core, park_cal));
             end
@@ -357,6 +373,18 @@ module logic_tb;
     endtask
 
     always @(posedge en_cmp) last_en_cmp_rise = $realtime;
+
+    // in reset ical sits on its park line alone, and every other site is parked
+    always @(negedge rst_n) begin
+        rejoin_after_reset = 1;
+        #0.001;
+        if (checking && (con !== 4'b0000 || park !== 4'b1111 || con_cal !== 1'b0 || park_cal !== 1'b1
+                         || en_core !== 1'b0 || en_cmp !== 1'b0 || sink !== 1'b0 || ready !== 1'b0))
+            fail($sformatf("reset state con %b, park %b, con_cal %b, park_cal %b", con, park, con_cal,
+                           park_cal));
+    end
+
+    always @(posedge rst_n) reset_release = $realtime;
 
     // ical is back on the buses, beside its park line, one cycle after the core sleeps
     task automatic check_rejoin(input realtime sleep_time);
@@ -689,72 +717,91 @@ module logic_tb;
                  setting, offset_mv, noise_mv, failures);
     endtask
 
+    // one wake-up at settle 0 to a reading, and back to hold
+    task automatic wake_once(input string where, output logic [6:0] reading, output bit valid);
+        bit seen;
+        @(posedge clk);
+        #1;
+        pd = 1'b0;
+        disturb_done = 1;
+        wait_settled(1, 60, where, seen);
+        reading = {code, half};
+        valid = seen && ^reading !== 1'bx;
+        if (!valid) fail($sformatf("no reading %s", where));
+
+        cycles(2);
+        #(1 + PERIOD / 3);
+        pd = 1'b1;
+        cycles(8);
+        #1;
+        check_hold();
+    endtask
+
+    // reset in hold, away from the edges
+    task automatic reset_in_hold();
+        cycles(2);
+        #(PERIOD / 3);
+        rst_n = 1'b0;
+        #(PERIOD);
+        rst_n = 1'b1;
+        cycles(3);
+    endtask
+
+    real worst_error = -1.0;
+    string worst_error_where = "";
+
+    function automatic real gain_error(input logic [6:0] reading, input real needed);
+        real error;
+        error = 100.0 * (model.gain(real'(reading) / 2.0) / model.gain(needed) - 1.0);
+        return error < 0.0 ? -error : error;
+    endfunction
+
+    function automatic void take_error(input real error, input string where);
+        if (error > worst_error) begin
+            worst_error = error;
+            worst_error_where = where;
+        end
+    endfunction
+
     // Steady code: from reset, 100 wake-ups at each needed gain a tenth of a step apart above
     // three base codes, with the search noise at 1.2 mV rms.
     localparam int WAKE_UPS = 100;
+    localparam real NOISE_MV = 1.2;
     int  base_codes [3] = '{3, 23, 58};
     int  most_changes = -1;
     real most_changes_at = 0.0;
-    real worst_error = -1.0;
-    real worst_error_at = 0.0;
-    int  worst_error_wake = 0;
+    real steady_error = -1.0;
 
     task automatic steady_run();
         real        needed;
         real        error;
         int         changes;
-        bit         seen;
+        bit         valid;
         logic [6:0] reading;
         logic [6:0] previous;
 
         settle = 2'd0;
         model.offset_mv = 0.0;
-        model.noise_mv = 1.2;
+        model.noise_mv = NOISE_MV;
         foreach (base_codes[base]) begin
             for (int tenth = 0; tenth < 10; tenth++) begin
                 needed = base_codes[base] + tenth / 10.0;
                 model.needed_code = needed;
                 model.seed = 300 + 10 * base + tenth;
-
-                // reset in hold, away from the edges
-                cycles(2);
-                #(PERIOD / 3);
-                rst_n = 1'b0;
-                #(PERIOD);
-                rst_n = 1'b1;
-                cycles(3);
+                reset_in_hold();
 
                 changes = 0;
                 previous = 'x;
                 for (int wake = 0; wake < WAKE_UPS; wake++) begin
-                    @(posedge clk);
-                    #1;
-                    pd = 1'b0;
-                    disturb_done = 1;
-                    wait_settled(1, 60, $sformatf("in the steady run at %0.1f, wake-up %0d", needed, wake),
-                                 seen);
-                    reading = {code, half};
-                    if (!seen || ^reading === 1'bx) begin
-                        fail($sformatf("no reading at %0.1f, wake-up %0d", needed, wake));
-                        changes = WAKE_UPS;
-                    end else begin
+                    wake_once($sformatf("in the steady run at %0.1f, wake-up %0d", needed, wake), reading, valid);
+                    if (!valid) changes = WAKE_UPS;
+                    else begin
                         if (wake > 0 && reading !== previous) changes++;
-                        error = 100.0 * (model.gain(real'(reading) / 2.0) / model.gain(needed) - 1.0);
-                        if (error < 0.0) error = -error;
-                        if (error > worst_error) begin
-                            worst_error = error;
-                            worst_error_at = needed;
-                            worst_error_wake = wake;
-                        end
+                        error = gain_error(reading, needed);
+                        if (error > steady_error) steady_error = error;
+                        take_error(error, $sformatf("steady at needed code %0.1f in wake-up %0d", needed, wake + 1));
                     end
                     previous = reading;
-
-                    cycles(2);
-                    #(1 + PERIOD / 3);
-                    pd = 1'b1;
-                    cycles(8);
-                    #1;
-                    check_hold();
                 end
                 if (changes > most_changes) begin
                     most_changes = changes;
@@ -762,6 +809,95 @@ module logic_tb;
                 end
             end
         end
+    endtask
+
+    // Steps of the needed gain between wake-ups, once the kept value has settled, from five
+    // places above each base code. A step of 1.5 steps or more always lands two half steps
+    // outside the band and is followed at once, while a smaller one can take three wake-ups.
+    localparam int SETTLE_WAKES = 6;
+    localparam int WAKES_PER_STEP = 6;
+    real gain_steps [12] = '{3.5, -3.5, 1.3, -1.3, -1.3, 1.3, 0.6, -0.6, -2.2, 2.2, 0.9, -0.9};
+    real band_places [5] = '{0.05, 0.25, 0.45, 0.65, 0.85};
+    real step_error = -1.0;
+    real first_wake_error = -1.0;
+    string first_wake_where = "";
+
+    task automatic step_run();
+        real        needed;
+        real        error;
+        bit         valid;
+        logic [6:0] reading;
+        int         run;
+
+        settle = 2'd0;
+        model.offset_mv = 0.0;
+        model.noise_mv = NOISE_MV;
+        run = 0;
+        foreach (base_codes[base])
+            foreach (band_places[place]) begin
+                needed = base_codes[base] + band_places[place];
+                model.needed_code = needed;
+                model.seed = 600 + run;
+                run++;
+                reset_in_hold();
+                for (int wake = 0; wake < SETTLE_WAKES; wake++)
+                    wake_once($sformatf("before the steps at %0.2f", needed), reading, valid);
+
+                foreach (gain_steps[step]) begin
+                    needed += gain_steps[step];
+                    model.needed_code = needed;
+                    for (int wake = 0; wake < WAKES_PER_STEP; wake++) begin
+                        wake_once($sformatf("after a step of %0.1f to %0.2f", gain_steps[step], needed),
+                                  reading, valid);
+                        if (!valid) continue;
+                        error = gain_error(reading, needed);
+                        if (error > step_error) step_error = error;
+                        take_error(error, $sformatf("after a step of %0.1f to needed code %0.2f in wake-up %0d",
+                                                    gain_steps[step], needed, wake + 1));
+                        if (wake == 0 && error > first_wake_error) begin
+                            first_wake_error = error;
+                            first_wake_where = $sformatf("step of %0.1f to needed code %0.2f", gain_steps[step],
+                                                         needed);
+                        end
+                    end
+                end
+            end
+    endtask
+
+    // a slow drift of 0.05 steps per wake-up over 100 wake-ups, up and down from each base code
+    localparam real DRIFT_STEPS = 0.05;
+    real drift_error = -1.0;
+
+    task automatic drift_run();
+        real        needed;
+        real        error;
+        real        direction;
+        bit         valid;
+        logic [6:0] reading;
+
+        settle = 2'd0;
+        model.offset_mv = 0.0;
+        model.noise_mv = NOISE_MV;
+        foreach (base_codes[base])
+            for (int down = 0; down < 2; down++) begin
+                direction = down ? -1.0 : 1.0;
+                needed = base_codes[base] + 0.3 + (down ? WAKE_UPS * DRIFT_STEPS : 0.0);
+                model.needed_code = needed;
+                model.seed = 700 + 2 * base + down;
+                reset_in_hold();
+                for (int wake = 0; wake < SETTLE_WAKES; wake++)
+                    wake_once($sformatf("before the drift from %0.2f", needed), reading, valid);
+
+                for (int wake = 0; wake < WAKE_UPS; wake++) begin
+                    needed += direction * DRIFT_STEPS;
+                    model.needed_code = needed;
+                    wake_once($sformatf("in the drift at %0.2f", needed), reading, valid);
+                    if (!valid) continue;
+                    error = gain_error(reading, needed);
+                    if (error > drift_error) drift_error = error;
+                    take_error(error, $sformatf("in the drift at needed code %0.2f", needed));
+                end
+            end
     endtask
 
     initial begin
@@ -777,6 +913,8 @@ module logic_tb;
         sweep(2, 4, 2.0, 0.8, 15);
         sweep(3, 8, -2.0, 0.8, 16);
         steady_run();
+        step_run();
+        drift_run();
 
         for (int setting = 0; setting < 4; setting++) begin
             $display("settle %0d: %0d settles and %0d sink pulses counted", setting,
@@ -793,10 +931,15 @@ module logic_tb;
                  early_missed, late_hits, late_used);
         if (early_missed > 0 || late_hits < late_used)
             fail("not every disturbance phase was applied");
-        if (searches_checked < 6 * 645 + 30 * WAKE_UPS || moves_checked < searches_checked / 2)
+        if (searches_checked < 6 * 645 + 30 * WAKE_UPS + 15 * 12 * WAKES_PER_STEP + 6 * WAKE_UPS
+            || moves_checked < searches_checked / 2)
             fail($sformatf("only %0d searches and %0d kept values checked", searches_checked, moves_checked));
-        $display("steady code: most changes %0d at needed code %0.1f, largest gain error %0.3f %% at needed code %0.1f in wake-up %0d",
-                 most_changes, most_changes_at, worst_error, worst_error_at, worst_error_wake + 1);
+        $display("steady code: most changes %0d at needed code %0.1f, largest gain error %0.3f %%",
+                 most_changes, most_changes_at, steady_error);
+        $display("gain steps: largest error %0.3f %% in every reading, %0.3f %% at the first wake-up after a step (%0s)",
+                 step_error, first_wake_error, first_wake_where);
+        $display("drift: largest error %0.3f %%", drift_error);
+        $display("largest gain error %0.3f %% %0s", worst_error, worst_error_where);
         $display("code_changes = %0d", most_changes);
         $display("gain_error_pct = %0.3f", worst_error);
         $display("failures = %0d", failures);

@@ -75,6 +75,14 @@ module reset_check;
         names[0] = "sink";
     end
 
+    // a run that misses its reset point prints no figure, so it is void
+    task automatic give_up(input string what);
+        $display("error: %s", what);
+        $finish;
+    endtask
+
+    // In reset every switch control must sit where the d_cosim bridge puts an unknown one
+    // (park lines high, the rest low), so the analog side sees no step when the logic wakes.
     task automatic sample();
         samples++;
         for (int index = 0; index < BITS; index++)
@@ -82,6 +90,10 @@ module reset_check;
                 flagged[index] = 1'b1;
                 $display("unknown %s (%b) at %0.3f us", names[index], outputs[index], $realtime / 1000.0);
             end
+        if (rst_n === 1'b0 && {ready, en_core, en_cmp, strobe, con, con_cal, sink, park, park_cal}
+                              !== {8'b0000_0000, 2'b00, 4'b1111, 1'b1})
+            give_up($sformatf("reset state con %b, con_cal %b, park %b, park_cal %b, en_core %b, sink %b",
+                              con, con_cal, park, park_cal, en_core, sink));
     endtask
 
     // on every change and four times a cycle, once reset has been asserted
@@ -123,12 +135,6 @@ module reset_check;
         cycles(6);
     endtask
 
-    // a run that misses its reset point prints no figure, so it is void
-    task automatic give_up(input string what);
-        $display("error: %s", what);
-        $finish;
-    endtask
-
     task automatic reset_again(input logic [1:0] site);
         unknown_inputs();
         rst_n = 1'b0;
@@ -166,7 +172,8 @@ module reset_check;
         #(PERIOD / 3);
         reset_again(2'd1);
 
-        // and while a strobe is high, and while the park mask holds ical's park switch open
+        // and while a strobe is high, while the park mask holds ical's park switch open, and
+        // in a reading
         pd = 1'b0;
         for (int count = 0; count < 200 && strobe !== 1'b1; count++) #(PERIOD / 10);
         if (strobe !== 1'b1) give_up("no strobe within 20 cycles of a release");
@@ -177,6 +184,12 @@ module reset_check;
         if (en_core !== 1'b1) give_up("no en_core within 10 cycles of a release");
         #(PERIOD / 2 + PERIOD / 10);
         reset_again(2'd0);
+        pd = 1'b0;
+        for (int count = 0; count < 60 && ready !== 1'b1; count++) @(negedge clk);
+        if (ready !== 1'b1) give_up("no ready within 60 cycles of a release");
+        cycles(2);
+        #(PERIOD / 3);
+        reset_again(2'd2);
 
         $display("%0d samples after reset", samples);
         $display("unknown_outputs = %0d", $countones(flagged));

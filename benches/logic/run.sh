@@ -49,5 +49,5 @@ figure gain_error_pct "$out/logic_tb.log" '[0-9]+\.[0-9]+'
 figure unknown_outputs "$out/reset_check.log"
 
 # the first failures in plain words, without figures
-grep -E '^(FAIL|unknown |settle [0-3]:|[0-9]+ completed|disturbances:|steady code:)' \
-    "$out/logic_tb.log" "$out/reset_check.log" | head -13 | sed -e 's/^[^:]*://' -e 's/=/ is /g' -e 's/^/note: /' || true
+grep -E '^(FAIL|unknown |settle [0-3]:|[0-9]+ completed|disturbances:|steady code:|gain steps:|drift:|largest gain error)' \
+    "$out/logic_tb.log" "$out/reset_check.log" | head -16 | sed -e 's/^[^:]*://' -e 's/=/ is /g' -e 's/^/note: /' || true

@@ -5,7 +5,7 @@
 module trim_sar_tb;
 
     logic       clk = 1'b0;
-    logic       rst_n = 1'b0;
+    logic       rst_n;
     logic       pd = 1'b1;
     logic [1:0] sel = 2'd0;
     logic [1:0] settle = 2'd0;
@@ -56,9 +56,9 @@ module trim_sar_tb;
         cmp <= decision;
         if (strobes <= 7) result[7 - strobes] = decision;
 
-        // The first trial comes six cycles after en_core, which rises a cycle after en_cmp.
-        // The trim bits take two cycles each and the half leg one, strobed 5 us after its trial.
-        if (rst_n && strobes == 1 && $realtime - en_cmp_rise != 8.5 * PERIOD)
+        // The first trial comes six cycles after en_core, which rises with en_cmp. The trim
+        // bits take two cycles each and the half leg one, strobed 5 us after its trial.
+        if (rst_n && strobes == 1 && $realtime - en_cmp_rise != 7.5 * PERIOD)
             fail($sformatf("first strobe %0.1f cycles after the release was taken up",
                            ($realtime - en_cmp_rise) / PERIOD));
         if (rst_n && strobes > 1 && strobes < 7 && $realtime - strobe_rise != 2 * PERIOD)
@@ -78,7 +78,7 @@ module trim_sar_tb;
             fail($sformatf("strobe fell %0.1f us after it rose", ($realtime - strobe_rise) / 1000.0));
     end
 
-    // en_cmp rises alone, so a release that meets ical's rejoin waits a cycle
+    // the core wakes with the comparator, and a release that meets ical's rejoin waits a cycle
     realtime rejoin_time = -1;
     int      late_wakes = 0;
 
@@ -90,8 +90,8 @@ module trim_sar_tb;
         #1;
         if (rst_n && rejoin_time == en_cmp_rise) fail("en_cmp rose on the edge that ical rejoined the buses");
         if (rst_n && en_cmp_rise - rejoin_time == PERIOD) late_wakes++;
-        if (rst_n && (en_core || !con_cal || !park_cal || con != 4'b0000 || park != 4'b1111 || sink))
-            fail("en_cmp rose outside hold");
+        if (rst_n && (!en_core || !con_cal || !park_cal || con != 4'b0000 || park != 4'b1111 || sink))
+            fail("en_cmp rose outside hold or without en_core");
     end
 
     // seven strobes complete a search, which ends with the sink on
@@ -216,13 +216,13 @@ module trim_sar_tb;
     int      wakes = 0;
     int      rejoins = 0;
 
-    // en_core rises a cycle after en_cmp, and ical leaves its park line half a cycle later
+    // en_core rises with en_cmp, and ical leaves its park line half a cycle later
     always @(posedge en_core) begin
         core_on = $realtime;
         #1;
         if (rst_n) begin
             wakes++;
-            if ($realtime - 1 - en_cmp_rise != PERIOD)
+            if ($realtime - 1 != en_cmp_rise)
                 fail($sformatf("en_core rose %0.1f cycles after en_cmp", ($realtime - 1 - en_cmp_rise) / PERIOD));
             if (!con_cal || !park_cal || con != 4'b0000)
                 fail("core woke without ical alone on the buses and its park line");
@@ -245,9 +245,21 @@ module trim_sar_tb;
         if (rst_n && con_cal) fail("ical on the buses on the edge the core slept");
     end
 
+    // reset takes ical off the buses, and the first edge after it puts it back
+    realtime reset_release = -1;
+    bit      rejoin_after_reset = 0;
+
+    always @(negedge rst_n) rejoin_after_reset = 1;
+    always @(posedge rst_n) reset_release = $realtime;
+
     always @(posedge con_cal) begin
         #1;
-        if (rst_n) begin
+        if (rst_n && rejoin_after_reset) begin
+            rejoin_after_reset = 0;
+            if ($realtime - 1 != clk_rise || $realtime - 1 - reset_release > PERIOD || !park_cal || en_core)
+                fail($sformatf("ical rejoined the buses %0.1f cycles after reset",
+                               ($realtime - 1 - reset_release) / PERIOD));
+        end else if (rst_n) begin
             rejoins++;
             if ($realtime - 1 - core_off != PERIOD || !park_cal || en_core)
                 fail($sformatf("ical rejoined the buses %0.1f cycles after the core slept",
@@ -257,7 +269,7 @@ module trim_sar_tb;
 
     // in hold, from a cycle after the core slept, ical sits on the buses and its park line
     always @(negedge clk) begin
-        if (rst_n && dut.state == dut.HOLD && $realtime - core_off > PERIOD
+        if (rst_n && dut.state == dut.HOLD && $realtime - core_off > PERIOD && !rejoin_after_reset
             && (!park_cal || !con_cal || con != 4'b0000 || park != 4'b1111 || en_core))
             fail($sformatf("not parked in hold (con %b, park %b, con_cal %b, park_cal %b)",
                            con, park, con_cal, park_cal));
@@ -332,61 +344,84 @@ module trim_sar_tb;
     initial begin
         confirm = dut.CONFIRM_SEARCHES;
 
-        // reset is taken up on the first clock edge
-        #6000;
-        if (!con_cal || !park_cal || en_core || code !== 6'd23 || half !== 1'b0)
-            fail("reset state is not ical on the buses and its park line at code 23");
+        // an asynchronous reset before the first clock edge
+        #1 rst_n = 1'b0;
+        #5999;
+        if (con_cal !== 1'b0 || park_cal !== 1'b1 || en_core !== 1'b0 || code !== 6'd23 || half !== 1'b0)
+            fail("reset state is not ical on its park line alone at code 23");
         #6000 rst_n = 1'b1;
         cycles(3);
 
-        // band and confirmation on the kept value, in half steps, from reset
+        // band on the kept value, in half steps, from reset
         scripted_wake(7'd45, 7'd45, "no valid value");
         scripted_wake(7'd45, 7'd45, "result at the kept value");
         scripted_wake(7'd44, 7'd45, "result one below");
-        scripted_held(7'd48, 7'd45, "result above, not yet confirmed");
-        scripted_wake(7'd47, 7'd47, "last result above");
-        scripted_held(7'd40, 7'd47, "result below, not yet confirmed");
-        scripted_wake(7'd43, 7'd44, "last result below");
+
+        // a result just outside the band moves the value on the third in a row
+        scripted_held(7'd46, 7'd45, "result one above, not yet confirmed");
+        scripted_wake(7'd46, 7'd46, "last result one above");
+        scripted_held(7'd44, 7'd46, "result two below, not yet confirmed");
+        scripted_wake(7'd44, 7'd45, "last result two below");
+
+        // one further out moves it at once
+        scripted_wake(7'd47, 7'd47, "result two above");
+        scripted_wake(7'd44, 7'd45, "result three below");
+        scripted_wake(7'd60, 7'd60, "result far above");
+        scripted_wake(7'd40, 7'd41, "result far below");
 
         // a result in the band clears the run
-        scripted_held(7'd50, 7'd44, "result above, not yet confirmed");
-        scripted_wake(7'd43, 7'd44, "result one below");
-        scripted_held(7'd50, 7'd44, "result above after a result in the band");
-        scripted_wake(7'd50, 7'd50, "last result above after a result in the band");
+        scripted_held(7'd42, 7'd41, "result one above, not yet confirmed");
+        scripted_wake(7'd40, 7'd41, "result one below");
+        scripted_held(7'd42, 7'd41, "result one above after a result in the band");
+        scripted_wake(7'd42, 7'd42, "last result one above after a result in the band");
 
         // a result on the other side clears the run and does not count itself
-        scripted_held(7'd60, 7'd50, "result above, not yet confirmed");
+        scripted_held(7'd43, 7'd42, "result one above, not yet confirmed");
         for (int wake = 0; wake < confirm; wake++)
-            scripted_wake(7'd40, 7'd50, "result below after a run above");
-        scripted_wake(7'd41, 7'd42, "last result below after a run above");
+            scripted_wake(7'd40, 7'd42, "result two below after a run above");
+        scripted_wake(7'd40, 7'd41, "last result two below after a run above");
+
+        // a move at once clears the run on either side
+        scripted_held(7'd42, 7'd41, "result one above, not yet confirmed");
+        scripted_wake(7'd38, 7'd39, "result three below during a run above");
+        scripted_held(7'd40, 7'd39, "result one above after a move");
+        scripted_wake(7'd40, 7'd40, "last result one above after a move");
+        scripted_held(7'd41, 7'd40, "result one above, not yet confirmed");
+        scripted_wake(7'd43, 7'd43, "result three above during a run above");
+        scripted_held(7'd44, 7'd43, "result one above after a move");
+        scripted_wake(7'd44, 7'd44, "last result one above after a move");
 
         // a cut search keeps the value, its validity and the run
-        scripted_held(7'd30, 7'd42, "result below, not yet confirmed");
+        scripted_held(7'd42, 7'd44, "result two below, not yet confirmed");
         cut_search(7'd10);
-        if ({code, half} !== 7'd42) fail($sformatf("cut search changed the kept value to %0d", {code, half}));
-        scripted_wake(7'd31, 7'd32, "last result below after a cut search");
+        if ({code, half} !== 7'd44) fail($sformatf("cut search changed the kept value to %0d", {code, half}));
+        scripted_wake(7'd42, 7'd43, "last result two below after a cut search");
 
         // both ends of the range
-        scripted_held(7'd0, 7'd32, "result below, not yet confirmed");
-        scripted_wake(7'd0, 7'd1, "last result below at the bottom");
+        scripted_wake(7'd0, 7'd1, "result at the bottom");
         scripted_wake(7'd0, 7'd1, "result one below at the bottom");
-        scripted_held(7'd127, 7'd1, "result above, not yet confirmed");
-        scripted_wake(7'd127, 7'd127, "last result at the top");
+        scripted_wake(7'd127, 7'd127, "result at the top");
         scripted_wake(7'd126, 7'd127, "result one below at the top");
-        scripted_held(7'd125, 7'd127, "result below, not yet confirmed");
+        scripted_held(7'd125, 7'd127, "result two below at the top, not yet confirmed");
         scripted_wake(7'd125, 7'd126, "last result two below at the top");
+        scripted_held(7'd127, 7'd126, "result one above at the top, not yet confirmed");
+        scripted_wake(7'd127, 7'd127, "last result one above at the top");
+        scripted_wake(7'd1, 7'd2, "result far below from the top");
+        scripted_held(7'd0, 7'd2, "result two below at the bottom, not yet confirmed");
+        scripted_wake(7'd0, 7'd1, "last result two below at the bottom");
 
         // reset clears the value, so the first search sets it at once
-        scripted_held(7'd100, 7'd126, "result below, not yet confirmed");
+        scripted_held(7'd2, 7'd1, "result one above, not yet confirmed");
         #(PERIOD / 3);
         rst_n = 1'b0;
         #(PERIOD);
         if (code !== 6'd23 || half !== 1'b0) fail("reset did not restore code 23");
+        if (con_cal || !park_cal || en_core) fail("reset did not take ical off the buses onto its park line");
         rst_n = 1'b1;
         cycles(3);
         scripted_wake(7'd100, 7'd100, "no valid value after reset");
-        scripted_held(7'd45, 7'd100, "result below after reset, not yet confirmed");
-        scripted_wake(7'd45, 7'd46, "last result below after reset");
+        scripted_held(7'd98, 7'd100, "result two below after reset, not yet confirmed");
+        scripted_wake(7'd98, 7'd99, "last result two below after reset");
 
         // search finds the largest code below the ideal, across every code
         for (int tenth = 5; tenth < 635; tenth += 7) begin
@@ -447,10 +482,26 @@ module trim_sar_tb;
         join
         $display("from a release 0.1 us after a rising edge: en_cmp %0.2f, first strobe %0.2f, change-over %0.2f, ready %0.2f cycles",
                  moments[0] / PERIOD, moments[1] / PERIOD, moments[2] / PERIOD, moments[3] / PERIOD);
-        if (moments[0] != 19900 || moments[1] != 104900 || moments[2] != 229900 || moments[3] != 309900)
-            fail("release times are not 1.99, 10.49, 22.99 and 30.99 cycles");
+        if (moments[0] != 19900 || moments[1] != 94900 || moments[2] != 219900 || moments[3] != 299900)
+            fail("release times are not 1.99, 9.49, 21.99 and 29.99 cycles");
         pd = 1'b1;
         cycles(4);
+
+        // at most 300 us from the release to ready at settle 0, just after a rising edge and
+        // just before one
+        for (int late = 0; late < 2; late++) begin
+            cycles(3);
+            #(late ? PERIOD - 1 : 1);
+            release_time = $realtime;
+            pd = 1'b0;
+            wait (ready);
+            $display("release 1 ns %0s a rising edge: ready after %0.3f us", late ? "before" : "after",
+                     ($realtime - release_time) / 1000.0);
+            if ($realtime - release_time > 300000)
+                fail($sformatf("ready %0.3f us after the release", ($realtime - release_time) / 1000.0));
+            pd = 1'b1;
+            cycles(4);
+        end
 
         // pd at every phase of a wake, half a cycle apart; the switch checks run throughout
         for (int offset = 1; offset < 94; offset++) begin

@@ -134,10 +134,16 @@ yet the prediction that the rows ask for. The planted comparator fault rides on
 ## Start-up logic
 
 `benches/logic/` holds the logic bench and the reset test, which the command bench `logic`
-runs in Icarus. The bench checked 4,211 completed and 341 cut searches with no failure in the CI run, and the
-reset test found no unknown output. `flow/` takes `trim_sar` through the kit's stock
-OpenROAD flow at 100 kHz with slow and fast corners and a 5 % derate. The datasheet gives
-its slack and floorplan.
+runs in Icarus. In the last `signoff sim` run of `logic` the bench checked 9,023 completed
+and 328 cut searches with no failure, and the reset test found no unknown output, but the
+row `logic_gain_error` is missed (1.828 % against 1.2 %, see Steady code). `flow/` takes
+`trim_sar` through the kit's stock OpenROAD flow at 100 kHz with slow and fast corners and
+a 5 % derate. The datasheet gives its slack and floorplan.
+
+The wake now enables the comparator and the core on the same edge, and reset leaves `ical`
+off the buses. The benches that run the logic in `d_cosim` (`wake`, `wake_msb`, `scan`,
+`slow_site` and the planted fault `trim_sar_ical_late`) have not been rerun since, so their
+figures in Results come from the sequence that was one cycle longer.
 
 ## Layout
 
@@ -282,14 +288,13 @@ after a rising edge):
 
 | edge | what moves |
 |---|---|
-| 0 | comparator enabled, nothing else |
-| 1 | core enabled, `ical` still on the buses and its park line |
-| 1.5 | `ical`'s park switch opens, the site stays on the buses |
-| 7 | first trial, code 32 with the half leg off |
-| 8.5 to 18.5 | six trim decisions from the MSB down, one every two cycles |
-| 19 to 19.5 | the half-leg decision, in one cycle |
-| 20 | search ends, kept value updated, force-bus sink on |
-| 21 | change-over to the selected WE |
+| 0 | comparator and core enabled, `ical` still on the buses and its park line |
+| 0.5 | `ical`'s park switch opens, the site stays on the buses |
+| 6 | first trial, code 32 with the half leg off |
+| 7.5 to 17.5 | six trim decisions from the MSB down, one every two cycles |
+| 18 to 18.5 | the half-leg decision, in one cycle |
+| 19 | search ends, kept value updated, force-bus sink on |
+| 20 | change-over to the selected WE |
 
 The park switch opens after the core wakes because the calibration site's double layer
 (10 nF behind 1 kOhm on the bench) droops at 0.4 mV/us while the WE amplifier starts, and
@@ -312,20 +317,38 @@ time, and `ready` rises at its end. A change of `sel` is synchronised and switch
 differs from the electrode now connected, and it stays low while a `pd` pulse is still in
 the synchroniser, so a short pulse cannot give one more reading before the core sleeps.
 On the way into hold the core is disabled first, and `ical` rejoins the buses one cycle
-later.
+later. A release is taken up only once `ical` is back, so the core always wakes on buses
+that `ical` has held for at least a cycle. Reset can come during a reading, so it takes
+`ical` off the buses along with the WE and leaves it on its park line. The first edge
+after reset puts it back on the buses.
 
 ### Steady code
 
 The logic keeps a 7-bit value, the six code bits and the half leg, through hold. The first
 search after reset sets it. After that it stays while each new search lands within half a
-step of it, that is on the kept value or one half step below, and it moves only when three
-searches in a row fall on the same side outside that band. An upward move takes the new
-result and a downward move the half step above it, so the band is centred where the gain
-left it. A reading is then within half a step of the ideal gain plus the search noise, and
-the code does not dither when the ideal gain sits near a threshold: with the comparator's
-1.2 mV rms, the `logic` bench counts at most one change in 100 wake-ups for a needed gain at
-every tenth of a step above codes 3, 23 and 58. The cost is that a real change of the gain
-(a new temperature) is followed on the third wake-up.
+step of it, that is on the kept value or one half step below. A search that lands two or
+more half steps outside that band moves the value at once. Search noise rarely reaches that
+far, because even from the band's edge it takes a search error of half a step (3.6 mV at
+code 58, 7 mV at code 3) against 1.2 mV rms. A search exactly one half step outside (one
+half step above the kept value, or two below it) moves it only when three in a row fall on
+the same side, and a search in the band or on the other side clears the run. An upward move
+takes the new result and a downward move the half step above it. A reading is then within
+half a step of the ideal gain plus the search noise, and the code does not dither when the
+ideal gain sits near a threshold. With the comparator's 1.2 mV rms, the
+`logic` bench counts at most one change in 100 wake-ups for a needed gain at every tenth
+of a step above codes 3, 23 and 58.
+
+A real change of the gain is followed at once when it is large. For example, rhigh drifts
+by about -2300 ppm/K, so 10 K between wake-ups moves the needed gain by 3 to 4 half steps,
+and the next reading is already within half a step. A change that ends one half step
+outside the band is held for two wake-ups, and those readings can be up to one step off,
+which is 1.85 % of the gain at code 0 and 1.3 % at code 23. The `logic` bench steps the
+needed gain by 3.5, 2.2, 1.3, 0.9 and 0.6 steps both ways from five places in the band
+above codes 3, 23 and 58, and drifts it by 0.05 steps per wake-up over 100 wake-ups. Its
+`gain_error_pct` takes every reading of these runs along with the steady ones. It reaches
+1.828 % on the first wake-up after a step of -1.3 to code 3.45, and 1.245 % in the drift,
+so the row `logic_gain_error` (at most 1.2 %) is missed. The steady readings alone stay
+at 0.877 %.
 
 ### Settle time
 
@@ -353,8 +376,10 @@ slowest cell, and discharges a -3 mV step within the first half, where the sink 
 0.1 uA and 70 C the WE loop's own resistance adds to Rs, which is why setting 2 is 1024
 cycles and not the 640 that Rs*Cdl alone would ask. The sink stops halfway, because on a
 low-Rs site at low current the WE loop takes its 1 uA back only slowly (about 0.4 ms on
-1 uF, 100 Ohm at 0.1 uA). At a wake-up `ready` rises 230 us plus the settle time after the
-release, 310 us at setting 0, when the reading is already within 1 % (283 to 289 us). The `wake` and `scan` benches run at setting 0. The
+1 uF, 100 Ohm at 0.1 uA). At a wake-up `ready` rises 220 us plus the settle time after a
+release just after a rising edge, 300 us at setting 0, and 10 us sooner for a release just
+before one. With the sequence one cycle longer the `wake` bench had the reading within 1 %
+at 283 to 289 us. The `wake` and `scan` benches run at setting 0. The
 `settle` and `settle_slowest` benches join the slowest cell of every setting with steps of
 +7 and -3 mV, set on their park line, and switch the controls at the logic's times without
 a clock (`benches/lib/settle_circuit.spice` holds the circuit and the cases, and each deck
