@@ -941,7 +941,8 @@ module logic_tb;
         $display("drift: largest error %0.3f %%", drift_error);
         $display("largest gain error %0.3f %% %0s", worst_error, worst_error_where);
         $display("code_changes = %0d", most_changes);
-        $display("gain_error_pct = %0.3f", worst_error);
+        $display("gain_error_pct = %0.3f", steady_error);
+        $display("shift_gain_error_pct = %0.3f", step_error > drift_error ? step_error : drift_error);
         $display("failures = %0d", failures);
         $finish;
     end

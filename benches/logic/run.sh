@@ -46,6 +46,7 @@ simulate reset_check
 figure failures "$out/logic_tb.log"
 figure code_changes "$out/logic_tb.log"
 figure gain_error_pct "$out/logic_tb.log" '[0-9]+\.[0-9]+'
+figure shift_gain_error_pct "$out/logic_tb.log" '[0-9]+\.[0-9]+'
 figure unknown_outputs "$out/reset_check.log"
 
 # the first failures in plain words, without figures
