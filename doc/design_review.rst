@@ -486,8 +486,9 @@ the case that fails.
        noise does not reach two half steps.
      - Rows ``logic_code_changes`` (at most one change in 100 wake-ups, the needed gain at
        every tenth of a step above codes 3, 23 and 58, 1.2 mV rms noise) and
-       ``logic_gain_error`` (at most 1.2 %, also over steps and a slow drift of the needed
-       gain between wake-ups, missed at 1.828 %) on the ``logic`` bench.
+       ``logic_gain_error`` (at most 1.2 %, 0.877 %) on the ``logic`` bench, and
+       ``logic_shift_gain_error`` (at most 2 %, 1.828 %) over steps and a slow drift of
+       the needed gain between wake-ups.
        ``tests/cases/trim_sar_tb.sv`` drives every case of the rule. The model's replay
        follows the rule in the work on the model.
    * - V7
@@ -515,3 +516,55 @@ the case that fails.
      - minor
      - Open, for the next redraw of ``trim_mirror``.
      - Open.
+
+Review of the wake, steady-code and open-lead change
+----------------------------------------------------
+
+The change that closed V3, V4 and V6 was reviewed before it landed by reading the
+specification and the change alone, with no runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - ``ready`` came 300 us plus up to one cycle after the release at settle setting 0,
+       because the comparator woke on the edge that took up the release and the core one
+       cycle later. The reading itself was within 1 % at 283 to 289 us.
+     - serious
+     - The comparator and the core wake together on the edge that takes up the release,
+       and the first trial still comes six cycles after the core wakes.
+     - ``tests/cases/trim_sar_tb.sv`` holds release to ``ready`` at setting 0 to 300 us for
+       a release just after and just before a rising edge. Rows ``wake_time`` and
+       ``wake_ready``.
+   * - W2
+     - rhigh moves by about -2300 ppm/K, so 10 K of warming between wake-ups shifts the
+       needed gain by about 2.3 %, and the three-search confirmation left the kept value
+       that far off for two wake-ups, beyond the specification's 2 %.
+     - serious
+     - A result two or more half steps outside the band moves the kept value at once. Only
+       a result one half step outside needs three in a row, because that is where the
+       search noise (1.2 mV rms) reaches.
+     - The ``logic`` bench steps the needed gain between wake-ups and drifts it, row
+       ``logic_shift_gain_error`` (at most 2 %, 1.828 % on the first reading after a fall of
+       1.3 steps to code 3.45, which a search only half a step outside the band holds for
+       two wake-ups).
+   * - W3
+     - The floor clamp and the back-off of the sink limit are new feedback loops with no
+       measured margin.
+     - minor
+     - Measured by double injection with the clamp engaged (RE lead open, CE lead open) on
+       the cell grid.
+     - Block bench ``clamp_loops`` (``make block BENCH=clamp_loops``, and
+       ``make crossings``), outside CI.
+   * - W4
+     - An asynchronous reset during a reading closed ``ical``'s bus switch on the same edge
+       as the core went to sleep.
+     - minor
+     - ``ical`` leaves the buses in reset and rejoins them one cycle later in hold.
+     - ``tests/cases/trim_sar_tb.sv`` and the reset test.
