@@ -38,10 +38,10 @@ Erail rail 0 avdd 0 {leak}
 Rre_leak re rail 10meg
 Rce_leak ce rail 10meg
 
-* The floor clamp takes over from the limit within a few microseconds, which the default
-* tolerance cannot step through. With steps of up to 20 us the takeover still stopped one
-* case at tt, so the step is held to 5 us.
-.option reltol=1e-4
+* The floor clamp takes over from the limit within a few microseconds, and the limit hands
+* back at each reconnection. At reltol 1e-4 with steps of up to 20 us, and again with 5 us,
+* one case stopped on a time step too small (tt, then fast_hot), so both are tighter.
+.option reltol=5e-5
 
 .control
 set num_threads=1

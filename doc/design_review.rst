@@ -448,7 +448,7 @@ the case that fails.
      - Row ``wake_ical_error`` (the ``ical`` error at every strobe, at most 0.2 %, four
        corners, 8 samples). Rows ``msb_boundary_gain`` and ``msb_boundary_code`` on the
        command bench ``wake_msb``, with ``vcal`` on the MSB boundary of each corner (four
-       corners, 4 samples). ``make wake_bare`` runs the wake without ``rshunt`` (tt: same
+       corners, 2 samples). ``make wake_bare`` runs the wake without ``rshunt`` (tt: same
        code 22.5, every strobe within 0.6 mV). The planted fault
        ``tests/faults/trim_sar_ical_late.patch`` is caught by ``wake_ical_error``.
    * - V4
