@@ -418,8 +418,8 @@ Area
      - Size
      - Area
    * - ``readout_core`` (drawn, ``make layout``)
-     - 427.7 um by 243.4 um
-     - 104,110 um2
+     - 427.7 um by 244.6 um
+     - 104,630 um2
    * - ``trim_sar`` (routed by the flow in CI)
      - 173.6 um by 173.6 um
      - 30,125 um2

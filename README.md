@@ -81,7 +81,7 @@ margin goal are the project's own, beside the specification's. The stretch goal 
 40 pA/rtHz is missed (69.5 pA/rtHz). The linearity row is judged at code 23 at every corner,
 so at slow_cold and fast_cold, where rhigh is at its highest, `out` falls to about 0.45 V at
 8.1 uA and the trim legs begin to compress, which no trimmed part sees. The gain error before
-the search depends on the hold state of leakage-defined nodes (see Layout). `signoff/pending`
+the search is read at the kept code just before the first trial. `signoff/pending`
 lists the model's rows, the fault on `model_replay` and the `slow_site` run below, with
 its three attempts.
 
@@ -149,7 +149,7 @@ figures in Results come from the sequence that was one cycle longer.
 ![readout core](doc/readout_core_layout.png)
 
 The readout core is drawn by `layout/readout_core.tcl` in Magic from the kit's own device
-generators, 427.7 um by 243.4 um (104,110 um2). The NMOS trim array (bottom) is one
+generators, 427.7 um by 244.6 um (104,630 um2). The NMOS trim array (bottom) is one
 common-centroid array of 1 um by 30 um units, 28 rows of seven with a dummy at each end of
 every row, and its half-unit leg is one 1 um by 60 um device. `out_res` (six 47.1 um strips
 between two dummies, and the 5 pF MIM) sits in the free corner right of the array's rows.
@@ -217,13 +217,12 @@ The whole-circuit benches and the model simulate the core from
 `build/layout/readout_core_sim.spice`: Magic's flat extraction of the drawn core, in which
 `layout/merge_parallel.py` merges every array's parallel units into one device of M units.
 signoff matches it against the schematic (LVS) before it simulates it. The core then has
-55 MOS devices instead of 551, and the benches run about twice as fast. `signoff sim` runs
-at tt with both netlists gave the same figures (active power 88.49 uW, noise
-69.33 pA/rtHz, gain error after the search -0.319 % against -0.322 %), except the gain
-error read before the search: +0.6 % against +3.3 %. That reading is taken 40 us after the
-core wakes, while the WE loop still recovers from the make, and it follows the hold state
-of nodes that only leakage defines, such as the WE amplifier's tail, whose hold operating
-point differed between the merged and unmerged netlists by 70 mV in our runs.
+63 MOS devices instead of 559, and the benches run about twice as fast. `signoff sim` runs
+at tt with both netlists, before the hold clamps, gave the same figures (active power
+88.49 uW, noise 69.33 pA/rtHz, gain error after the search -0.319 % against -0.322 %),
+except the gain error read before the search, +0.6 % against +3.3 %, which then followed
+the hold state of nodes that only leakage defined. The hold clamps now define every node of
+the sleeping core (see Wake-up sequence).
 
 ## Use
 
