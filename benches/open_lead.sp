@@ -7,7 +7,7 @@
 * The CE lead opens 5 ms after the RE lead closes, since four parked 10 nF sites then
 * recharge from the 4 uA that CE sources.
 .param core=1 rs=1k cdl=10n leak=1
-.param re_open=0.2m ce_open=6.2m open_time=1m make_time=1u
+.param re_open=0.2m ce_open=6.2m open_time=1m make_time=20u
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
 Ibias avdd ibias 2u
@@ -38,10 +38,9 @@ Erail rail 0 avdd 0 {leak}
 Rre_leak re rail 10meg
 Rce_leak ce rail 10meg
 
-* The floor clamp takes over from the limit within a few microseconds, and the limit hands
-* back at each reconnection. At reltol 1e-4 with steps of up to 20 us, and again with 5 us,
-* one case stopped on a time step too small (tt, then fast_hot), so both are tighter.
-.option reltol=5e-5
+* The floor clamp takes over from the limit within a few microseconds, and at reltol 1e-4
+* and 5e-5 one case or another stopped there or at a reconnection on a time step too small.
+.option reltol=2e-5 chgtol=1e-16
 
 .control
 set num_threads=1

@@ -257,4 +257,8 @@ drawn and extracted after that.
        10 nF read case with the RE pin leaking to avdd.
      - The takeover happens within a few microseconds, and the step control could not
        follow it from steps of up to 20 us.
-     - The deck runs at ``reltol=1e-4`` with steps of at most 5 us.
+     - The deck runs at ``reltol=2e-5`` with ``chgtol=1e-16`` and steps of at most 5 us, and
+       each lead opens over 20 us instead of 1 us. Two CI runs met the stop again at
+       ``reltol`` 5e-5 (fast_hot and fast_cold, at the opening and at the takeover), and so
+       did runs of the CI decks outside CI with ``chgtol`` added (fast_hot, at a
+       reconnection). The root cause in the bias node was not found.

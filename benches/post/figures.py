@@ -29,6 +29,7 @@ DECISIONS = 7
 LEG_BASE = 54
 WATER_WINDOW = 1.2
 RECOVERY_BAND = 8e-3
+LEAD_MOVES = 0.01
 OPEN_LEAD_CASES = [f"{cell}_{mode}_{rail}" for cell in ("10n_1k", "1u_10k")
                    for mode in ("hold", "read") for rail in ("avdd", "ground")]
 
@@ -418,8 +419,9 @@ def open_lead(folder):
         table = read_table(found[case])
         time = column(table, "time")
         layers = np.abs(np.array([column(table, f"dl{site}") for site in range(1, 5)]))
-        re_open = crossing(time, column(table, "re_state"), 0.5)
-        ce_open = crossing(time, column(table, "ce_state"), 0.5)
+        # a lead counts as open from the start of its contact's ramp
+        re_open = crossing(time, column(table, "re_state"), LEAD_MOVES)
+        ce_open = crossing(time, column(table, "ce_state"), LEAD_MOVES)
         if not time[0] < re_open < ce_open:
             raise MeasureError(f"{case}: the RE lead must open first")
 
