@@ -7,7 +7,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+sys.path.insert(0, str(ROOT))
+
+from model.bench import write_spiceinit  # noqa: E402
+from model.results import ResultError  # noqa: E402
 
 # out on ical at code 32 with the half leg off, which is the first trial of every search,
 # read at the first strobe of the nominal `wake` run at each corner (vcal 1.8 V plus the
@@ -48,17 +51,6 @@ def deck(header, netlist, vcal):
                         sequencer.replace("$ROOT", str(ROOT))).replace("$ROOT", str(ROOT))
 
 
-def write_spiceinit(folder):
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
-    for name in OSDI:
-        path = kit / "osdi" / name
-        if not path.is_file():
-            raise BenchError(f"{path}: missing")
-        lines.append(f"osdi {path}")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def main():
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
     missing = [name for name in names if not os.environ.get(name)]
@@ -90,6 +82,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except BenchError as error:
+    except (BenchError, ResultError) as error:
         print(f"wake_msb: {error}", file=sys.stderr)
         sys.exit(1)
