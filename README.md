@@ -35,11 +35,12 @@ layer has taken up the step between the park line and the set point.
 
 ## Results
 
-Every figure below comes from one run of the CI job (`bash .ci/run` on a clean clone with
-an empty HOME, commit "Wake deck at reltol 3e-4: 1e-4 met a time reversal in the Icarus
-bridge on one sample", 20.3 minutes on 8 cores), which ended SIGNOFF PASS on
-`signoff/readout_core.toml` and SIGNOFF OPEN on `signoff/potentiostat.toml`, where only
-the model's two rows and the fault that rides on one of them are open (see Model). The
+Every figure below comes from the spec phase of one run of the CI job (`bash .ci/run` on a
+clean clone with an empty HOME, commit "open_lead: leads open over 20 us at reltol 2e-5
+and chgtol 1e-16, a lead counts as open from the start of its ramp"), whose spec check of
+`signoff/potentiostat.toml` ended OPEN with only the model's two rows failing (see Model);
+its spec phase alone took 21.4 minutes on 8 cores, so the whole job runs well over the
+25 minutes aimed at. The
 readout core is simulated from its extracted layout (Magic, capacitance only, see Layout).
 The other blocks are simulated from their xschem netlists, whose levels above carry
 estimated wire loads, and the start-up logic runs in `d_cosim` where the bench needs it.
@@ -50,27 +51,34 @@ injection.
 
 | figure | limit | tt | every corner and sample | bench |
 |---|---|---|---|---|
-| WE-to-RE potential, lowest, every WE selected, parked and in hold | at least 642 mV | 646.0 mV | 643.5 mV | `transfer` |
-| WE-to-RE potential, highest | at most 658 mV | 650.0 mV | 651.7 mV | `transfer` |
+| WE-to-RE potential, lowest, every WE selected, parked and in hold | at least 642 mV | 646.0 mV | 644.1 mV | `transfer` |
+| WE-to-RE potential, highest | at most 658 mV | 650.0 mV | 652.7 mV | `transfer` |
 | WE lead current reached by the sweep, lowest and highest | at most 0.1 and at least 8 uA | 0.050 and 8.087 uA | 0.037 to 0.065 and 8.071 to 8.102 uA | `transfer` |
 | linearity, 0.1 to 8 uA | at most 0.5 % FS | 0.002 % | 0.170 % (slow_cold, no samples) | `transfer` |
 | input-referred noise at 1 Hz, 4 uA (.noise estimate) | at most 100 pA/rtHz | 69.3 | 69.5 | `noise` |
 | gain error before the search (code 23, `ical`) | printed | +0.5 % | -32.2 to +38.7 % (no samples) | `wake` |
-| gain error after the search, 4 uA on WE1 | within 2 % | -0.32 % | -0.65 to +0.66 % | `wake` |
-| release to a reading within 1 % | at most 300 us | 253 us | 259 us (fast_hot, no samples) | `wake` |
-| reading at `ready` against its final value | within 1 % | +0.07 % | +0.19 % | `wake` |
-| final trim code | | 22 | 3 (slow_cold, fast_cold) to 59 (fast_hot sample) | `wake` |
-| WE loop phase margin, whole cell grid | at least 45 deg, goal 55 deg | 61.2 deg | 55.3 deg (fast_hot) | `we_loop` |
-| control loop phase margin, whole cell grid | at least 45 deg | 71.3 deg | 66.7 deg (fast_hot) | `ce_loop` |
-| RE within 8 mV after a 100 us supply ramp | at most 1000 us | 305 us | 305 us | `powerup` |
-| power, reading, zero sensor current | at most 150 uW | 88.5 uW | tt only | `power` |
-| power in hold | at most 60 uW | 40.8 uW | tt only | `power` |
+| gain error after the search, 4 uA on WE1 | within 2 % | -0.32 % | -1.23 to -0.01 % | `wake` |
+| `ical` error against 4 uA at any strobe | at most 0.2 % | 0.075 % | 0.109 % | `wake` |
+| gain error after the search, `vcal` on the MSB boundary | within 2 % | | -0.72 to +0.07 % (2 samples a corner) | `wake_msb` |
+| searched code against the code that reads true, same wake | within 1 step | | -0.62 to +0.06 steps | `wake_msb` |
+| release to a reading within 1 % | at most 300 us | 273 us | 279 us (fast_hot, no samples) | `wake` |
+| reading at `ready` against its final value | within 1 % | +0.08 % | +0.22 % | `wake` |
+| final trim code, half leg as the last half step | | 22.5 | 3.5 (slow_cold, fast_cold) to 58.5 (fast_hot) | `wake` |
+| WE loop phase margin, whole cell grid | at least 45 deg, goal 55 deg | 61.1 deg | 55.8 deg (fast_hot) | `we_loop` |
+| control loop phase margin, whole cell grid | at least 45 deg | 78.0 deg | 67.9 deg (fast_hot) | `ce_loop` |
+| RE within 8 mV after a 100 us supply ramp | at most 1000 us | 644 us | 767 us (fast_hot) | `powerup` |
+| time beyond 1.2 V on any double layer, RE then CE lead open 1 ms | 0 | 0 | 0 | `open_lead` |
+| peak CE lead current in the same runs | at most 150 uA | 100.1 uA | 101.5 uA (fast_hot) | `open_lead` |
+| code changes in 100 wake-ups, steady needed gain (logic) | at most 1 | 1 | once | `logic` |
+| largest gain error, steady (logic), after shifts of the gain (logic) | at most 1.2 %, at most 2 % | 0.877 %, 1.828 % | once | `logic` |
+| power, reading, zero sensor current | at most 150 uW | 93.6 uW | tt only | `power` |
+| power in hold | at most 60 uW | 45.8 uW | tt only | `power` |
 | largest reading error, WE1 to WE4 at 1, 2, 4, 8 uA | at most 2.5 % FS | 0.32 % | 0.45 % | `scan` |
 | model gain against the whole-chain transistor run, 4 uA | at most 1 % | open | 1.39 % (57 of 64 chips ran) | `model` |
 | largest error of a recovered lactate step | at most 2 % | open | 2.46 % (fast_hot, 57 of 64 chips ran) | `model` |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | once | `logic` |
 | route and antenna violations of `trim_sar` | 0 | 0 | once | `flow` |
-| setup and hold slack with a 5 % derate, slow and fast corners | at least 0 | | 0.131 ns (hold, fast) | `flow` |
+| setup and hold slack with a 5 % derate, slow and fast corners | at least 0 | | 0.133 ns (hold, fast) | `flow` |
 | reading at `ready` against the faradaic current, 1 uF and 10 kOhm at setting 3 | at most 1 % FS | 0.54 % | 0.67 % | `settle_slowest` |
 | the same, slowest cells of settings 0 to 2 and setting 3 at 8 uA | at most 1 % FS | 0.42 % | 0.65 % | `settle` |
 | step that a change-over gives a 10 nF double layer | at most 1 mV | 0.27 mV | 0.28 mV | `settle` |
