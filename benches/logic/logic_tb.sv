@@ -900,7 +900,22 @@ module logic_tb;
             end
     endtask
 
+    // the move scans of move_tb, which run beside this bench
+    real moves_lowest = -1.0;
+    int  move_failures = 0;
+
+    real shift_error = -1.0;
+
+    function automatic void take_shift(input real error);
+        if (error > shift_error) shift_error = error;
+    endfunction
+
     initial begin
+        if (!$value$plusargs("moves_lowest_pct=%f", moves_lowest)
+            || !$value$plusargs("move_failures=%d", move_failures))
+            fail("no figures of the move scans");
+        failures += move_failures;
+
         #1 rst_n = 1'b0;
         #1 checking = 1;
         #12000 rst_n = 1'b1;
@@ -939,10 +954,13 @@ module logic_tb;
         $display("gain steps: largest error %0.3f %% in every reading, %0.3f %% at the first wake-up after a step (%0s)",
                  step_error, first_wake_error, first_wake_where);
         $display("drift: largest error %0.3f %%", drift_error);
-        $display("largest gain error %0.3f %% %0s", worst_error, worst_error_where);
+        $display("largest gain error of the steady, step and drift runs %0.3f %% %0s", worst_error, worst_error_where);
         $display("code_changes = %0d", most_changes);
         $display("gain_error_pct = %0.3f", steady_error);
-        $display("shift_gain_error_pct = %0.3f", step_error > drift_error ? step_error : drift_error);
+        take_shift(step_error);
+        take_shift(drift_error);
+        take_shift(moves_lowest);
+        $display("shift_gain_error_pct = %0.3f", shift_error);
         $display("failures = %0d", failures);
         $finish;
     end

@@ -17,8 +17,9 @@ compile() {
 }
 
 simulate() {
-    local name=$1
-    if ! vvp -n "$out/$name.vvp" >"$out/$name.log" 2>&1; then
+    local name=$1 arguments=${2:-}
+    # shellcheck disable=SC2086
+    if ! vvp -n "$out/$name.vvp" $arguments >"$out/$name.log" 2>&1; then
         tail -20 "$out/$name.log"
         echo "error: $name stopped"
         exit 1
@@ -40,8 +41,28 @@ figure() {
 
 compile logic_tb rtl/trim_sar.sv benches/logic/readout_model.sv benches/logic/logic_tb.sv
 compile reset_check rtl/trim_sar.sv benches/logic/readout_model.sv benches/logic/reset_check.sv
-simulate logic_tb
+compile move_tb rtl/trim_sar.sv benches/logic/readout_model.sv benches/logic/move_tb.sv
+
+# The move scans take most of the time, so they run beside the reset test, and the main bench
+# takes their figures into its own failure count and shift error. Kept value 7 is the lowest
+# of the corners.
+scan_moves() {
+    local base=$1
+    if ! vvp -n "$out/move_tb.vvp" "+base_half=$base" >"$out/move_$base.log" 2>&1; then
+        tail -20 "$out/move_$base.log"
+        echo "error: move_tb stopped at kept value $base"
+        return 1
+    fi
+}
+
+scan_moves 7 &
+lowest=$!
 simulate reset_check
+wait "$lowest" || exit 1
+
+moves_lowest=$(figure move_gain_error_pct "$out/move_7.log" '[0-9]+\.[0-9]+') || { echo "$moves_lowest"; exit 1; }
+failures_lowest=$(figure failures "$out/move_7.log") || { echo "$failures_lowest"; exit 1; }
+simulate logic_tb "+moves_lowest_pct=${moves_lowest##* } +move_failures=${failures_lowest##* }"
 
 figure failures "$out/logic_tb.log"
 figure code_changes "$out/logic_tb.log"
@@ -50,5 +71,5 @@ figure shift_gain_error_pct "$out/logic_tb.log" '[0-9]+\.[0-9]+'
 figure unknown_outputs "$out/reset_check.log"
 
 # the first failures in plain words, without figures
-grep -E '^(FAIL|unknown |settle [0-3]:|[0-9]+ completed|disturbances:|steady code:|gain steps:|drift:|largest gain error)' \
-    "$out/logic_tb.log" "$out/reset_check.log" | head -16 | sed -e 's/^[^:]*://' -e 's/=/ is /g' -e 's/^/note: /' || true
+grep -E '^(FAIL|unknown |settle [0-3]:|[0-9]+ completed|disturbances:|steady code:|gain steps:|drift:|moves from|largest gain error)' \
+    "$out/logic_tb.log" "$out/reset_check.log" "$out"/move_*.log | head -16 | sed -e 's/^[^:]*://' -e 's/=/ is /g' -e 's/^/note: /' || true
