@@ -181,9 +181,11 @@ The kept value stays in the logic through hold. The first search after reset set
 that a search at the kept value or half a step below it leaves it in place. A search a
 whole step or more outside that band moves it at once, so a change of temperature between
 wake-ups is followed on the next reading. A search just half a step outside the band moves
-it only when three in a row fall on the same side, so the code does not dither between
-wake-ups when the ideal gain sits near a threshold. A reading can then be up to one step off
-for two wake-ups after a small change of the gain.
+it at once below code 23. From code 23 up, where a step is at most 1.3 % of the gain, it
+moves the value only when three in a row fall on the same side, so the code does not dither
+between wake-ups when the ideal gain sits near a threshold. In the logic bench, with
+1.2 mV rms of search noise and comparator offsets up to 1.5 mV, the readings after a change
+of the gain between wake-ups stay within 1.958 %, at code 23 (1.523 % at code 3.5).
 
 ``ready`` falls at once when ``pd`` rises or ``sel`` differs from the electrode connected,
 and stays low while a ``pd`` pulse is in the synchroniser. A change of ``sel`` during a
@@ -374,7 +376,10 @@ and connected at once or floats for more than half a cycle, that ``ready`` is lo
 ``pd`` is high or the connected site differs from ``sel``, and the settle in exact cycles.
 It then wakes the logic 100 times at fixed needed gains, steps the needed gain between
 wake-ups and lets it drift, all with 1.2 mV rms of search noise, and reports the code
-changes of the fixed gains and the largest gain error of every reading. A reset test starts
+changes of the fixed gains and the largest gain error of every reading. ``move_tb`` moves
+the needed gain between two wake-ups by 1 to 2.6 half steps, both ways, from eight places
+in the band at the lowest kept value of the corners and at the lowest held one, with
+comparator offsets of -1.5, 0 and +1.5 mV and 50 noise draws for each case. A reset test starts
 from unknown inputs, resets during a search and a reading, and counts unknown outputs after
 reset.
 

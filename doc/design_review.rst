@@ -382,6 +382,11 @@ Logic bench
        as before.
      - ``logic`` bench, rule "ready came back after a pd that the synchroniser took up"
        (95 failures on the logic before the fix, none after).
+   * - L2
+     - Needed gain moving about two half steps between wake-ups at code 3.5: a held search
+       one half step outside the band read 2.34 % off.
+     - Held only from code 23 up.
+     - ``move_tb`` in ``logic``, row ``logic_shift_gain_error``.
 
 Review of the drawn core
 ------------------------
@@ -481,14 +486,14 @@ the case that fails.
        by about 1.1 % between readings.
      - serious
      - The search decides the half leg as a seventh bit, and the kept 7-bit value has a
-       band of half a step. A search exactly half a step outside the band moves it only
-       after three in a row on that side, and one further out moves it at once, since
-       noise does not reach two half steps.
+       band of half a step. From code 23 up, a search exactly half a step outside the band
+       moves it only after three in a row on that side (L2), and one further out moves it
+       at once, since noise does not reach two half steps.
      - Rows ``logic_code_changes`` (at most one change in 100 wake-ups, the needed gain at
        every tenth of a step above codes 3, 23 and 58, 1.2 mV rms noise) and
        ``logic_gain_error`` (at most 1.2 %, 0.877 %) on the ``logic`` bench, and
-       ``logic_shift_gain_error`` (at most 2 %, 1.828 %) over steps and a slow drift of
-       the needed gain between wake-ups.
+       ``logic_shift_gain_error`` (at most 2 %, 1.958 %) over steps, moves and a slow
+       drift of the needed gain between wake-ups.
        ``tests/cases/trim_sar_tb.sv`` drives every case of the rule. The model's replay
        follows the rule in the work on the model.
    * - V7

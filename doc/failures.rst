@@ -244,6 +244,16 @@ drawn and extracted after that.
        a hundred.
      - The kept value moves only after three successive searches on the same side of its
        band. The logic bench gives one change at most, with 0.877 % largest gain error.
+   * - Readings after a move of the needed gain by about two half steps between wake-ups
+       were up to 2.34 % off at code 3.5 (``move_tb``, offset -1.5 mV, 1.2 mV rms), against
+       2 %. The step runs of the logic bench, one noise draw a case and no offset, had
+       reached 1.828 %.
+     - A search one half step outside the band was held for two wake-ups at every code.
+       Such a reading can be a step plus the noise and offset off, and a step is 1.75 % of
+       the gain at code 3.5.
+     - Only from code 23 up, where a step is at most 1.3 % of the gain, does such a search
+       wait for confirmation. Below, it moves the kept value at once (1.523 % at code 3.5,
+       1.958 % at code 23).
    * - A pull-down on the control amplifier's output gate as the CE floor oscillated with
        the CE lead open (CE between 0.26 and 3.29 V about every 10 us), then the run stopped.
      - The open CE pin is a high-impedance node inside the clamp's loop.

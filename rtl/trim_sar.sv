@@ -3,9 +3,10 @@
 // buses rest at the park potential. A release of pd wakes the comparator and the core together,
 // takes ical off its park line half a cycle later, and searches the gain by successive
 // approximation in seven decisions (the six trim bits, then the half leg) before the buses pass
-// break before make to the selected electrode. A search just outside a one-step band around the
-// kept value moves it only when three in a row land on that side, so search noise does not make
-// the gain dither between wake-ups, while a search further out moves it at once.
+// break before make to the selected electrode. From code 23 up, a search just outside a
+// one-step band around the kept value moves it only when three in a row land on that side, so
+// search noise does not make the gain dither between wake-ups. Below code 23, and anywhere
+// further out, a search moves the kept value at once.
 
 `timescale 1ns / 1ps
 
@@ -47,6 +48,12 @@ module trim_sar #(
 
     // successive searches half a step outside the band, on one side, that move the kept value
     localparam int unsigned CONFIRM_SEARCHES = 3;
+
+    // Lowest kept value, in half steps, whose results just outside the band wait for
+    // confirmation. A held reading can be a step plus the search noise and offset off, and
+    // from code 23 up a step is at most 1.3 % of the gain, which leaves 0.7 % (5.6 mV) for the
+    // noise and offset. Lower codes have larger steps, so there every result moves at once.
+    localparam logic [6:0] HOLD_FROM = 7'd46;
 
     // settle from the change-over to ready, in cycles; the cells that each setting serves
     // are set by Rs*Cdl (10 us, 100 us, 1 ms, 10 ms) and by Cdl (10 nF, 100 nF, 1 uF, 1 uF),
@@ -137,14 +144,16 @@ module trim_sar #(
     // Kept value and search result in half steps. A result at the kept value or one below it
     // puts the ideal within half a step of the reading, so the kept value stays. A result two
     // or more half steps outside that band is a real change of the gain, because search noise
-    // never reaches that far, and it moves the kept value at once. A result just outside
-    // starts or extends a run, and only CONFIRM_SEARCHES of them in a row on the same side
-    // move the kept value. A move places the result on the band's outer edge. A result in the
-    // band, or on the other side, clears the run.
+    // never reaches that far, and it moves the kept value at once. From HOLD_FROM up, a result
+    // just outside starts or extends a run, and only CONFIRM_SEARCHES of them in a row on the
+    // same side move the kept value. Below it, such a result moves the value at once. A move
+    // places the result on the band's outer edge. A result in the band, or on the other side,
+    // clears the run.
     logic [6:0] result;
     logic       above;
     logic       below;
     logic       beyond;
+    logic       holds;
     logic       same_side;
     logic       confirmed;
 
@@ -153,8 +162,9 @@ module trim_sar #(
     assign below     = {1'b0, result} + 8'd1 < {1'b0, kept};
     assign beyond    = {1'b0, result} > {1'b0, kept} + 8'd1
                        || {1'b0, result} + 8'd2 < {1'b0, kept};
+    assign holds     = kept >= HOLD_FROM;
     assign same_side = (above || below) && (run_length == 0 || run_above == above);
-    assign confirmed = same_side && 32'(run_length) == CONFIRM_SEARCHES - 1;
+    assign confirmed = same_side && (!holds || 32'(run_length) == CONFIRM_SEARCHES - 1);
 
     // a change-over, or a wake whose park mask is out, finishes before a power-down is taken up
     assign change_over = (state == SWITCH && settle_count == 0) || (state == WAKE && count == 0);

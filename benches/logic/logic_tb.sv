@@ -60,9 +60,10 @@ module logic_tb;
     endfunction
 
     // The kept value in half steps, with the band and the confirmation of the sequencer. A
-    // search two half steps or more outside the band moves the value at once. One just outside
-    // counts, and the last of a run of CONFIRM_SEARCHES on one side moves the value. A search
-    // in the band or on the other side clears the run.
+    // search two half steps or more outside the band moves the value at once, and so does one
+    // just outside below HOLD_FROM. From there up, one just outside counts, and the last of a
+    // run of CONFIRM_SEARCHES on one side moves the value. A search in the band or on the other
+    // side clears the run.
     logic [6:0] expected_kept;
     bit         kept_valid = 0;
     int         run_length = 0;
@@ -84,7 +85,7 @@ module logic_tb;
         end else if ((up || down) && (run_length == 0 || run_up == up)) begin
             run_length++;
             run_up = up;
-            if (run_length == dut.CONFIRM_SEARCHES) begin
+            if (run_length == dut.CONFIRM_SEARCHES || expected_kept < dut.HOLD_FROM) begin
                 expected_kept = up ? result : result + 7'd1;
                 run_length = 0;
             end else
@@ -764,15 +765,21 @@ module logic_tb;
     endfunction
 
     // Steady code: from reset, 100 wake-ups at each needed gain a tenth of a step apart above
-    // three base codes, with the search noise at 1.2 mV rms.
+    // three base codes, with the search noise at 1.2 mV rms. Codes 13 and 22, below the held
+    // range, run the same way for the count of changes there, which gates nothing.
     localparam int WAKE_UPS = 100;
     localparam real NOISE_MV = 1.2;
-    int  base_codes [3] = '{3, 23, 58};
+    int  base_codes [] = '{3, 23, 58};
+    int  unheld_codes [] = '{13, 22};
     int  most_changes = -1;
     real most_changes_at = 0.0;
     real steady_error = -1.0;
+    int  unheld_changes = -1;
+    real unheld_changes_at = 0.0;
+    real unheld_error = -1.0;
 
-    task automatic steady_run();
+    task automatic steady_run(input int codes [], input int first_seed, inout int most,
+                              inout real most_at, inout real largest);
         real        needed;
         real        error;
         int         changes;
@@ -783,11 +790,11 @@ module logic_tb;
         settle = 2'd0;
         model.offset_mv = 0.0;
         model.noise_mv = NOISE_MV;
-        foreach (base_codes[base]) begin
+        foreach (codes[base]) begin
             for (int tenth = 0; tenth < 10; tenth++) begin
-                needed = base_codes[base] + tenth / 10.0;
+                needed = codes[base] + tenth / 10.0;
                 model.needed_code = needed;
-                model.seed = 300 + 10 * base + tenth;
+                model.seed = first_seed + 10 * base + tenth;
                 reset_in_hold();
 
                 changes = 0;
@@ -798,14 +805,14 @@ module logic_tb;
                     else begin
                         if (wake > 0 && reading !== previous) changes++;
                         error = gain_error(reading, needed);
-                        if (error > steady_error) steady_error = error;
+                        if (error > largest) largest = error;
                         take_error(error, $sformatf("steady at needed code %0.1f in wake-up %0d", needed, wake + 1));
                     end
                     previous = reading;
                 end
-                if (changes > most_changes) begin
-                    most_changes = changes;
-                    most_changes_at = needed;
+                if (changes > most) begin
+                    most = changes;
+                    most_at = needed;
                 end
             end
         end
@@ -813,7 +820,8 @@ module logic_tb;
 
     // Steps of the needed gain between wake-ups, once the kept value has settled, from five
     // places above each base code. A step of 1.5 steps or more always lands two half steps
-    // outside the band and is followed at once, while a smaller one can take three wake-ups.
+    // outside the band and is followed at once, while a smaller one can take three wake-ups
+    // from code 23 up.
     localparam int SETTLE_WAKES = 6;
     localparam int WAKES_PER_STEP = 6;
     real gain_steps [12] = '{3.5, -3.5, 1.3, -1.3, -1.3, 1.3, 0.6, -0.6, -2.2, 2.2, 0.9, -0.9};
@@ -901,7 +909,8 @@ module logic_tb;
     endtask
 
     // the move scans of move_tb, which run beside this bench
-    real moves_lowest = -1.0;
+    real lowest_moves_error = -1.0;
+    real held_moves_error = -1.0;
     int  move_failures = 0;
 
     real shift_error = -1.0;
@@ -911,7 +920,8 @@ module logic_tb;
     endfunction
 
     initial begin
-        if (!$value$plusargs("moves_lowest_pct=%f", moves_lowest)
+        if (!$value$plusargs("moves_lowest_pct=%f", lowest_moves_error)
+            || !$value$plusargs("moves_held_pct=%f", held_moves_error)
             || !$value$plusargs("move_failures=%d", move_failures))
             fail("no figures of the move scans");
         failures += move_failures;
@@ -927,7 +937,8 @@ module logic_tb;
         sweep(1, 1, -3.0, 0.5, 14);
         sweep(2, 4, 2.0, 0.8, 15);
         sweep(3, 8, -2.0, 0.8, 16);
-        steady_run();
+        steady_run(base_codes, 300, most_changes, most_changes_at, steady_error);
+        steady_run(unheld_codes, 400, unheld_changes, unheld_changes_at, unheld_error);
         step_run();
         drift_run();
 
@@ -946,11 +957,13 @@ module logic_tb;
                  early_missed, late_hits, late_used);
         if (early_missed > 0 || late_hits < late_used)
             fail("not every disturbance phase was applied");
-        if (searches_checked < 6 * 645 + 30 * WAKE_UPS + 15 * 12 * WAKES_PER_STEP + 6 * WAKE_UPS
+        if (searches_checked < 6 * 645 + 10 * (base_codes.size() + unheld_codes.size()) * WAKE_UPS + 15 * 12 * WAKES_PER_STEP + 6 * WAKE_UPS
             || moves_checked < searches_checked / 2)
             fail($sformatf("only %0d searches and %0d kept values checked", searches_checked, moves_checked));
         $display("steady code: most changes %0d at needed code %0.1f, largest gain error %0.3f %%",
                  most_changes, most_changes_at, steady_error);
+        $display("steady code below the held range: most changes %0d at needed code %0.1f, largest gain error %0.3f %%",
+                 unheld_changes, unheld_changes_at, unheld_error);
         $display("gain steps: largest error %0.3f %% in every reading, %0.3f %% at the first wake-up after a step (%0s)",
                  step_error, first_wake_error, first_wake_where);
         $display("drift: largest error %0.3f %%", drift_error);
@@ -959,7 +972,8 @@ module logic_tb;
         $display("gain_error_pct = %0.3f", steady_error);
         take_shift(step_error);
         take_shift(drift_error);
-        take_shift(moves_lowest);
+        take_shift(lowest_moves_error);
+        take_shift(held_moves_error);
         $display("shift_gain_error_pct = %0.3f", shift_error);
         $display("failures = %0d", failures);
         $finish;

@@ -43,9 +43,10 @@ compile logic_tb rtl/trim_sar.sv benches/logic/readout_model.sv benches/logic/lo
 compile reset_check rtl/trim_sar.sv benches/logic/readout_model.sv benches/logic/reset_check.sv
 compile move_tb rtl/trim_sar.sv benches/logic/readout_model.sv benches/logic/move_tb.sv
 
-# The move scans take most of the time, so they run beside the reset test, and the main bench
-# takes their figures into its own failure count and shift error. Kept value 7 is the lowest
-# of the corners.
+# The move scans take most of the time, so they run side by side and beside the reset test,
+# and the main bench takes their figures into its own failure count and shift error. Kept
+# value 7 is the lowest of the corners, and 46 the lowest whose results just outside the band
+# are held.
 scan_moves() {
     local base=$1
     if ! vvp -n "$out/move_tb.vvp" "+base_half=$base" >"$out/move_$base.log" 2>&1; then
@@ -57,12 +58,17 @@ scan_moves() {
 
 scan_moves 7 &
 lowest=$!
+scan_moves 46 &
+held=$!
 simulate reset_check
 wait "$lowest" || exit 1
+wait "$held" || exit 1
 
 moves_lowest=$(figure move_gain_error_pct "$out/move_7.log" '[0-9]+\.[0-9]+') || { echo "$moves_lowest"; exit 1; }
+moves_held=$(figure move_gain_error_pct "$out/move_46.log" '[0-9]+\.[0-9]+') || { echo "$moves_held"; exit 1; }
 failures_lowest=$(figure failures "$out/move_7.log") || { echo "$failures_lowest"; exit 1; }
-simulate logic_tb "+moves_lowest_pct=${moves_lowest##* } +move_failures=${failures_lowest##* }"
+failures_held=$(figure failures "$out/move_46.log") || { echo "$failures_held"; exit 1; }
+simulate logic_tb "+moves_lowest_pct=${moves_lowest##* } +moves_held_pct=${moves_held##* } +move_failures=$(( ${failures_lowest##* } + ${failures_held##* } ))"
 
 figure failures "$out/logic_tb.log"
 figure code_changes "$out/logic_tb.log"
@@ -71,5 +77,5 @@ figure shift_gain_error_pct "$out/logic_tb.log" '[0-9]+\.[0-9]+'
 figure unknown_outputs "$out/reset_check.log"
 
 # the first failures in plain words, without figures
-grep -E '^(FAIL|unknown |settle [0-3]:|[0-9]+ completed|disturbances:|steady code:|gain steps:|drift:|moves from|largest gain error)' \
+grep -E '^(FAIL|unknown |settle [0-3]:|[0-9]+ completed|disturbances:|steady code|gain steps:|drift:|moves from|largest gain error)' \
     "$out/logic_tb.log" "$out/reset_check.log" "$out"/move_*.log | head -16 | sed -e 's/^[^:]*://' -e 's/=/ is /g' -e 's/^/note: /' || true

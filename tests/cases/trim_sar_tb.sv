@@ -357,49 +357,58 @@ module trim_sar_tb;
         scripted_wake(7'd45, 7'd45, "result at the kept value");
         scripted_wake(7'd44, 7'd45, "result one below");
 
-        // a result just outside the band moves the value on the third in a row
-        scripted_held(7'd46, 7'd45, "result one above, not yet confirmed");
-        scripted_wake(7'd46, 7'd46, "last result one above");
-        scripted_held(7'd44, 7'd46, "result two below, not yet confirmed");
-        scripted_wake(7'd44, 7'd45, "last result two below");
+        // below the held range a result just outside moves the value at once
+        scripted_wake(7'd46, 7'd46, "result one above under the held range");
+
+        // from there up, a result just outside moves the value on the third in a row
+        scripted_held(7'd47, 7'd46, "result one above, not yet confirmed");
+        scripted_wake(7'd47, 7'd47, "last result one above");
+        scripted_held(7'd45, 7'd47, "result two below, not yet confirmed");
+        scripted_wake(7'd45, 7'd46, "last result two below");
+        scripted_held(7'd44, 7'd46, "result two below the lowest held value, not yet confirmed");
+        scripted_wake(7'd44, 7'd45, "last result two below the lowest held value");
+        scripted_wake(7'd43, 7'd44, "result two below under the held range");
+        scripted_wake(7'd45, 7'd45, "result one above under the held range");
 
         // one further out moves it at once
         scripted_wake(7'd47, 7'd47, "result two above");
         scripted_wake(7'd44, 7'd45, "result three below");
-        scripted_wake(7'd60, 7'd60, "result far above");
-        scripted_wake(7'd40, 7'd41, "result far below");
+        scripted_wake(7'd80, 7'd80, "result far above");
+        scripted_wake(7'd60, 7'd61, "result far below");
 
         // a result in the band clears the run
-        scripted_held(7'd42, 7'd41, "result one above, not yet confirmed");
-        scripted_wake(7'd40, 7'd41, "result one below");
-        scripted_held(7'd42, 7'd41, "result one above after a result in the band");
-        scripted_wake(7'd42, 7'd42, "last result one above after a result in the band");
+        scripted_held(7'd62, 7'd61, "result one above, not yet confirmed");
+        scripted_wake(7'd60, 7'd61, "result one below");
+        scripted_held(7'd62, 7'd61, "result one above after a result in the band");
+        scripted_wake(7'd62, 7'd62, "last result one above after a result in the band");
 
         // a result on the other side clears the run and does not count itself
-        scripted_held(7'd43, 7'd42, "result one above, not yet confirmed");
+        scripted_held(7'd63, 7'd62, "result one above, not yet confirmed");
         for (int wake = 0; wake < confirm; wake++)
-            scripted_wake(7'd40, 7'd42, "result two below after a run above");
-        scripted_wake(7'd40, 7'd41, "last result two below after a run above");
+            scripted_wake(7'd60, 7'd62, "result two below after a run above");
+        scripted_wake(7'd60, 7'd61, "last result two below after a run above");
 
         // a move at once clears the run on either side
-        scripted_held(7'd42, 7'd41, "result one above, not yet confirmed");
-        scripted_wake(7'd38, 7'd39, "result three below during a run above");
-        scripted_held(7'd40, 7'd39, "result one above after a move");
-        scripted_wake(7'd40, 7'd40, "last result one above after a move");
-        scripted_held(7'd41, 7'd40, "result one above, not yet confirmed");
-        scripted_wake(7'd43, 7'd43, "result three above during a run above");
-        scripted_held(7'd44, 7'd43, "result one above after a move");
-        scripted_wake(7'd44, 7'd44, "last result one above after a move");
+        scripted_held(7'd62, 7'd61, "result one above, not yet confirmed");
+        scripted_wake(7'd58, 7'd59, "result three below during a run above");
+        scripted_held(7'd60, 7'd59, "result one above after a move");
+        scripted_wake(7'd60, 7'd60, "last result one above after a move");
+        scripted_held(7'd61, 7'd60, "result one above, not yet confirmed");
+        scripted_wake(7'd63, 7'd63, "result three above during a run above");
+        scripted_held(7'd64, 7'd63, "result one above after a move");
+        scripted_wake(7'd64, 7'd64, "last result one above after a move");
 
         // a cut search keeps the value, its validity and the run
-        scripted_held(7'd42, 7'd44, "result two below, not yet confirmed");
+        scripted_held(7'd62, 7'd64, "result two below, not yet confirmed");
         cut_search(7'd10);
-        if ({code, half} !== 7'd44) fail($sformatf("cut search changed the kept value to %0d", {code, half}));
-        scripted_wake(7'd42, 7'd43, "last result two below after a cut search");
+        if ({code, half} !== 7'd64) fail($sformatf("cut search changed the kept value to %0d", {code, half}));
+        scripted_wake(7'd62, 7'd63, "last result two below after a cut search");
 
         // both ends of the range
         scripted_wake(7'd0, 7'd1, "result at the bottom");
         scripted_wake(7'd0, 7'd1, "result one below at the bottom");
+        scripted_wake(7'd2, 7'd2, "result one above at the bottom");
+        scripted_wake(7'd0, 7'd1, "result two below at the bottom");
         scripted_wake(7'd127, 7'd127, "result at the top");
         scripted_wake(7'd126, 7'd127, "result one below at the top");
         scripted_held(7'd125, 7'd127, "result two below at the top, not yet confirmed");
@@ -407,11 +416,10 @@ module trim_sar_tb;
         scripted_held(7'd127, 7'd126, "result one above at the top, not yet confirmed");
         scripted_wake(7'd127, 7'd127, "last result one above at the top");
         scripted_wake(7'd1, 7'd2, "result far below from the top");
-        scripted_held(7'd0, 7'd2, "result two below at the bottom, not yet confirmed");
-        scripted_wake(7'd0, 7'd1, "last result two below at the bottom");
 
         // reset clears the value, so the first search sets it at once
-        scripted_held(7'd2, 7'd1, "result one above, not yet confirmed");
+        scripted_wake(7'd50, 7'd50, "result far above from the bottom");
+        scripted_held(7'd51, 7'd50, "result one above, not yet confirmed");
         #(PERIOD / 3);
         rst_n = 1'b0;
         #(PERIOD);

@@ -70,7 +70,7 @@ injection.
 | time beyond 1.2 V on any double layer, RE then CE lead open 1 ms | 0 | 0 | 0 | `open_lead` |
 | peak CE lead current in the same runs | at most 150 uA | 100.1 uA | 101.5 uA (fast_hot) | `open_lead` |
 | code changes in 100 wake-ups, steady needed gain (logic) | at most 1 | 1 | once | `logic` |
-| largest gain error, steady (logic), after shifts of the gain (logic) | at most 1.2 %, at most 2 % | 0.877 %, 1.828 % | once | `logic` |
+| largest gain error, steady (logic), after shifts of the gain (logic) | at most 1.2 %, at most 2 % | 0.877 %, 1.958 % | once | `logic` |
 | power, reading, zero sensor current | at most 150 uW | 93.6 uW | tt only | `power` |
 | power in hold | at most 60 uW | 45.8 uW | tt only | `power` |
 | largest reading error, WE1 to WE4 at 1, 2, 4, 8 uA | at most 2.5 % FS | 0.32 % | 0.45 % | `scan` |
@@ -142,10 +142,10 @@ yet the prediction that the rows ask for. The planted comparator fault rides on
 ## Start-up logic
 
 `benches/logic/` holds the logic bench and the reset test, which the command bench `logic`
-runs in Icarus. In the last `signoff sim` run of `logic` the bench checked 9,023 completed
-and 328 cut searches with no failure, and the reset test found no unknown output. `flow/` takes
-`trim_sar` through the kit's stock OpenROAD flow at 100 kHz with slow and fast corners and
-a 5 % derate. The datasheet gives its slack and floorplan.
+runs in Icarus. In the last `signoff sim` run of `logic` the bench checked 11,023 completed
+and 328 cut searches and 158,400 moves of the needed gain with no failure, and the reset
+test found no unknown output. `flow/` takes `trim_sar` through the kit's stock OpenROAD flow
+at 100 kHz with slow and fast corners and a 5 % derate. The datasheet gives its slack and floorplan.
 
 The wake now enables the comparator and the core on the same edge, and reset leaves `ical`
 off the buses. The benches that run the logic in `d_cosim` (`wake`, `wake_msb`, `scan`,
@@ -335,28 +335,37 @@ search after reset sets it. After that it stays while each new search lands with
 step of it, that is on the kept value or one half step below. A search that lands two or
 more half steps outside that band moves the value at once. Search noise rarely reaches that
 far, because even from the band's edge it takes a search error of half a step (3.6 mV at
-code 58, 7 mV at code 3) against 1.2 mV rms. A search exactly one half step outside (one
-half step above the kept value, or two below it) moves it only when three in a row fall on
-the same side, and a search in the band or on the other side clears the run. An upward move
-takes the new result and a downward move the half step above it. A reading is then within
-half a step of the ideal gain plus the search noise, and the code does not dither when the
-ideal gain sits near a threshold. With the comparator's 1.2 mV rms, the
-`logic` bench counts at most one change in 100 wake-ups for a needed gain at every tenth
-of a step above codes 3, 23 and 58.
+code 58, 7 mV at code 3) against 1.2 mV rms. An upward move takes the new result and a
+downward move the half step above it.
 
-A real change of the gain is followed at once when it is large. For example, rhigh drifts
-by about -2300 ppm/K, so 10 K between wake-ups moves the needed gain by 3 to 4 half steps,
-and the next reading is already within half a step. A change that ends one half step
-outside the band is held for two wake-ups, and those readings can be up to one step off,
-which is 1.85 % of the gain at code 0 and 1.3 % at code 23. The `logic` bench steps the
-needed gain by 3.5, 2.2, 1.3, 0.9 and 0.6 steps both ways from five places in the band
-above codes 3, 23 and 58, and drifts it by 0.05 steps per wake-up over 100 wake-ups. The
-steady readings stay within 0.877 % (`gain_error_pct`, row `logic_gain_error`, at most
-1.2 %). The readings of the step and drift runs reach 1.828 % on the first wake-up after a
-step of -1.3 to code 3.45, and 1.245 % in the drift (`shift_gain_error_pct`, row
-`logic_shift_gain_error`, at most the specification's 2 %). That one-step error at the
-lowest codes leaves little of the 2 % for the rest of the chain on the first reading after
-such a shift, which is the price of the steady code.
+A search exactly one half step outside the band (one half step above the kept value, or two
+below it) is where noise and a real change of the gain look alike. From code 23 up it moves
+the value only when three in a row fall on the same side, and a search in the band or on the
+other side clears the run, so the code does not dither when the ideal gain sits near a
+threshold. The two readings held meanwhile can be a step plus the search noise and the
+comparator's offset off, and only from code 23 up is a step at most 1.3 % of the gain. Below
+code 23 such a search moves the value at once, so a reading there is never more than one
+half step plus the noise off, and the code can change when the ideal gain sits near a
+threshold. With 1.2 mV rms and the ideal gain exactly between two kept values, a single
+wake-up leaves the band with a chance of about 1.4 % at code 22 and 0.2 % at code 3, by
+the Gaussian tail of half a step (2.6 and 3.5 mV) against the noise.
+
+The `logic` bench measures both. With 1.2 mV rms of search noise and the needed gain at
+every tenth of a step above codes 3, 23 and 58, it counts at most one change in 100
+wake-ups (`code_changes`, row `logic_code_changes`), and the readings stay within 0.877 %
+(`gain_error_pct`, row `logic_gain_error`, at most 1.2 %). The same run above codes 13 and
+22 also gives at most one change, from one noise draw at each point. For changes of the gain between wake-ups, `move_tb`
+moves the needed gain by 1 to 2.6 half steps in steps of 0.05, both ways, from eight places
+in the band, with comparator offsets of -1.5, 0 and +1.5 mV and 50 noise draws for each
+case, at kept value 7 (code 3.5, the lowest of the corners) and at kept value 46 (code 23,
+the lowest that is held). The first three readings after the move stay within 1.523 % at
+code 3.5 and 1.958 % at code 23. The bench also steps the gain by 0.6 to 3.5 steps and drifts
+it by 0.05 steps per wake-up (1.345 % and 0.923 %). The largest of these is
+`shift_gain_error_pct` (row `logic_shift_gain_error`, at most the specification's 2 %).
+That 1.958 % leaves little of the 2 % for the rest of the chain on the two readings after
+such a change near code 23, which is the price of the steady code there. For example,
+rhigh drifts by about -2300 ppm/K, so 10 K between wake-ups moves the needed gain by 3 to 4
+half steps, which is followed on the next reading.
 
 ### Settle time
 
