@@ -3,10 +3,14 @@
     python3 benches/post/datasheet_table.py VALUES_CSV RUN_NAME > doc/characteristics.rst
 
 Each row of signoff/potentiostat.toml and its locked limits gets its least, typical and
-greatest value over the corners and samples of the run, with the netlist that made it.
+greatest value over the corners and samples of the run, with the netlist that made it. A
+row that misses its limit says so. Sign-off gives a row no value at all when one of its runs
+printed none, so for such a row the figures are read from the logs of its runs, beside
+VALUES_CSV, and the row says how many runs gave one.
 """
 
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -43,7 +47,71 @@ def number(value):
     return f"{value:.4g}"
 
 
+def misses(row, value):
+    return ("max" in row and value > row["max"]) or ("min" in row and value < row["min"])
+
+
+def worst(row, found):
+    """The (where, value) that is furthest past or nearest to the row's limit."""
+    if "max" in row:
+        return max(found, key=lambda item: item[1])
+    return min(found, key=lambda item: item[1])
+
+
+def run_figures(folder, quantity):
+    """Figures of one quantity from the run folders of a bench, and the runs that printed none.
+
+    Sign-off names each run folder after its corner and sample (fast_hot_sample_3), and the
+    figure is a line `quantity = number` in the run's logs.
+    """
+    runs = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
+    if not runs:
+        raise ValueError(f"no run folders in {folder}")
+    found, missing = [], []
+    pattern = re.compile(rf"^{re.escape(quantity)}\s*=\s*(\S+)\s*$", re.MULTILINE)
+    for run in runs:
+        where = run.name.replace("_sample_", " sample ")
+        logs = [run / name for name in ("command.log", "run.log", "post.log") if (run / name).is_file()]
+        if not logs:
+            raise ValueError(f"{run} holds no log")
+        lines = [line for log in logs for line in pattern.findall(log.read_text())]
+        if len(lines) > 1:
+            raise ValueError(f"{quantity} printed {len(lines)} times in {run}")
+        if not lines:
+            missing.append(where)
+            continue
+        try:
+            found.append((where, float(lines[0])))
+        except ValueError:
+            raise ValueError(f"{quantity} = {lines[0]} in {run} is not a number") from None
+    return found, missing
+
+
+def verdict(row, found, runs=None):
+    """Words for a row that fails: the worst value against the limit, and the runs that gave one.
+
+    runs is the count of the row's runs where sign-off gave the row no value, else None.
+    """
+    unit = row.get("unit", "")
+    bounds = [f"{word} {row[key]:g}" for key, word in (("min", "at least"), ("max", "at most")) if key in row]
+    limit = f"{' and '.join(bounds)} {unit}".strip()
+    if runs is not None:
+        missing = runs - len(found)
+        words = f"Fails. {missing} of the {runs} runs gave no value" if missing else "Fails. Sign-off gave it no value"
+        if found:
+            where, value = worst(row, found)
+            runs_that_ran = f"the {len(found)} others" if missing else "its runs"
+            words += f", and {runs_that_ran} reach {number(value)} {unit} ({where}) against {limit}"
+        return " ".join(words.split()) + "."
+    if found and misses(row, worst(row, found)[1]):
+        where, value = worst(row, found)
+        lead = "Misses its stretch limit" if row.get("stretch") else "Fails"
+        return " ".join(f"{lead}. {number(value)} {unit} ({where}) against {limit}.".split())
+    return ""
+
+
 def main(values_path, run):
+    runs_folder = Path(values_path).parent
     values = {}
     with open(values_path, newline="") as source:
         for record in csv.DictReader(source):
@@ -70,7 +138,12 @@ def main(values_path, run):
         bench = row["figure"].split(".")[0]
         source = SOURCES.get(bench, CIRCUIT)
         about = row.get("about", row["name"])
-        print(f"   * - {about[0].upper() + about[1:]} (``{row['name']}``)")
+        if found:
+            words = verdict(row, found)
+        else:
+            found, missing = run_figures(runs_folder / bench, row["figure"].split(".", 1)[1])
+            words = verdict(row, found, len(found) + len(missing))
+        print(f"   * - {about[0].upper() + about[1:]} (``{row['name']}``){' ' + words if words else ''}")
         if found:
             numbers = [value for _, value in found]
             typical = [value for where, value in found if where == "tt"]
@@ -81,7 +154,7 @@ def main(values_path, run):
             print(f"     - {number(typical[0]) if typical else ''}")
             print(f"     - {number(max(numbers))}")
         else:
-            print("     - not measured")
+            print("     - no run gave a value")
             print("     -")
             print("     -")
         print(f"     - {limit_text(row)}")
