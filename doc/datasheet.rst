@@ -455,10 +455,10 @@ rides on ``model_replay`` in ``signoff/pending``. These items stay open:
        ``settle_slowest`` benches carry the slow sites in CI with controls that need no
        ``d_cosim``.
    * - ``model_gain``, ``model_replay`` and the fault ``strongarm_pair_width``
-     - Under 16 mismatch samples at four corners the model's comparator deck stops in 7 of
-       the 64 chips, the gain differs from the whole chain by up to 1.39 % and the worst
-       step error reaches 2.46 % (fast_hot). The model is still to be compared with the
-       whole-chain run of the same chip.
+     - Under 16 mismatch samples at four corners the model's comparator deck stops in 9 of
+       the 64 chips, the gain differs from the whole chain by up to 1.35 % and the worst
+       step error reaches 2.65 % (fast_hot) in the CI run named in the characteristics
+       table. The model is still to be compared with the whole-chain run of the same chip.
    * - Noise stretch goal
      - 69.5 pA/rtHz at worst against the stretch goal of 40 (the binding limit of 100 is
        met).

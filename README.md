@@ -36,11 +36,10 @@ layer has taken up the step between the park line and the set point.
 ## Results
 
 Every figure below comes from the spec phase of one run of the CI job (`bash .ci/run` on a
-clean clone with an empty HOME, commit "open_lead: leads open over 20 us at reltol 2e-5
-and chgtol 1e-16, a lead counts as open from the start of its ramp"), whose spec check of
-`signoff/potentiostat.toml` ended OPEN with only the model's two rows failing (see Model);
-its spec phase alone took 21.4 minutes on 8 cores, so the whole job runs well over the
-25 minutes aimed at. The
+clean clone with an empty HOME, commit "Characteristics table: a row that fails says so,
+with the runs that gave a value"), whose spec check of `signoff/potentiostat.toml` ended
+OPEN with only the model's two rows failing (see Model). Its spec phase alone took
+19.6 minutes on 8 cores, so the whole job runs well over the 25 minutes aimed at. The
 readout core is simulated from its extracted layout (Magic, capacitance only, see Layout).
 The other blocks are simulated from their xschem netlists, whose levels above carry
 estimated wire loads, and the start-up logic runs in `d_cosim` where the bench needs it.
@@ -53,7 +52,7 @@ injection.
 |---|---|---|---|---|
 | WE-to-RE potential, lowest, every WE selected, parked and in hold | at least 642 mV | 646.0 mV | 644.1 mV | `transfer` |
 | WE-to-RE potential, highest | at most 658 mV | 650.0 mV | 652.7 mV | `transfer` |
-| WE lead current reached by the sweep, lowest and highest | at most 0.1 and at least 8 uA | 0.050 and 8.087 uA | 0.037 to 0.065 and 8.071 to 8.102 uA | `transfer` |
+| WE lead current reached by the sweep, lowest and highest | at most 0.1 and at least 8 uA | 0.050 and 8.087 uA | 0.029 to 0.075 and 8.063 to 8.111 uA | `transfer` |
 | linearity, 0.1 to 8 uA | at most 0.5 % FS | 0.002 % | 0.170 % (slow_cold, no samples) | `transfer` |
 | input-referred noise at 1 Hz, 4 uA (.noise estimate) | at most 100 pA/rtHz | 69.3 | 69.5 | `noise` |
 | gain error before the search (code 23, `ical`) | printed | +0.5 % | -32.2 to +38.7 % (no samples) | `wake` |
@@ -74,8 +73,8 @@ injection.
 | power, reading, zero sensor current | at most 150 uW | 93.6 uW | tt only | `power` |
 | power in hold | at most 60 uW | 45.8 uW | tt only | `power` |
 | largest reading error, WE1 to WE4 at 1, 2, 4, 8 uA | at most 2.5 % FS | 0.32 % | 0.45 % | `scan` |
-| model gain against the whole-chain transistor run, 4 uA | at most 1 % | open | 1.39 % (57 of 64 chips ran) | `model` |
-| largest error of a recovered lactate step | at most 2 % | open | 2.46 % (fast_hot, 57 of 64 chips ran) | `model` |
+| model gain against the whole-chain transistor run, 4 uA | at most 1 % | open | 1.35 % (55 of 64 chips ran) | `model` |
+| largest error of a recovered lactate step | at most 2 % | open | 2.65 % (fast_hot, 55 of 64 chips ran) | `model` |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | once | `logic` |
 | route and antenna violations of `trim_sar` | 0 | 0 | once | `flow` |
 | setup and hold slack with a 5 % derate, slow and fast corners | at least 0 | | 0.133 ns (hold, fast) | `flow` |
@@ -132,9 +131,12 @@ reading).
 
 The model's two rows now run on 16 mismatch samples at each of the four corners, and both
 stand open in `signoff/pending`. In the CI run named under Results the model's comparator
-deck stopped with "timestep too small" in 7 of the 64 chips, the model's gain differed from
-the whole chain by up to 1.39 % (14 of the 57 chips that ran over 1 %), and the largest step error reached
-2.46 % (5 chips over 2 %, all at fast_hot). The comparison itself is still the core's own reference case rebuilt
+deck stopped with "timestep too small" in 9 of the 64 chips, the model's gain differed from
+the whole chain by up to 1.35 % (12 of the 55 chips that ran over 1 %), and the largest step
+error reached 2.65 % (5 chips over 2 %, three at fast_hot, one at fast_cold and one at
+slow_cold). The CI run of commit "open_lead: leads open over 20 us at reltol 2e-5 and chgtol
+1e-16, a lead counts as open from the start of its ramp", with the same model, decks and
+circuits, had 7 chips stop, 1.39 % and 2.46 %. The comparison itself is still the core's own reference case rebuilt
 from its legs, and the replay draws a new WE offset at every sample, so neither figure is
 yet the prediction that the rows ask for. The planted comparator fault rides on
 `model_replay`, so it stays open with it.
