@@ -183,9 +183,10 @@ whole step or more outside that band moves it at once, so a change of temperatur
 wake-ups is followed on the next reading. A search just half a step outside the band moves
 it at once below code 23. From code 23 up, where a step is at most 1.3 % of the gain, it
 moves the value only when three in a row fall on the same side, so the code does not dither
-between wake-ups when the ideal gain sits near a threshold. In the logic bench, with
-1.2 mV rms of search noise and comparator offsets up to 1.5 mV, the readings after a change
-of the gain between wake-ups stay within 1.958 %, at code 23 (1.523 % at code 3.5).
+between wake-ups when the ideal gain sits near a threshold. In the logic bench (RTL in
+Icarus, behavioural readout, CI run named in the characteristics table), with 1.2 mV rms of
+search noise and comparator offsets up to 1.5 mV, the readings after a change of the gain
+between wake-ups stay within 1.958 %, at code 23 (1.523 % at code 3.5).
 
 ``ready`` falls at once when ``pd`` rises or ``sel`` differs from the electrode connected,
 and stays low while a ``pd`` pulse is in the synchroniser. A change of ``sel`` during a

@@ -352,7 +352,8 @@ threshold. With 1.2 mV rms and the ideal gain exactly between two kept values, a
 wake-up leaves the band with a chance of about 1.4 % at code 22 and 0.2 % at code 3, by
 the Gaussian tail of half a step (2.6 and 3.5 mV) against the noise.
 
-The `logic` bench measures both. With 1.2 mV rms of search noise and the needed gain at
+The `logic` bench measures both, on the RTL in Icarus around a behavioural readout (figures
+from the CI run named under Results). With 1.2 mV rms of search noise and the needed gain at
 every tenth of a step above codes 3, 23 and 58, it counts at most one change in 100
 wake-ups (`code_changes`, row `logic_code_changes`), and the readings stay within 0.877 %
 (`gain_error_pct`, row `logic_gain_error`, at most 1.2 %). The same run above codes 13 and
