@@ -293,7 +293,7 @@ characteristics, at tt, drawn by the scripts that ``make plots`` runs
 
 .. figure:: readout_core_layout.png
 
-   The drawn readout core, 427.7 um by 243.4 um (``make layout``).
+   The drawn readout core, 427.7 um by 244.6 um (``make layout``).
 
 Noise budget
 ------------

@@ -347,10 +347,11 @@ Drawn core
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 35 30 30
+   :widths: 5 33 8 27 27
 
    * - Id
      - Failing case
+     - Severity
      - Fix
      - Covered by
    * - E1
@@ -358,8 +359,18 @@ Drawn core
        three corners, extracted core; Rs 10 kOhm, Rct 1 MOhm, 8 uA, crossing near 4 MHz),
        because the drawn fold nodes of the WE
        amplifier carry about 117 fF each and pull the fold pole down.
+     - serious
      - The compensation capacitor of ``we_amp`` grows from 16.3 to 20 um square.
      - ``we_loop`` on the extracted core at every corner (row ``we_loop_margin``).
+   * - E2
+     - Parts of N+ Activ in PWell right of the trim array's guard ring lay up to 116.7 um
+       from a substrate tie, against the kit's 20 um (LU.b, read for every part); the
+       kit's deck passed them.
+     - serious
+     - Tie strips on vss around and between the switch rows and the cascode and bias
+       devices (largest distance 14.24 um).
+     - ``tests/test_tie_reach.py`` (``layout/tie_reach.py`` on drawn cases with known
+       answers and on the built core), in ``make test``.
 
 Logic bench
 -----------

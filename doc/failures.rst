@@ -272,3 +272,13 @@ drawn and extracted after that.
        ``reltol`` 5e-5 (fast_hot and fast_cold, at the opening and at the takeover), and so
        did runs of the CI decks outside CI with ``chgtol`` added (fast_hot, at a
        reconnection). The root cause in the bias node was not found.
+   * - In the drawn core, nine parts of N+ Activ in PWell lay farther than 20 um from a
+       substrate tie (the kit's LU.b read for every part), up to 116.7 um at the right end
+       of ``xmsd`` (``layout/tie_reach.py`` on the GDS before the fix). The kit's DRC deck
+       passed it.
+     - The switches, cascodes and bias devices right of the trim array's guard ring had no
+       tie of their own, and ``xmsd`` alone is 106 um long. The deck flags only a device
+       that no sized tie touches at all.
+     - Tie strips on vss down the block's left side, over ``xmcd``, under each switch row
+       and between ``xmslh`` and ``xmco``; the largest distance is 14.24 um, and
+       ``tests/test_tie_reach.py`` checks it on every build.

@@ -1120,6 +1120,15 @@ proc trim::mos {instance x y w l nf} {
         gate [expr {$center + $w / 2.0 + 0.22}]]
 }
 
+# right edge of a device's Activ, and its bottom (side -1) or top (side 1) edge
+proc trim::activ_right {device} {
+    return [expr {[lindex [dict get $device columns] end] + 0.15}]
+}
+
+proc trim::activ_edge {device side} {
+    return [expr {[dict get $device center] + $side * [dict get $device w] / 2.0}]
+}
+
 # vertical Metal2 from a contact column to y, with a via at the far end
 # The stub runs on 0.15 um past its via, which is the Metal2 endcap rule.
 proc trim::stub {x y0 y1 via} {
@@ -1335,6 +1344,7 @@ proc draw_trim_mirror {} {
 
     set cascode_top [expr {$y0 + 7.0 + 0.2}]
     set group [trim::finger_group xmcd $switch_x $cascode_top 5 2 8 $switch_x $y_spine]
+    set tied [list $group]
     set in_y [dict get $group drain]
     trim::land $y_spine [dict get $group source]
     dict lappend spine_span y [dict get $group source]
@@ -1365,6 +1375,7 @@ proc draw_trim_mirror {} {
         trim::land [set ${source}_spine] [dict get $group source]
         dict lappend spine_span $source [dict get $group source]
         lappend gate_rows $gate [dict get $group gate] [dict get $group gate_x]
+        lappend tied $group
         incr index
     }
     set last_source [dict get $group source]
@@ -1372,6 +1383,7 @@ proc draw_trim_mirror {} {
     # out cascode and the bias pair
     set group [trim::finger_group xmco $switch_x [expr {$last_source - 0.8}] 5 2 8 \
         [expr {$right - 0.3}] $x_spine]
+    lappend tied $group
     trim::land $x_spine [dict get $group source]
     dict lappend spine_span x [dict get $group source]
     set out_y [dict get $group drain]
@@ -1392,6 +1404,30 @@ proc draw_trim_mirror {} {
     trim::paint_box metal2 [expr {$bb_gate_x - 0.15}] [dict get $group gate] \
         [expr {$bb_gate_x + 0.15}] $nb_y
     set vss_y [dict get $group source]
+
+    # substrate ties on vss for the devices right of the array's ring, so that every part
+    # of their N+ Activ lies within 20 um of a tie (the kit's LU.b: xmsd alone is 106 um
+    # long): a strip down the left side, one over xmcd, one under each switch row and
+    # one between xmslh and xmco. Each keeps 0.8 um from the Activ beside it, as the
+    # array's strips do; the one over xmcd keeps 0.7 um and stays inside the cell.
+    set tie_x0 [expr {$switch_x - 1.4}]
+    set tie_x1 [expr {$switch_x - 0.8}]
+    set tie_top [expr {$cascode_top + 0.2}]
+    trim::tap $tie_x0 [expr {$tie_top - 0.6}] \
+        [expr {[trim::activ_right [lindex $tied 0]] + 0.8}] $tie_top
+    foreach upper [lrange $tied 1 end-1] lower [lrange $tied 2 end] {
+        # midway between the upper row's gate poly (0.37 um under its Activ) and the
+        # lower row's (0.37 um over its Activ)
+        set y [expr {([trim::activ_edge $upper -1] - 0.37 + [trim::activ_edge $lower 1] + 0.37) / 2.0}]
+        set x1 [expr {max([trim::activ_right $upper], [trim::activ_right $lower]) + 0.8}]
+        trim::tap $tie_x0 [expr {$y - 0.3}] $x1 [expr {$y + 0.3}]
+    }
+    trim::tap $tie_x0 [expr {$vss_y - 0.3}] $tie_x1 $tie_top
+    # the left strip joins xmbb's source bar on Metal2
+    trim::paint_box via1 [expr {$tie_x0 + 0.2}] [expr {$vss_y - 0.1}] \
+        [expr {$tie_x0 + 0.4}] [expr {$vss_y + 0.1}]
+    trim::paint_box metal2 [expr {$tie_x0 + 0.1}] [expr {$vss_y - 0.2}] \
+        [expr {$switch_x + 0.2}] [expr {$vss_y + 0.2}]
 
     # spines of the drain nets and of x and y
     dict set spines x $x_spine

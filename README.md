@@ -171,6 +171,14 @@ the cascodes and NMOS bias above those, and the PMOS loads on top. The fold node
 right end of the column next to XRZ and the out end of XRL, and the enable switches keep
 to the left end. XRL (48 strips of 53.75 um) has its own guard ring and a tied dummy strip
 at each end, and XCC (22 um square) keeps room to grow to 40 um square.
+The switches, cascodes and bias devices right of the array's guard ring have their own
+substrate ties on vss: a strip down their left side, one over `xmcd`, one under each
+switch row and one between `xmslh` and `xmco`. The kit's rule LU.b asks every part of N+
+Activ in PWell to lie within 20 um of such a tie, and the kit's deck flags only a device
+that no tie reaches at all; `layout/tie_reach.py` measures every part, and
+`tests/test_tie_reach.py` runs it on drawn cases with known answers and on the built core
+in `make test`. On the GDS built from the committed script the largest distance is 14.24 um
+(`xmbb`'s right end; KLayout, drawn layout).
 `signoff/readout_core.toml` passes the kit's KLayout DRC, the LVS match and
 `core_linearity` at every corner.
 
@@ -241,7 +249,7 @@ Two commands do all the set-up:
 | command | what it does |
 |---|---|
 | `make` | netlists the cells, compiles the start-up logic and runs the `wake` bench at typical, printing its figures |
-| `make test` | the CI job: the tests of the measurement code, the model and `trim_sar`, then `signoff run` on `signoff/readout_core.toml` and on `signoff/potentiostat.toml`, over every corner and sample |
+| `make test` | the CI job: the tests of the measurement code, the model, `trim_sar` and the drawn core's tie distance, then `signoff run` on `signoff/readout_core.toml` and on `signoff/potentiostat.toml`, over every corner and sample |
 
 Both build the xschem netlists, the start-up logic for `d_cosim`, the readout core's
 layout (Magic, then `layout/rhigh_gds.py`) and its simulation netlist (Magic's flat
@@ -442,7 +450,7 @@ at 100 uA: RE settles within 8 mV in 572 to 767 us on the 10 nF cell, and in abo
 | `model/` | the error and noise model, its block decks and its command bench |
 | `flow/` | the OpenROAD flow of `trim_sar`: configuration, constraints and the script that reads its slack |
 | `benches/blocks/` | block benches of the leaf cells, the crossings and the runs too long for CI, with their configuration (`make block BENCH=we_mux CORNER=slow_cold`) |
-| `layout/` | the Magic script that draws the readout core, the rhigh marks for its GDS, its simulation netlist, the layout plot |
+| `layout/` | the Magic script that draws the readout core, the rhigh marks for its GDS, its simulation netlist, the tie-distance measurement, the layout plot |
 | `signoff/` | the two sign-off configurations, the copies of the locked limits, and `pending` |
-| `tests/` | tests of the measurement code, the model and `trim_sar`, the lactate record, and the planted faults |
+| `tests/` | tests of the measurement code, the model, `trim_sar` and the core's tie distance, the lactate record, and the planted faults |
 | `doc/` | datasheet, design review table, design failures, crossings, plots |
