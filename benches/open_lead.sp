@@ -38,9 +38,10 @@ Erail rail 0 avdd 0 {leak}
 Rre_leak re rail 10meg
 Rce_leak ce rail 10meg
 
-* The floor clamp takes over from the limit within a few microseconds, and at reltol 1e-4
-* and 5e-5 one case or another stopped there or at a reconnection on a time step too small.
-.option reltol=2e-5 chgtol=1e-16
+* The floor clamp takes over from the limit within a few microseconds. ngspice has stopped
+* there, or at a reconnection, on a time step too small at reltol 1e-4, 5e-5 and 2e-5 (the
+* last in the planted ctrl_amp_current_limit copy at fast_cold).
+.option reltol=1e-5 chgtol=1e-16
 
 .control
 set num_threads=1

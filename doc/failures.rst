@@ -267,11 +267,16 @@ drawn and extracted after that.
        10 nF read case with the RE pin leaking to avdd.
      - The takeover happens within a few microseconds, and the step control could not
        follow it from steps of up to 20 us.
-     - The deck runs at ``reltol=2e-5`` with ``chgtol=1e-16`` and steps of at most 5 us, and
+     - The deck runs at ``reltol=1e-5`` with ``chgtol=1e-16`` and steps of at most 5 us, and
        each lead opens over 20 us instead of 1 us. Two CI runs met the stop again at
        ``reltol`` 5e-5 (fast_hot and fast_cold, at the opening and at the takeover), and so
        did runs of the CI decks outside CI with ``chgtol`` added (fast_hot, at a
-       reconnection). The root cause in the bias node was not found.
+       reconnection). At ``reltol`` 2e-5 the CI run of the core with its substrate ties
+       met it in the planted ``ctrl_amp_current_limit`` copy (fast_cold, 10 nF read case,
+       RE pin leaking to avdd, 83 us after the RE lead opened), which the core before the
+       ties had run through; at 1e-5 the clean deck and the planted copy run at all four
+       corners (``signoff sim ... open_lead``, one run each). The root cause in the bias
+       node was not found.
    * - In the drawn core, nine parts of N+ Activ in PWell lay farther than 20 um from a
        substrate tie (the kit's LU.b read for every part), up to 116.7 um at the right end
        of ``xmsd`` (``layout/tie_reach.py`` on the GDS before the fix). The kit's DRC deck
