@@ -20,7 +20,7 @@ PSD = (14, 0)
 NWELL = (31, 0)
 LIMIT_UM = 20.0
 # the disk of the reach is drawn as an inscribed polygon of this many sides, so the
-# distance is read at most 0.03 % long (never short)
+# distance is read at most 0.13 % long (0.024 um at 20 um), never short
 SIDES = 64
 
 
