@@ -368,7 +368,7 @@ Drawn core
        kit's deck passed them.
      - serious
      - Tie strips on vss around and between the switch rows and the cascode and bias
-       devices (largest distance 14.24 um).
+       devices (largest distance 14.24 um, ``layout/tie_reach.py`` on the drawn GDS).
      - ``tests/test_tie_reach.py`` (``layout/tie_reach.py`` on drawn cases with known
        answers and on the built core), in ``make test``.
 

@@ -285,5 +285,6 @@ drawn and extracted after that.
        tie of their own, and ``xmsd`` alone is 106 um long. The deck flags only a device
        that no sized tie touches at all.
      - Tie strips on vss down the block's left side, over ``xmcd``, under each switch row
-       and between ``xmslh`` and ``xmco``; the largest distance is 14.24 um, and
+       and between ``xmslh`` and ``xmco``; the largest distance is 14.24 um
+       (``layout/tie_reach.py`` on the drawn GDS after the fix), and
        ``tests/test_tie_reach.py`` checks it on every build.

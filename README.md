@@ -177,8 +177,9 @@ switch row and one between `xmslh` and `xmco`. The kit's rule LU.b asks every pa
 Activ in PWell to lie within 20 um of such a tie, and the kit's deck flags only a device
 that no tie reaches at all; `layout/tie_reach.py` measures every part, and
 `tests/test_tie_reach.py` runs it on drawn cases with known answers and on the built core
-in `make test`. On the GDS built from the committed script the largest distance is 14.24 um
-(`xmbb`'s right end; KLayout, drawn layout).
+in `make test`. The largest distance is 14.24 um, at `xmbb`'s right end (`layout/tie_reach.py`
+on the drawn GDS of commit "Substrate ties for the devices right of the trim array", the
+layout that the CI run of the commit after it also tested).
 `signoff/readout_core.toml` passes the kit's KLayout DRC, the LVS match and
 `core_linearity` at every corner.
 
